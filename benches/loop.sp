@@ -3,37 +3,10 @@ Tusvin differential and common-mode loop gain in the held integration phase, nex
 .include $ROOT/benches/held_phase.inc
 
 .control
-* Tian run 1, voltage injected at the OTA outputs
-alterparam vac = 1
-alterparam iac = 0
-reset
-ac dec 20 100k 20g
-set tian_first = $curplot
-let b = (i(vprobe_p) - i(vprobe_n)) / 2
-let d = (v(otaoutp) - v(otaoutn)) / 2
-let vin = (v(otainp) - v(otainn)) / 2
-let fold = (v(xota.foldp) - v(xota.foldn)) / 2
-
-* Tian run 2, current injected
-alterparam vac = 0
-alterparam iac = 1
-reset
-ac dec 20 100k 20g
-let a = (i(vprobe_p) - i(vprobe_n)) / 2
-let c = (v(otaoutp) - v(otaoutn)) / 2
-let vin = (v(otainp) - v(otainn)) / 2
-let fold = (v(xota.foldp) - v(xota.foldn)) / 2
-let b = {$tian_first}.b
-let d = {$tian_first}.d
-let a_re = real(a)
-let a_im = imag(a)
-let b_re = real(b)
-let b_im = imag(b)
-let c_re = real(c)
-let c_im = imag(c)
-let d_re = real(d)
-let d_im = imag(d)
-wrdata loop.txt a_re a_im b_re b_im c_re c_im d_re d_im
+set tian_file = loop.txt
+.endc
+.include $ROOT/benches/tian_diff.inc
+.control
 
 * folding-node pole
 * The two runs give the folding nodes and the OTA output current as functions of the OTA's
@@ -80,7 +53,6 @@ echo "fold_pole_mhz = $&fold_pole_mhz"
 echo "gm_pole_mhz = $&gm_pole_mhz"
 
 * CMFB loop, cut between the C1 node and the vcmfb gate pin, single-ended Tian
-alterparam iac = 0
 alterparam vaccm = 1
 reset
 ac dec 20 100k 20g
@@ -105,6 +77,13 @@ let c_im = imag(c)
 let d_re = real(d)
 let d_im = imag(d)
 wrdata loop_cm.txt a_re a_im b_re b_im c_re c_im d_re d_im
-
+alterparam iaccm = 0
 .endc
+
+* differential loop again at the step's end, where the last part of settling happens
+.include $ROOT/benches/full_output.inc
+.control
+set tian_file = loop_hi.txt
+.endc
+.include $ROOT/benches/tian_diff.inc
 .end

@@ -16,6 +16,8 @@ from pathlib import Path
 import numpy as np
 
 STEP_THRESHOLD = 0.4
+SLEW_ERROR = 0.10
+WINDOW = 1e-9
 CM_BAND = 0.020
 VCMFB_CYCLES = 25
 GM_NOT_REACHED = 99.0
@@ -154,11 +156,67 @@ def step_response(table):
     vind = float(value_at(table, "vind", step))
     start_vod = float(vod_at(table, step))
     end_vod = float(vod_at(table, end))
-    return {"step": step, "end": end, "vind": vind, "start_vod": start_vod, "end_vod": end_vod}
+    return {"step": step, "end": end, "vind": vind, "start_vod": start_vod, "end_vod": end_vod,
+            "increment": end_vod - start_vod}
 
 
 def settling_error_pct(response, reference):
-    return 100 * abs(response["end_vod"] - reference["end_vod"]) / abs(response["vind"])
+    """Error of the step's increment over its integration phase against the reference's.
+
+    Both runs are taken as increments, so an offset that the stage integrated over the
+    warm-up cycles cancels.
+    """
+    return 100 * abs(response["increment"] - reference["increment"]) / abs(response["vind"])
+
+
+def error_trace(table, response, reference, start, stop):
+    """Times in [start, stop] and the increment's error against the reference at each, in V."""
+    time = table["time"]
+    inside = (time > start) & (time < stop)
+    times = np.concatenate([[start], time[inside], [stop]])
+    return times, vod_at(table, times) - response["start_vod"] - reference["increment"]
+
+
+def window_error_pct(table, response, reference, window=WINDOW):
+    """Worst error over the last window before the phase end, signed, in % of the step.
+
+    A ringing tail that happens to cross zero at the sampling instant is not read as settled.
+    """
+    if response["end"] - window <= response["step"]:
+        raise MeasureError(f"{table['name']}: integration phase shorter than the {window * 1e9:g} ns window")
+    _, error = error_trace(table, response, reference, response["end"] - window, response["end"])
+    worst = error[np.argmax(np.abs(error))]
+    return 100 * float(worst) / abs(response["vind"])
+
+
+def slew_time(table, response, reference, share=SLEW_ERROR):
+    """Time from the integration phase's start to where the error stays within share of the step.
+
+    The phase starts where p2 rises through half the supply after the step's p1 end. Returns
+    the time and a note. An error still outside the band at the phase end gives the whole
+    phase, and the note says so.
+    """
+    starts = phase_starts(table, "p2")
+    starts = starts[(starts > response["step"]) & (starts < response["end"])]
+    if starts.size != 1:
+        raise MeasureError(f"{table['name']}: {starts.size} p2 rises between the step's p1 end and its p2 end, "
+                           "exactly one needed")
+    start = float(starts[0])
+    times, error = error_trace(table, response, reference, start, response["end"])
+    limit = share * abs(response["vind"])
+    outside = np.nonzero(np.abs(error) > limit)[0]
+    if outside.size == 0:
+        return 0.0, None
+    last = outside[-1]
+    if last == times.size - 1:
+        note = (f"{table['name']}: error still above {100 * share:g}% of the step at the phase end, "
+                "so the slewing time is the whole phase")
+        return float(response["end"] - start), note
+
+    # linear between the last sample outside the band and the next one
+    before, after = abs(error[last]), abs(error[last + 1])
+    fraction = (before - limit) / (before - after)
+    return float(times[last] + fraction * (times[last + 1] - times[last]) - start), None
 
 
 def cm_error(table):
@@ -201,10 +259,15 @@ def settle_figures(folder):
     gain = (response_ref["end_vod"] - response_ref["start_vod"]) / response_ref["vind"]
     cm_worst = cm_error(fast)
     power, cycles = mean_power(fast, response_50["step"])
+    window_worst = window_error_pct(fast, response_50, response_ref)
+    slew, slew_note = slew_time(fast, response_50, response_ref)
 
     return {
         "gain": gain,
         "error_50_pct": settling_error_pct(response_50, response_ref),
+        "error_50_window_pct": abs(window_worst),
+        "error_50_window_signed_pct": window_worst,
+        "slew_ns": 1e9 * slew,
         "error_70_pct": settling_error_pct(response_70, response_ref),
         "cm_error_mv": 1000 * abs(cm_worst),
         "cm_worst_signed_mv": 1000 * cm_worst,
@@ -212,12 +275,14 @@ def settle_figures(folder):
         "vind_step": response_ref["vind"],
         "vod_ref_start": response_ref["start_vod"],
         "vod_ref_end": response_ref["end_vod"],
+        "vod_50_start": response_50["start_vod"],
         "vod_50_end": response_50["end_vod"],
+        "vod_70_start": response_70["start_vod"],
         "vod_70_end": response_70["end_vod"],
         "period_50_ns": 1e9 * clock_period(fast),
         "period_70_ns": 1e9 * clock_period(faster),
         "power_cycles": cycles,
-    }, []
+    }, [slew_note] if slew_note else []
 
 
 # startup

@@ -19,25 +19,49 @@ from pathlib import Path
 import measure
 
 ROOT = Path(__file__).resolve().parent.parent
-# probe name: (subcircuit, its instance in held_phase.inc, device whose gate is cut, gate net,
-# that net seen from the top, where a port takes the outer name)
+# probe name: (subcircuit, its instance in held_phase.inc, gate net of the cut device, the two
+# nets of its channel, that gate net seen from the top, where a port takes the outer name)
+# Extraction renumbers devices but keeps the schematic's net names, so a cut finds its device
+# by its nets.
 CUTS = {
-    "rp": ("tusvin_ota", "xota", "xcpp", "gcpp", "xota.gcpp"),
-    "rn": ("tusvin_ota", "xota", "xcnp", "gcnp", "xota.gcnp"),
-    "rb": ("tusvin_bias", "xbias", "xrcas", "gcr", "xbias.gcr"),
-    "rd": ("tusvin_bias", "xbias", "xrc", "vbc", "vbc"),
+    "rp": ("tusvin_ota", "xota", "gcpp", ("outp", "foldp"), "xota.gcpp"),
+    "rn": ("tusvin_ota", "xota", "gcnp", ("outp", "xnp"), "xota.gcnp"),
+    "rb": ("tusvin_bias", "xbias", "gcr", ("vbc", "xr1"), "xbias.gcr"),
+    "rd": ("tusvin_bias", "xbias", "vbc", ("xr1", "vdd"), "vbc"),
 }
 
 # held phases of each probe; the CMFB in phase 2 is the loop bench's
 PHASES = {"rp": (1, 2), "rn": (1, 2), "cm": (1,), "rb": (2,), "rd": (2,)}
+
+# regulating loops whose crossover is compared with the differential loop's, taken in the
+# integration phase, where the stage settles
+REGULATING = ("rp", "rn")
+DIFFERENTIAL_PHASE = 2
 
 
 class ProbeError(Exception):
     pass
 
 
-def cut_gate(netlist, subckt, device, net, name):
-    """Copy of netlist with device's gate moved to NET_cut and a Tian probe NAME between the two."""
+def logical_lines(lines):
+    """Join SPICE continuation lines ('+' at the start) onto the line before, keeping the index."""
+    joined = []
+    for index, line in enumerate(lines):
+        if line.startswith("+") and joined:
+            joined[-1] = (joined[-1][0], joined[-1][1] + " " + line[1:].strip())
+        else:
+            joined.append((index, line))
+    return joined
+
+
+def cut_gate(netlist, subckt, net, channel, name):
+    """Copy of netlist with one device's gate moved to NET_cut and a Tian probe NAME between the two.
+
+    The device is the MOS in subckt whose gate is net and whose drain and source are the two
+    nets of channel, in either order. Lines of the same model on exactly those nets are the
+    fingers of that one device and are all cut. No such device, or devices of more than one
+    model, stop the cut.
+    """
     lines = netlist.splitlines()
     starts = [k for k, line in enumerate(lines) if re.match(rf"\.subckt\s+{re.escape(subckt)}\s", line, re.I)]
     if len(starts) != 1:
@@ -47,14 +71,28 @@ def cut_gate(netlist, subckt, device, net, name):
     if end is None:
         raise ProbeError(f"subcircuit {subckt} has no .ends")
 
-    found = [k for k in range(start + 1, end) if lines[k].split()[:1] == [device]]
-    if len(found) != 1:
-        raise ProbeError(f"{len(found)} instances named {device} in {subckt}")
-    tokens = lines[found[0]].split()
-    if len(tokens) < 5 or tokens[2] != net:
-        raise ProbeError(f"{device} in {subckt} has no gate on {net}: {lines[found[0]]!r}")
-    tokens[2] = f"{net}_cut"
-    lines[found[0]] = " ".join(tokens)
+    found = []
+    for index, line in logical_lines(lines[start + 1:end]):
+        tokens = line.split()
+        if len(tokens) < 6 or tokens[0][0].lower() not in "xm":
+            continue
+        drain, gate, source = (token.lower() for token in tokens[1:4])
+        if gate == net.lower() and sorted((drain, source)) == sorted(n.lower() for n in channel):
+            found.append((start + 1 + index, tokens))
+    if not found:
+        raise ProbeError(f"no device in {subckt} has its gate on {net} and its channel between {' and '.join(channel)}")
+    models = {tokens[5].lower() for _, tokens in found}
+    if len(models) > 1:
+        raise ProbeError(f"{len(found)} devices in {subckt} gated by {net} between {' and '.join(channel)}, "
+                         f"of several models ({' '.join(sorted(models))})")
+
+    for index, tokens in found:
+        # continuation lines keep their parameters, only the gate on the first line moves
+        first = lines[index].split()
+        if len(first) < 4 or first[2].lower() != net.lower():
+            raise ProbeError(f"gate of {tokens[0]} in {subckt} is not on its first line: {lines[index]!r}")
+        first[2] = f"{net}_cut"
+        lines[index] = " ".join(first)
 
     # same form as the probes at the OTA outputs, driving side on the amplifier's output
     probe = [f"vprobe_{name} {net} {net}_cut dc 0 ac {{vac_{name}}}",
@@ -111,14 +149,20 @@ alterparam {iac} = 0
 """
 
 
-def deck(header, cells, phase, names):
-    held = (ROOT / "benches" / "held_phase.inc").read_text().replace("$ROOT", str(ROOT))
+def include(name):
+    return (ROOT / "benches" / name).read_text().replace("$ROOT", str(ROOT))
+
+
+def deck(header, cells, phase, names, differential):
     parameters = " ".join(f"vac_{name}=0 iac_{name}=0" for name in CUTS)
     lines = [f"Tusvin regulating-amplifier, replica and CMFB loop probes, phase {phase} held",
              f".include {header}", f".include {cells}"]
-    lines += [f".param {parameters}", f".param held={phase}", held, ".control"]
+    lines += [f".param {parameters}", f".param held={phase}", include("held_phase.inc"), ".control"]
     lines += [probe_control(name, phase) for name in names]
-    lines += [".endc", ".end"]
+    lines += [".endc"]
+    if differential:
+        lines += [".control", f"set tian_file = dm{phase}.txt", ".endc", include("tian_diff.inc")]
+    lines += [".end"]
     return "\n".join(lines) + "\n"
 
 
@@ -130,25 +174,44 @@ def run(folder, config, probes):
     text = Path(netlist).read_text()
     supplied = {match.lower() for match in re.findall(r"(?im)^\.subckt\s+(\S+)", text)}
     text += "".join(path.read_text() + "\n" for path in schematics(config, supplied))
-    for name, (subckt, _, device, net, _) in CUTS.items():
-        text = cut_gate(text, subckt, device, net, name)
+    for name, (subckt, _, net, channel, _) in CUTS.items():
+        text = cut_gate(text, subckt, net, channel, name)
     cells = folder / "cells_probed.spice"
     cells.write_text(text)
 
     tables = []
+    regulating = [name for name in probes if name in REGULATING]
     for phase in (1, 2):
         names = [name for name in probes if phase in PHASES[name]]
         if not names:
             continue
+        differential = bool(regulating) and phase == DIFFERENTIAL_PHASE
         path = folder / f"probe{phase}.sp"
-        path.write_text(deck(header, cells, phase, names))
+        path.write_text(deck(header, cells, phase, names, differential))
         result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)
         log = result.stdout + result.stderr
         (folder / f"probe{phase}.log").write_text(log)
         if result.returncode or re.search(r"(?im)^\s*error", log):
             raise ProbeError(f"ngspice failed with phase {phase} held, see probe{phase}.log:\n{log[-2000:]}")
         tables += [(f"{name}{phase}_", f"{name}{phase}.txt") for name in names]
-    return measure.table_margins(folder, tables)
+        if differential:
+            tables.append((f"dm{phase}_", f"dm{phase}.txt"))
+    figures, notes = measure.table_margins(folder, tables)
+    figures.update(crossover_ratios(figures, regulating))
+    return figures, notes
+
+
+def crossover_ratios(figures, names):
+    """Each regulating loop's crossover over the differential loop's, both phases against the integration phase's."""
+    ratios = {}
+    for name in names:
+        for phase in PHASES[name]:
+            wanted = (f"{name}{phase}_fc_mhz", f"dm{DIFFERENTIAL_PHASE}_fc_mhz")
+            missing = [figure for figure in wanted if figure not in figures]
+            if missing:
+                raise ProbeError(f"no {' or '.join(missing)} for the crossover ratio of {name}{phase}")
+            ratios[f"{name}{phase}_fc_ratio"] = figures[wanted[0]] / figures[wanted[1]]
+    return ratios
 
 
 def main(argv):

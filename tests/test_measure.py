@@ -205,6 +205,102 @@ def test_settle_figures(tmp_path):
     assert result["cm_error_mv"] == pytest.approx(1.0, rel=1e-6)
 
 
+def shape(position, start=0.1, end=0.876):
+    """The synthetic integration curve of settle_columns at one position of the cycle."""
+    return start + (end - start) * (1 - np.exp(-(position - P2_RISE) / 0.05)) / (1 - np.exp(-(P2_END - P2_RISE) / 0.05))
+
+
+def test_settle_error_cancels_an_integrated_offset(tmp_path):
+    # the 50 and 70 MS/s runs start 45 mV and -30 mV away, with the same increments as before
+    fast = dict(vod_start=0.145, vod_end=0.145 + 0.776 - 0.0016)
+    faster = dict(vod_start=0.07, vod_end=0.07 + 0.776 + 0.004)
+    result, _ = measure.settle_figures(settle_folder(tmp_path, fast=fast, faster=faster))
+    assert result["error_50_pct"] == pytest.approx(0.2, rel=1e-5)
+    assert result["error_70_pct"] == pytest.approx(0.5, rel=1e-5)
+    assert result["vod_50_start"] == pytest.approx(0.145, rel=1e-7)
+
+
+def test_settle_window_error_is_worst_of_the_last_nanosecond(tmp_path):
+    result, _ = measure.settle_figures(settle_folder(tmp_path))
+    # the 50 MS/s curve is furthest from the reference's increment 1 ns before the phase end
+    expected = 100 * (shape(P2_END - 0.05, end=0.8744) - 0.876) / 0.8
+    assert expected < -0.2
+    assert result["error_50_window_signed_pct"] == pytest.approx(expected, rel=1e-6)
+    assert result["error_50_window_pct"] == pytest.approx(-expected, rel=1e-6)
+    assert result["error_50_pct"] == pytest.approx(0.2, rel=1e-5)
+
+
+def add_bumps(columns, period, bumps):
+    """Triangular bumps on the differential output, (position in the step cycle, height in V)."""
+    time, cycle, position = grid(8, period)
+    for centre, height in bumps:
+        weight = np.clip(1 - np.abs(position - centre) / 0.004, 0, None) * (cycle == 5)
+        columns["outp"] = columns["outp"] + height * weight / 2
+        columns["outn"] = columns["outn"] - height * weight / 2
+    return columns
+
+
+@pytest.mark.parametrize("bumps, centre, height", [
+    (((0.91, -0.006), (0.93, 0.004)), 0.91, -0.006),
+    (((0.91, 0.006), (0.93, -0.004)), 0.91, 0.006),
+    (((0.91, -0.004), (0.93, 0.006)), 0.93, 0.006),
+    (((0.91, 0.004), (0.93, -0.006)), 0.93, -0.006),
+])
+def test_settle_window_error_takes_signed_worst(tmp_path, bumps, centre, height):
+    settle_folder(tmp_path)
+    fast = {**SETTLE_50, "vod_end": 0.876}
+    write_table(tmp_path / "settle_50.txt", add_bumps(settle_columns(**fast), 20e-9, bumps))
+    result, _ = measure.settle_figures(tmp_path)
+    expected = 100 * (shape(centre) - 0.876 + height) / 0.8
+    assert result["error_50_window_signed_pct"] == pytest.approx(expected, rel=1e-6)
+    assert result["error_50_pct"] == pytest.approx(0.0, abs=1e-9)
+
+
+def test_settle_window_ignores_a_bump_before_the_last_nanosecond(tmp_path):
+    settle_folder(tmp_path)
+    fast = {**SETTLE_50, "vod_end": 0.876}
+    write_table(tmp_path / "settle_50.txt", add_bumps(settle_columns(**fast), 20e-9, ((0.88, 0.05),)))
+    result, _ = measure.settle_figures(tmp_path)
+    assert result["error_50_window_signed_pct"] == pytest.approx(100 * (shape(0.90) - 0.876) / 0.8, abs=2e-5)
+
+
+def test_settle_slew_time_to_ten_percent(tmp_path):
+    result, notes = measure.settle_figures(settle_folder(tmp_path))
+    # 0.7744 V of increment times the normalised curve reaches 0.776 - 0.08 V
+    target = (0.776 - 0.08) / 0.7744 * (1 - np.exp(-(P2_END - P2_RISE) / 0.05))
+    expected_ns = -0.05 * np.log(1 - target) * 20
+    assert result["slew_ns"] == pytest.approx(expected_ns, rel=2e-3)
+    assert 2.0 < expected_ns < 2.5
+    assert notes == []
+
+
+def test_settle_slew_counts_from_the_step_phase_start(tmp_path):
+    # the same curve at 70 MS/s scales with the period, and an offset start changes nothing
+    fast = dict(period=1e-6 / 70, vod_start=0.13, vod_end=0.13 + 0.7744)
+    result, _ = measure.settle_figures(settle_folder(tmp_path, fast=fast))
+    target = (0.776 - 0.08) / 0.7744 * (1 - np.exp(-(P2_END - P2_RISE) / 0.05))
+    assert result["slew_ns"] == pytest.approx(-0.05 * np.log(1 - target) * 1e3 / 70, rel=2e-3)
+
+
+def test_settle_slew_never_within_band_is_the_whole_phase(tmp_path):
+    # a stage that integrates the wrong sign never comes within 10%
+    result, notes = measure.settle_figures(settle_folder(tmp_path, fast=dict(vod_end=0.1 - 0.776)))
+    assert result["slew_ns"] == pytest.approx((P2_END - P2_RISE) * 20, rel=1e-6)
+    assert len(notes) == 1 and "whole phase" in notes[0]
+
+
+def test_settle_slew_needs_the_p2_rise_after_the_step(tmp_path):
+    settle_folder(tmp_path)
+    columns = settle_columns(**SETTLE_50)
+    time, cycle, position = grid(8, 20e-9)
+    # p2 already high before the p1 end that samples the step
+    early = (cycle == 5) & (position > 0.40) & (position < 0.52)
+    columns["p2"] = np.where(early, columns["vdd"], columns["p2"])
+    write_table(tmp_path / "settle_50.txt", columns)
+    with pytest.raises(measure.MeasureError, match="settle_50.txt: 0 p2 rises"):
+        measure.settle_figures(tmp_path)
+
+
 def test_settle_gain_keeps_sign_of_inverting_stage(tmp_path):
     result, _ = measure.settle_figures(settle_folder(tmp_path, ref=dict(vod_end=0.1 - 0.8)))
     assert result["gain"] == pytest.approx(-1.0, rel=1e-6)
