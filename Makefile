@@ -2,7 +2,7 @@
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all settle test unit signoff tables clean
+.PHONY: all settle test unit signoff tables rules clean
 
 all: settle
 
@@ -30,6 +30,10 @@ tables:
 	$(PYTHON) sizing/gmid.py
 	$(PYTHON) sizing/tgate_ron.py
 	$(PYTHON) sizing/clkgen_delay.py
+
+# the project's own LU.b and wide-metal spacing measurement on the drawn core
+rules:
+	$(PYTHON) layout/rules.py build/gds/tusvin_ota.gds build/gds/tusvin_cmfb.gds
 
 clean:
 	rm -rf build

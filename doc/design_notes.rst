@@ -130,3 +130,20 @@ Sizing tables
 - For the PMOS at L of 0.5 um and more, a sweep that starts at VGS = -0.2 V
   gave a gm/ID of 34 to 210 /V at 1e-13 A. The sweep starts at 0 V and the
   script rejects a peak on the first point.
+
+Layout rule script
+------------------
+
+- The first clean LU.b case placed a 1 um N+ square with its near corner
+  19 um from a tie on the diagonal, and the script flagged it. The script was
+  right: LU.b covers every part of the N+ area, and the far corner of that
+  square lies 20.4 um from the tie. The square stays in the tests as a
+  violation case, and the clean diagonal case is now a 0.4 um square whose far
+  corner is 19 um away.
+- The kit's stream layer map lists only the metal layers. Activ, pSD, NWell,
+  Cont and the block layers are taken from the kit's KLayout layer
+  properties.
+- KLayout's sizing cuts corners outside the true circle, so a tie grown by
+  20 um with it reaches a little further than 20 um and could hide a far N+
+  corner. The script grows each tie by a 64-gon inscribed in the circle
+  instead, with its vertices rounded toward the centre.

@@ -88,6 +88,7 @@ corners and under mismatch, which is the corner work that comes next.
 | `make` | the main job: the step response of the whole stage at the typical corner, through `signoff sim`, printing its figures |
 | `make test` | the measurement tests (pytest), then `signoff run` on every configuration in signoff/, then the open items in signoff/pending |
 | `make tables` | remakes the sizing tables in sizing/tables/ |
+| `make rules` | measures LU.b and the wide-metal spacing rules on the drawn core (build/gds/tusvin_ota.gds and tusvin_cmfb.gds) with layout/rules.py (see the design document Layout rules of our own) |
 
 `.ci/run` installs what CI uses and runs `make test`.
 
@@ -99,4 +100,5 @@ corners and under mismatch, which is the corner work that comes next.
 | ngspice 45 with the PSP OSDI model | every simulation |
 | IHP SG13G2 PDK ($PDK_ROOT/ihp-sg13g2) | sg13_lv_nmos, sg13_lv_pmos, cap_cmim and their corner libraries |
 | Python 3 with numpy, pytest | the measurement module benches/measure.py, its tests, the sizing scripts |
+| KLayout Python module (klayout.db) | layout/rules.py and its tests |
 | GNU make | the targets above |
