@@ -1,8 +1,10 @@
 # Tusvin integrator stage
 PYTHON ?= python3
+JOBS ?= 4
+CROSSINGS := ff_low_hot,ss_high_cold,ss_bcs,ff_wcs
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all settle test unit signoff tables rules clean
+.PHONY: all settle test unit signoff tables rules mc crossings clean
 
 all: settle
 
@@ -30,6 +32,15 @@ tables:
 	$(PYTHON) sizing/gmid.py
 	$(PYTHON) sizing/tgate_ron.py
 	$(PYTHON) sizing/clkgen_delay.py
+
+# outside CI: the settle bench over 200 fixed seeds at tt, and each block's shortest
+# bench at the crossings of the specification's ranges (signoff/extra/crossings.toml)
+mc:
+	signoff sim signoff/tusvin.toml settle --corner tt --samples 200 -j $(JOBS) --out build/signoff/mc
+
+crossings:
+	signoff sim signoff/extra/crossings.toml tgate clkgen ota loop probe_bias startup settle \
+		--corner $(CROSSINGS) --samples 0 -j $(JOBS) --out build/signoff/crossings
 
 # the project's own LU.b and wide-metal spacing measurement on the drawn core
 rules:
