@@ -39,7 +39,7 @@ mc:
 	signoff sim signoff/tusvin.toml settle --corner tt --samples 200 -j $(JOBS) --out build/signoff/mc
 
 crossings:
-	signoff sim signoff/extra/crossings.toml tgate clkgen ota loop probe_bias startup settle \
+	signoff sim signoff/extra/crossings.toml tgate clkgen ota loop probe startup settle \
 		--corner $(CROSSINGS) --samples 0 -j $(JOBS) --out build/signoff/crossings
 
 # the project's own LU.b and wide-metal spacing measurement on the drawn core

@@ -1,19 +1,17 @@
 #!/usr/bin/env python3
 """Loop gain of the regulating amplifiers, the replica loops and the CMFB, with either phase held.
 
-Run by signoff as a command bench of the cell that holds the loops: `python3 benches/probe.py
-CONFIG PROBE...`. These loops close inside the cells, so Tian probes go into a copy of the
-netlist, each cutting one gate off the net that drives it. The bench's cell comes from the
-netlist that signoff supplies and the other cells from the schematics that CONFIG lists. Each
-held phase is one ngspice run of benches/held_phase.inc in $SIGNOFF_DIR, and the figures are
-printed as `name = number`.
+Run by signoff as a command bench that lists every cell of the stage: `python3 benches/probe.py
+PROBE...`. These loops close inside the cells, so Tian probes go into a copy of the netlist
+that signoff supplies (extracted where a cell is drawn), each cutting one gate off the net that
+drives it. Each held phase is one ngspice run of benches/held_phase.inc in $SIGNOFF_DIR, and
+the figures are printed as `name = number`.
 """
 
 import os
 import re
 import subprocess
 import sys
-import tomllib
 from pathlib import Path
 
 import measure
@@ -32,6 +30,9 @@ CUTS = {
 
 # held phases of each probe; the CMFB in phase 2 is the loop bench's
 PHASES = {"rp": (1, 2), "rn": (1, 2), "cm": (1,), "rb": (2,), "rd": (2,)}
+
+# every cell that held_phase.inc instantiates
+CELLS = ("tusvin_ota", "tusvin_cmfb", "tusvin_bias", "tusvin_clkgen", "tusvin_tgate")
 
 # regulating loops whose crossover is compared with the differential loop's, taken in the
 # integration phase, where the stage settles
@@ -100,16 +101,6 @@ def cut_gate(netlist, subckt, net, channel, name):
     return "\n".join(lines[:end] + probe + lines[end:]) + "\n"
 
 
-def schematics(config, skip):
-    """Schematic files of every [[cell]] of CONFIG whose name is not in skip."""
-    cells = tomllib.loads((ROOT / config).read_text()).get("cell", [])
-    files = [ROOT / cell["schematic"] for cell in cells if cell.get("name") not in skip and "schematic" in cell]
-    missing = [str(path) for path in files if not path.is_file()]
-    if not files or missing:
-        raise ProbeError(f"{config}: no schematic of the other cells, or missing: {' '.join(missing)}")
-    return files
-
-
 def probe_control(name, phase):
     """Two AC runs of one probe, written to NAME + phase + .txt for measure.table_margins."""
     if name == "cm":
@@ -166,14 +157,16 @@ def deck(header, cells, phase, names, differential):
     return "\n".join(lines) + "\n"
 
 
-def run(folder, config, probes):
+def run(folder, probes):
     header = os.environ.get("SIGNOFF_HEADER")
     netlist = os.environ.get("SIGNOFF_NETLIST")
     if not header or not netlist:
         raise ProbeError("SIGNOFF_HEADER and SIGNOFF_NETLIST must be set")
     text = Path(netlist).read_text()
     supplied = {match.lower() for match in re.findall(r"(?im)^\.subckt\s+(\S+)", text)}
-    text += "".join(path.read_text() + "\n" for path in schematics(config, supplied))
+    missing = [cell for cell in CELLS if cell not in supplied]
+    if missing:
+        raise ProbeError(f"the netlist that signoff supplies lacks {' '.join(missing)}: list every cell in the bench's cell key")
     for name, (subckt, _, net, channel, _) in CUTS.items():
         text = cut_gate(text, subckt, net, channel, name)
     cells = folder / "cells_probed.spice"
@@ -215,17 +208,16 @@ def crossover_ratios(figures, names):
 
 
 def main(argv):
-    if len(argv) < 2 or any(name not in PHASES for name in argv[1:]):
-        print(f"probe.py: error: give the configuration and probes from {' '.join(PHASES)},"
-              " for example signoff/tusvin.toml rp rn", file=sys.stderr)
+    if not argv or any(name not in PHASES for name in argv):
+        print(f"probe.py: error: give the probes from {' '.join(PHASES)}, for example rp rn", file=sys.stderr)
         return 2
     folder = os.environ.get("SIGNOFF_DIR")
     if not folder or not Path(folder).is_dir():
         print("probe.py: error: SIGNOFF_DIR is not a run folder", file=sys.stderr)
         return 2
     try:
-        figures, notes = run(Path(folder), argv[0], argv[1:])
-    except (ProbeError, measure.MeasureError, OSError, tomllib.TOMLDecodeError) as error:
+        figures, notes = run(Path(folder), argv)
+    except (ProbeError, measure.MeasureError, OSError) as error:
         print(f"probe.py: error: {error}", file=sys.stderr)
         return 2
     for text in notes:

@@ -117,17 +117,33 @@ def test_crossover_ratio_needs_the_differential_loop():
         probe.crossover_ratios({"rp1_fc_mhz": 300.0, "rp2_fc_mhz": 240.0}, ["rp"])
 
 
-def test_command_without_run_folder_configuration_or_known_probe_fails(tmp_path):
+def test_command_without_run_folder_netlist_or_known_probe_fails(tmp_path):
     script = ROOT / "benches" / "probe.py"
     env = {"PATH": "/usr/bin:/bin", "SIGNOFF_DIR": str(tmp_path)}
     result = subprocess.run([sys.executable, str(script)], capture_output=True, text=True, env=env)
-    assert result.returncode == 2 and "give the configuration" in result.stderr
-    result = subprocess.run([sys.executable, str(script), "signoff/tusvin.toml", "rp", "rx"], capture_output=True, text=True, env=env)
+    assert result.returncode == 2 and "give the probes" in result.stderr
+    result = subprocess.run([sys.executable, str(script), "rp", "rx"], capture_output=True, text=True, env=env)
     assert result.returncode == 2 and "probes from rp rn cm rb rd" in result.stderr
     env["SIGNOFF_DIR"] = str(tmp_path / "absent")
-    result = subprocess.run([sys.executable, str(script), "signoff/tusvin.toml", "rp"], capture_output=True, text=True, env=env)
+    result = subprocess.run([sys.executable, str(script), "rp"], capture_output=True, text=True, env=env)
     assert result.returncode == 2 and "not a run folder" in result.stderr
     env["SIGNOFF_DIR"] = str(tmp_path)
-    result = subprocess.run([sys.executable, str(script), "signoff/tusvin.toml", "rp"], capture_output=True, text=True, env=env)
+    result = subprocess.run([sys.executable, str(script), "rp"], capture_output=True, text=True, env=env)
     assert result.returncode == 2 and "SIGNOFF_HEADER and SIGNOFF_NETLIST" in result.stderr
     assert not any(tmp_path.iterdir())
+
+
+def test_command_fails_when_a_cell_is_missing_from_the_netlist(tmp_path):
+    script = ROOT / "benches" / "probe.py"
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(NETLIST)
+    header = tmp_path / "header.spice"
+    header.write_text("* models\n")
+    run = tmp_path / "run"
+    run.mkdir()
+    env = {"PATH": "/usr/bin:/bin", "SIGNOFF_DIR": str(run), "SIGNOFF_NETLIST": str(netlist),
+           "SIGNOFF_HEADER": str(header)}
+    result = subprocess.run([sys.executable, str(script), "rp"], capture_output=True, text=True, env=env)
+    assert result.returncode == 2
+    assert "lacks tusvin_cmfb tusvin_bias tusvin_clkgen tusvin_tgate" in result.stderr
+    assert not any(run.iterdir())
