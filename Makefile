@@ -2,7 +2,7 @@
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all settle test unit signoff tables clean
+.PHONY: all settle test unit signoff tables layout layout-png clean
 
 all: settle
 
@@ -30,6 +30,14 @@ tables:
 	$(PYTHON) sizing/gmid.py
 	$(PYTHON) sizing/tgate_ron.py
 	$(PYTHON) sizing/clkgen_delay.py
+
+# drawn core, GDS in build/gds
+layout:
+	$(PYTHON) layout/core.py
+
+layout-png: layout
+	$${PYTHON_EXE:-python3} layout/plot.py build/gds/tusvin_ota.gds doc/layout_tusvin_ota.png
+	$${PYTHON_EXE:-python3} layout/plot.py build/gds/tusvin_cmfb.gds doc/layout_tusvin_cmfb.png
 
 clean:
 	rm -rf build

@@ -30,5 +30,4 @@ xs2bnn c2bn p2 vcmfb vss sg13_lv_nmos w=0.5u l=0.13u
 xs2bnp c2bn p2b vcmfb vdd sg13_lv_pmos w=1u l=0.13u
 
 * wire load estimate
-cwfb vcmfb vss 10f
 .ends tusvin_cmfb

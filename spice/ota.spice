@@ -43,10 +43,4 @@ xlanp gcnp vbnc vss vss sg13_lv_nmos w=12.8u l=1u ng=6
 xlann gcnn vbnc vss vss sg13_lv_nmos w=12.8u l=1u ng=6
 
 * wire load estimates
-cwop outp vss 20f
-cwon outn vss 20f
-cwfp foldp vss 15f
-cwfn foldn vss 15f
-cwip inp vss 10f
-cwin inn vss 10f
 .ends tusvin_ota
