@@ -130,3 +130,24 @@ Sizing tables
 - For the PMOS at L of 0.5 um and more, a sweep that starts at VGS = -0.2 V
   gave a gm/ID of 34 to 210 /V at 1e-13 A. The sweep starts at 0 V and the
   script rejects a peak on the first point.
+
+Drawn core
+----------
+
+Figures in this section come from ``signoff run signoff/core.toml --only
+drc,lvs`` on the GDS that ``make layout`` writes.
+
+- A Metal2 track that only one via dropped onto came out 0.4 um long, which
+  is 0.12 um2 against the 0.144 um2 minimum area (M2.d). Every track is now at
+  least 0.6 um long.
+- The substrate ties beside the CMFB switches were as tall as the 0.5 um
+  NMOS fingers, which left the tie's pSD at 0.2 um2 against the 0.25 um2
+  minimum (pSD.k). Ties are now at least 0.78 um tall, the kit's smallest
+  ptap1.
+- The ota bench reads the operating point of xtp75p, xsnp and the other
+  sources by instance name. On the extracted OTA those devices are split
+  into fingers and renumbered (X0, X1, ...), so ngspice stops with "no such
+  device or model name n.xota.xtp75p.nsg13_lv_pmos" and the run gives no
+  dc_gain. The probes need a schematic-only bench of their own (``signoff
+  sim ... --schematic``) before the gain row can be judged on the layout.
+  This is not fixed in the drawn core.
