@@ -89,14 +89,21 @@ plate through TopMetal1, TopVia1 and a Metal5 island).
 Results
 -------
 
-Run on 2026-12-25 with ``signoff run signoff/core.toml --only drc,lvs``:
+Run on 2026-12-25 with ``signoff run signoff/core.toml`` (whole, which ended
+SIGNOFF OPEN on the gain row below). Wiring is the total capacitance that
+Magic extracts between nets, figure CELL.wiring_fF of the pex check.
 
-===========  ================  =====  =====
-Cell         Size (um)         DRC    LVS
-===========  ================  =====  =====
-tusvin_ota   64.56 x 116.66    clean  match
-tusvin_cmfb  35.80 x 36.42     clean  match
-===========  ================  =====  =====
+===========  ================  =====  =====  ===========
+Cell         Size (um)         DRC    LVS    Wiring (fF)
+===========  ================  =====  =====  ===========
+tusvin_ota   64.56 x 116.66    clean  match  585
+tusvin_cmfb  35.80 x 36.42     clean  match  65
+===========  ================  =====  =====  ===========
 
-The same checks pass on a copy of the netlists with every OTA width scaled by
-1.25 (the OTA then measures 64.56 x 134.38 um).
+The folding nodes carry the most wiring, 111 fF (foldp) and 102 fF (foldn)
+summed over every neighbour, 45 fF of it to vdd between the interleaved
+source and drain columns of the top sources. The schematic's old estimate was
+15 fF.
+
+The same DRC and LVS pass on a copy of the netlists with every OTA width
+scaled by 1.25 (the OTA then measures 64.56 x 134.38 um).
