@@ -4,7 +4,7 @@ JOBS ?= 4
 CROSSINGS := ff_low_hot,ss_high_cold,ss_bcs,ff_wcs
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all settle test unit signoff tables rules mc crossings clean
+.PHONY: all settle test unit signoff tables layout layout-png rules mc crossings clean
 
 all: settle
 
@@ -12,13 +12,13 @@ all: settle
 settle:
 	signoff sim signoff/tusvin.toml settle --corner tt --samples 0
 
-test: unit signoff
+test: unit rules signoff
 
 unit:
 	$(PYTHON) -m pytest -q -p no:cacheprovider tests
 
 # every configuration whole, then the open items
-signoff:
+signoff: layout
 	@status=0; \
 	for config in $(CONFIGS); do \
 		echo "== signoff run $$config"; \
@@ -33,18 +33,26 @@ tables:
 	$(PYTHON) sizing/tgate_ron.py
 	$(PYTHON) sizing/clkgen_delay.py
 
-# outside CI: the settle bench over 200 fixed seeds at tt, and each block's shortest
-# bench at the crossings of the specification's ranges (signoff/extra/crossings.toml)
-mc:
-	signoff sim signoff/tusvin.toml settle --corner tt --samples 200 -j $(JOBS) --out build/signoff/mc
+# drawn core, GDS in build/gds
+layout:
+	$(PYTHON) layout/core.py
 
-crossings:
-	signoff sim signoff/extra/crossings.toml tgate clkgen ota loop probe startup settle \
-		--corner $(CROSSINGS) --samples 0 -j $(JOBS) --out build/signoff/crossings
+layout-png: layout
+	$${PYTHON_EXE:-python3} layout/plot.py build/gds/tusvin_ota.gds doc/layout_tusvin_ota.png
+	$${PYTHON_EXE:-python3} layout/plot.py build/gds/tusvin_cmfb.gds doc/layout_tusvin_cmfb.png
 
 # the project's own LU.b and wide-metal spacing measurement on the drawn core
-rules:
+rules: layout
 	$(PYTHON) layout/rules.py build/gds/tusvin_ota.gds build/gds/tusvin_cmfb.gds
+
+# outside CI: the settle bench over 200 fixed seeds at tt, and each block's shortest
+# bench at the crossings of the specification's ranges (signoff/extra/crossings.toml)
+mc: layout
+	signoff sim signoff/tusvin.toml settle --corner tt --samples 200 -j $(JOBS) --out build/signoff/mc
+
+crossings: layout
+	signoff sim signoff/extra/crossings.toml tgate clkgen ota loop probe startup settle \
+		--corner $(CROSSINGS) --samples 0 -j $(JOBS) --out build/signoff/crossings
 
 clean:
 	rm -rf build
