@@ -4,7 +4,7 @@ JOBS ?= 4
 CROSSINGS := ff_low_hot,ss_high_cold,ss_bcs,ff_wcs
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all settle test unit signoff tables layout layout-png rules mc crossings clean
+.PHONY: all settle test unit signoff tables layout layout-png rules devices mc crossings clean
 
 all: settle
 
@@ -44,6 +44,11 @@ layout-png: layout
 # the project's own LU.b and wide-metal spacing measurement on the drawn core
 rules: layout
 	$(PYTHON) layout/rules.py build/gds/tusvin_ota.gds build/gds/tusvin_cmfb.gds
+
+# device operating points and noise by device, on the schematic at every corner
+devices:
+	signoff sim signoff/tusvin.toml ota noise --schematic --at devices=1 \
+		--corner tt,ss_cold,ss_hot,ff_cold --samples 0 -j $(JOBS) --out build/signoff/devices
 
 # outside CI: the settle bench over 200 fixed seeds at tt, and each block's shortest
 # bench at the crossings of the specification's ranges (signoff/extra/crossings.toml)

@@ -2,45 +2,58 @@ Tusvin OTA gain in the held integration phase, at zero and at 0.8 V differential
 .param held=2
 .include $ROOT/benches/held_phase.inc
 
+* Device operating points are read by schematic instance name, which the extracted OTA does
+* not have, so they are printed only with devices=1 (make devices, on the schematic).
+.param devices=0
+bdevices devflag 0 v={devices}
+
 .control
 setplot const
 
 * supply current and output stacks at zero output
 op
+let flag = v(devflag)
+set devices_on = $&flag
 let idd_ua = -i(vdd) * 1e6
 echo "idd_ua = $&idd_ua"
-foreach dev xtp75p xtp75n xtpcp xtpcn
-  let ids = @n.xota.{$dev}.nsg13_lv_pmos[ids]
-  let gds = @n.xota.{$dev}.nsg13_lv_pmos[gds]
-  let vds = @n.xota.{$dev}.nsg13_lv_pmos[vds]
-  if abs(ids) < 1u
-    echo "Error: $dev carries no current"
-    quit 1
+let top_vsd_v = v(vdd) - v(xota.foldp)
+let sink_vds_v = v(xota.xnp)
+echo "top_vsd_v = $&top_vsd_v"
+echo "sink_vds_v = $&sink_vds_v"
+if $devices_on > 0.5
+  foreach dev xtp75p xtp75n xtpcp xtpcn
+    let ids = @n.xota.{$dev}.nsg13_lv_pmos[ids]
+    let gds = @n.xota.{$dev}.nsg13_lv_pmos[gds]
+    let vds = @n.xota.{$dev}.nsg13_lv_pmos[vds]
+    if abs(ids) < 1u
+      echo "Error: $dev carries no current"
+      quit 1
+    end
+    let gds_id = gds / abs(ids)
+    echo "gds_id_$dev = $&gds_id"
+    echo "vds_$dev = $&vds"
   end
-  let gds_id = gds / abs(ids)
-  echo "gds_id_$dev = $&gds_id"
-  echo "vds_$dev = $&vds"
-end
-foreach dev xsnp xsnn
-  let ids = @n.xota.{$dev}.nsg13_lv_nmos[ids]
-  let gds = @n.xota.{$dev}.nsg13_lv_nmos[gds]
-  let vds = @n.xota.{$dev}.nsg13_lv_nmos[vds]
-  if abs(ids) < 1u
-    echo "Error: $dev carries no current"
-    quit 1
+  foreach dev xsnp xsnn
+    let ids = @n.xota.{$dev}.nsg13_lv_nmos[ids]
+    let gds = @n.xota.{$dev}.nsg13_lv_nmos[gds]
+    let vds = @n.xota.{$dev}.nsg13_lv_nmos[vds]
+    if abs(ids) < 1u
+      echo "Error: $dev carries no current"
+      quit 1
+    end
+    let gds_id = gds / abs(ids)
+    echo "gds_id_$dev = $&gds_id"
+    echo "vds_$dev = $&vds"
   end
-  let gds_id = gds / abs(ids)
-  echo "gds_id_$dev = $&gds_id"
-  echo "vds_$dev = $&vds"
-end
 
 * input pair gate capacitance, per side
-let cgg_p = @n.xota.xm1a.nsg13_lv_nmos[cgg] + @n.xota.xm1a.nsg13_lv_nmos[cgsol] + @n.xota.xm1a.nsg13_lv_nmos[cgdol]
-let cgg_n = @n.xota.xm1b.nsg13_lv_nmos[cgg] + @n.xota.xm1b.nsg13_lv_nmos[cgsol] + @n.xota.xm1b.nsg13_lv_nmos[cgdol]
-let pair_cgg_ff = cgg_p * 1e15
-let pair_cgg_n_ff = cgg_n * 1e15
-echo "pair_cgg_ff = $&pair_cgg_ff"
-echo "pair_cgg_n_ff = $&pair_cgg_n_ff"
+  let cgg_p = @n.xota.xm1a.nsg13_lv_nmos[cgg] + @n.xota.xm1a.nsg13_lv_nmos[cgsol] + @n.xota.xm1a.nsg13_lv_nmos[cgdol]
+  let cgg_n = @n.xota.xm1b.nsg13_lv_nmos[cgg] + @n.xota.xm1b.nsg13_lv_nmos[cgsol] + @n.xota.xm1b.nsg13_lv_nmos[cgdol]
+  let pair_cgg_ff = cgg_p * 1e15
+  let pair_cgg_n_ff = cgg_n * 1e15
+  echo "pair_cgg_ff = $&pair_cgg_ff"
+  echo "pair_cgg_n_ff = $&pair_cgg_n_ff"
+end
 
 * gain at 10 kHz, driven through the S2 references
 alterparam sig = 1
@@ -53,21 +66,27 @@ echo "dc_gain_db = $&dc_gain_db"
 .endc
 .include $ROOT/benches/full_output.inc
 .control
-foreach dev xtp75p xtp75n xtpcp xtpcn
-  let ids = @n.xota.{$dev}.nsg13_lv_pmos[ids]
-  let gds = @n.xota.{$dev}.nsg13_lv_pmos[gds]
-  let vds = @n.xota.{$dev}.nsg13_lv_pmos[vds]
-  let gds_id = gds / abs(ids)
-  echo "hi_gds_id_$dev = $&gds_id"
-  echo "hi_vds_$dev = $&vds"
-end
-foreach dev xsnp xsnn
-  let ids = @n.xota.{$dev}.nsg13_lv_nmos[ids]
-  let gds = @n.xota.{$dev}.nsg13_lv_nmos[gds]
-  let vds = @n.xota.{$dev}.nsg13_lv_nmos[vds]
-  let gds_id = gds / abs(ids)
-  echo "hi_gds_id_$dev = $&gds_id"
-  echo "hi_vds_$dev = $&vds"
+let hi_top_vsd_v = v(vdd) - v(xota.foldp)
+let hi_sink_vds_v = v(xota.xnn)
+echo "hi_top_vsd_v = $&hi_top_vsd_v"
+echo "hi_sink_vds_v = $&hi_sink_vds_v"
+if $devices_on > 0.5
+  foreach dev xtp75p xtp75n xtpcp xtpcn
+    let ids = @n.xota.{$dev}.nsg13_lv_pmos[ids]
+    let gds = @n.xota.{$dev}.nsg13_lv_pmos[gds]
+    let vds = @n.xota.{$dev}.nsg13_lv_pmos[vds]
+    let gds_id = gds / abs(ids)
+    echo "hi_gds_id_$dev = $&gds_id"
+    echo "hi_vds_$dev = $&vds"
+  end
+  foreach dev xsnp xsnn
+    let ids = @n.xota.{$dev}.nsg13_lv_nmos[ids]
+    let gds = @n.xota.{$dev}.nsg13_lv_nmos[gds]
+    let vds = @n.xota.{$dev}.nsg13_lv_nmos[vds]
+    let gds_id = gds / abs(ids)
+    echo "hi_gds_id_$dev = $&gds_id"
+    echo "hi_vds_$dev = $&vds"
+  end
 end
 
 alterparam sig = 1
