@@ -43,6 +43,11 @@ TRACK = 0.30
 TRACK_PITCH = 0.60
 TRUNK = 0.30
 TRUNK_PITCH = 0.60
+TRUNK_CLEARANCE = 0.30
+VIA1_ENDCAP = 0.05
+
+# extra room on each side of a track or trunk whose net must stay light
+SPACED_GAP = 0.60
 
 # spacing of islands, taps and rows
 ISLAND_GAP = 0.50
@@ -51,7 +56,10 @@ TAP_WIDTH = 0.30
 TAP_RUN = 18.0
 TAP_MIN_HEIGHT = 0.78
 CHANNEL_MARGIN = 0.50
+COLUMN_MARGIN = 0.15
 NWELL_ENCLOSURE = 0.31
+NWELL_SPACE_OTHER = 1.80
+NWELL_MIN_WIDTH = 0.62
 PSD_ENCLOSURE = 0.18
 PSD_GATE = 0.30
 PTAP_PSD = 0.03
@@ -71,7 +79,9 @@ class LayoutError(Exception):
 
 
 # placement tables: rows bottom up, then every instance with its row and group;
-# groups are placed left to right in the order in which they are first named
+# groups are placed left to right in the order in which they are first named.
+# A key may list other names of the same instance, split by "|"; the netlist
+# must use exactly one of them.
 
 OTA_ROWS = [("tail", "n"), ("pair", "n"), ("sink", "n"), ("ncasc", "n"),
             ("pcasc", "p"), ("top", "p"), ("pload", "p")]
@@ -84,7 +94,7 @@ OTA_PLACE = {
     "xcnp": ("ncasc", "cnp"), "xcnn": ("ncasc", "cnn"),
     "xcpp": ("pcasc", "cpp"), "xcpn": ("pcasc", "cpn"),
     "xranp": ("pcasc", "ran"), "xrann": ("pcasc", "ran"),
-    "xtp75p": ("top", "tp75"), "xtp75n": ("top", "tp75"),
+    "xtp75p|xtpbp": ("top", "tpb"), "xtp75n|xtpbn": ("top", "tpb"),
     "xtpcp": ("top", "tpc"), "xtpcn": ("top", "tpc"),
     "xlapp": ("pload", "lap"), "xlapn": ("pload", "lap"),
 }
@@ -106,9 +116,12 @@ CMFB_PLACE = {
 # groups that get a shorted dummy finger at each end
 DUMMY_GROUPS = {"pair"}
 
+# nets whose wiring capacitance sets the OTA's speed
+OTA_SPACED = {"foldp", "foldn", "outp", "outn"}
+
 CELLS = {
-    "tusvin_ota": ("ota.spice", OTA_ROWS, OTA_PLACE),
-    "tusvin_cmfb": ("cmfb.spice", CMFB_ROWS, CMFB_PLACE),
+    "tusvin_ota": ("ota.spice", OTA_ROWS, OTA_PLACE, OTA_SPACED),
+    "tusvin_cmfb": ("cmfb.spice", CMFB_ROWS, CMFB_PLACE, set()),
 }
 
 
@@ -141,6 +154,10 @@ class Device:
     @property
     def kind(self):
         return MODELS[self.model]
+
+    @property
+    def bulk(self):
+        return self.nets[3] if self.kind != "c" else None
 
 
 def read_netlist(path, cell):
@@ -181,21 +198,36 @@ def read_netlist(path, cell):
     return [port.lower() for port in ports], devices
 
 
-def check_table(cell, devices, rows, place):
+def resolve_table(cell, devices, rows, place):
+    """The placement table keyed by the netlist's own instance names."""
     names = {device.name for device in devices}
-    unknown = sorted(names - place.keys())
-    missing = sorted(place.keys() - names)
+    resolved, missing = {}, []
+    for key, spot in place.items():
+        choices = key.split("|")
+        found = [name for name in choices if name in names]
+        if len(found) > 1:
+            raise LayoutError(f"{cell}: the netlist has {' and '.join(found)}, which the table takes as one instance")
+        if found:
+            resolved[found[0]] = spot
+        else:
+            missing.append(" or ".join(choices))
+    unknown = sorted(names - resolved.keys())
     if unknown:
         raise LayoutError(f"{cell}: the placement table has no row for {', '.join(unknown)}")
     if missing:
-        raise LayoutError(f"{cell}: the placement table names {', '.join(missing)}, which the netlist lacks")
+        raise LayoutError(f"{cell}: the placement table names {', '.join(sorted(missing))}, which the netlist lacks")
     row_kinds = dict(rows)
     for device in devices:
-        row = place[device.name][0]
+        row = resolved[device.name][0]
         if row not in row_kinds:
             raise LayoutError(f"{cell}: {device.name} is placed in row {row}, which is not declared")
         if row_kinds[row] != device.kind:
             raise LayoutError(f"{cell}: {device.name} ({device.model}) does not belong in row {row}")
+        if device.kind == "n" and device.bulk != "vss":
+            raise LayoutError(f"{cell}: {device.name} has its bulk on {device.bulk}, but every NMOS sits in the "
+                              "common p substrate on vss; another bulk needs an isolated p well, which this script "
+                              "does not draw")
+    return resolved
 
 
 # drawing
@@ -260,7 +292,11 @@ class Island:
 
 @dataclass
 class Tap:
-    pass
+    net: str
+
+    @property
+    def nets(self):
+        return [self.net]
 
 
 def unit_fingers(device, count, start):
@@ -328,7 +364,7 @@ def group_islands(name, members, rail):
 
 
 def split_long(island, rail):
-    """Cuts an island at rail columns so that no piece is wider than the tap run."""
+    """Cuts an island at columns on its well's net so that no piece is wider than the tap run."""
     if island.width <= TAP_RUN:
         return [island]
     pieces, current = [], []
@@ -348,59 +384,78 @@ class Channel:
     nets: list = field(default_factory=list)
     base: float = 0.0
     upward: bool = True
+    spaced: set = field(default_factory=set)
     anchors: dict = field(default_factory=dict)
-    spans: dict = field(default_factory=dict)
 
     def add(self, net, x):
         if net not in self.nets:
             self.nets.append(net)
         self.anchors.setdefault(net, []).append(x)
 
+    def offset(self, index):
+        offset = 0.0
+        for before, after in zip(self.nets[:index], self.nets[1:index + 1]):
+            offset += TRACK_PITCH + SPACED_GAP * len({before, after} & self.spaced)
+        return offset
+
     def track(self, net):
-        index = self.nets.index(net)
+        offset = self.offset(self.nets.index(net))
         if self.upward:
-            return self.base + index * TRACK_PITCH
-        return self.base - TRACK - index * TRACK_PITCH
+            return self.base + offset
+        return self.base - TRACK - offset
 
     @property
     def height(self):
-        return len(self.nets) * TRACK_PITCH
+        return self.offset(len(self.nets) - 1) + TRACK_PITCH if self.nets else 0.0
 
 
 class Floorplan:
-    def __init__(self, cell, ports, devices, rows, place):
+    def __init__(self, cell, ports, devices, rows, place, spaced=()):
         self.cell, self.ports, self.devices = cell, ports, devices
         self.rows, self.place = rows, place
+        self.spaced = set(spaced)
         self.canvas = Canvas()
         self.channels = []
         self.obstacles = []
-        self.nwell = []
-        self.nwell_rows = []
+        self.wells = []
 
     # rows of transistors
 
     def row_items(self, name, kind):
-        rail = "vss" if kind == "n" else "vdd"
+        """Taps and islands along a row. Each run of groups on one bulk net is a well of its own, closed by taps."""
         groups = {}
         for device in self.devices:
             row, group = self.place[device.name]
             if row == name:
                 groups.setdefault(group, []).append(device)
         order = [group for group in dict.fromkeys(g for r, g in self.place.values() if r == name) if group in groups]
-        items, run = [Tap()], 0.0
+        items, run, well = [], 0.0, None
         for group in order:
-            for island in group_islands(group, groups[group], rail):
-                for piece in split_long(island, rail):
+            bulks = sorted({device.bulk for device in groups[group]})
+            if len(bulks) > 1:
+                raise LayoutError(f"{self.cell}: group {group} mixes the bulk nets {', '.join(bulks)}; "
+                                  "put each bulk net in a group of its own")
+            bulk = bulks[0]
+            if bulk != well:
+                if well is not None:
+                    items.append(Tap(well))
+                items.append(Tap(bulk))
+                well, run = bulk, 0.0
+            for island in group_islands(group, groups[group], bulk):
+                for piece in split_long(island, bulk):
                     if run + piece.width > TAP_RUN and not isinstance(items[-1], Tap):
-                        items.append(Tap())
+                        items.append(Tap(bulk))
                         run = 0.0
                     items.append(piece)
                     run += piece.width + ISLAND_GAP
-        items.append(Tap())
+        rail = "vss" if kind == "n" else "vdd"
+        items.append(Tap(well or rail))
+        if len(items) == 1:
+            items.insert(0, Tap(rail))
         return items
 
     def mos_row(self, name, kind, y0, x0):
-        rail = "vss" if kind == "n" else "vdd"
+        """Draws one row of transistors with its two channels, and returns its top and its wells."""
         items = self.row_items(name, kind)
         height = max(item.height for item in items if isinstance(item, Island))
         tap_height = max(height, TAP_MIN_HEIGHT)
@@ -409,34 +464,39 @@ class Floorplan:
         for item, at in zip(items, places):
             if isinstance(item, Tap):
                 self.draw_tap(kind, at, y0, tap_height)
-                columns.append((rail, at + TAP_WIDTH / 2, y0, tap_height))
+                columns.append((item.net, at + TAP_WIDTH / 2, y0, tap_height))
             else:
                 cols, segs = self.draw_island(item, kind, at, y0)
                 columns += cols
                 segments += segs
+        wells = []
         if kind == "p":
             self.draw_psd(items, places, y0, height)
-            self.nwell.append((x0 - NWELL_ENCLOSURE, y0 - NWELL_ENCLOSURE, x + NWELL_ENCLOSURE, y0 + tap_height + NWELL_ENCLOSURE))
+            wells = [(net, (left - NWELL_ENCLOSURE, y0 - NWELL_ENCLOSURE, right + NWELL_ENCLOSURE, y0 + tap_height + NWELL_ENCLOSURE))
+                     for net, left, right in well_spans(items, places)]
 
-        below = Channel(upward=False, base=y0 - POLY_END - CHANNEL_MARGIN)
+        below = Channel(upward=False, base=y0 - POLY_END - COLUMN_MARGIN, spaced=self.spaced)
         for net, cx, _, _ in columns:
             below.add(net, cx)
-        above = Channel(upward=True, base=y0 + height + POLY_END + POLY_BAR + CHANNEL_MARGIN)
+        above = Channel(upward=True, base=y0 + height + POLY_END + POLY_BAR + CHANNEL_MARGIN, spaced=self.spaced)
         for net, cx, _, _ in segments:
             above.add(net, cx)
 
+        # diffusion columns as narrow as the contacts, widened only at their Via1
         for net, cx, bottom, h in columns:
-            track = below.track(net)
+            middle = below.track(net) + TRACK / 2
             offsets = contact_row(h)
             top = bottom + offsets[-1] + CNT + 0.05
-            self.canvas.box(METAL[1], cx - COLUMN / 2, track + (TRACK - VIA_SIZE) / 2 - 0.05, cx + COLUMN / 2, top)
-            self.canvas.square(VIA[1], cx, track + TRACK / 2, VIA_SIZE)
+            pad = VIA_SIZE / 2 + VIA1_ENDCAP
+            self.canvas.box(METAL[1], cx - CNT / 2, middle - pad, cx + CNT / 2, top)
+            self.canvas.box(METAL[1], cx - COLUMN / 2, middle - pad, cx + COLUMN / 2, middle + pad)
+            self.canvas.square(VIA[1], cx, middle, VIA_SIZE)
         for net, cx, bar_bottom, _ in segments:
             track = above.track(net)
             self.canvas.box(METAL[1], cx - COLUMN / 2, bar_bottom, cx + COLUMN / 2, track + (TRACK + VIA_SIZE) / 2 + 0.05)
             self.canvas.square(VIA[1], cx, track + TRACK / 2, VIA_SIZE)
         self.channels += [below, above]
-        return above.base + above.height
+        return above.base + above.height, wells
 
     def draw_island(self, island, kind, x, y0):
         h = island.height
@@ -488,7 +548,7 @@ class Floorplan:
     def draw_psd(self, items, places, y0, height):
         """One pSD box over every run of PMOS islands between two taps."""
         run = []
-        for item, at in zip(items + [Tap()], places + [None]):
+        for item, at in zip(items + [Tap(None)], places + [None]):
             if isinstance(item, Tap):
                 if run:
                     self.canvas.box(PSD, run[0] - PSD_ENCLOSURE, y0 - PSD_GATE, run[-1] + PSD_ENCLOSURE, y0 + height + PSD_GATE)
@@ -501,7 +561,7 @@ class Floorplan:
     def cap_row(self, name, y0, x0):
         members = self.cap_members(name)
         drop = 4.2
-        channel = Channel(upward=False, base=y0 - CHANNEL_MARGIN)
+        channel = Channel(upward=False, base=y0 - CHANNEL_MARGIN, spaced=self.spaced)
         x = x0
         stubs = []
         top = y0
@@ -577,8 +637,9 @@ class Floorplan:
                 high = low + 2.0
             xs = [x for channel in channels for x in channel.anchors[net]]
             wanted = sum(xs) / len(xs)
-            x = self.free_x(wanted, low, high, trunks)
-            trunks.append((x - TRUNK / 2, x + TRUNK / 2, low, high))
+            spaced = net in self.spaced
+            x = self.free_x(wanted, low, high, trunks, spaced)
+            trunks.append((x - TRUNK / 2, x + TRUNK / 2, low, high, spaced))
             self.canvas.box(METAL[3], x - TRUNK / 2, low, x + TRUNK / 2, high)
             for channel in channels:
                 y = channel.track(net)
@@ -596,12 +657,17 @@ class Floorplan:
                     x0, x1 = (x0 + x1) / 2 - 0.3, (x0 + x1) / 2 + 0.3
                 self.canvas.box(METAL[2], x0, y, x1, y + TRACK)
 
-    def free_x(self, wanted, low, high, trunks):
+    def free_x(self, wanted, low, high, trunks, spaced=False):
         base = round(wanted / TRUNK_PITCH) * TRUNK_PITCH
+        others = trunks + [box + (False,) for box in self.obstacles]
         for step in range(2000):
             x = base + (step + 1) // 2 * TRUNK_PITCH * (1 if step % 2 else -1)
-            blocked = any(x - TRUNK / 2 < x1 + 0.3 and x + TRUNK / 2 > x0 - 0.3 and low < y1 + 0.3 and high > y0 - 0.3
-                          for x0, x1, y0, y1 in trunks + self.obstacles)
+            blocked = False
+            for x0, x1, y0, y1, other_spaced in others:
+                clearance = TRUNK_CLEARANCE + SPACED_GAP * (spaced + other_spaced)
+                if x - TRUNK / 2 < x1 + clearance and x + TRUNK / 2 > x0 - clearance and low < y1 + clearance and high > y0 - clearance:
+                    blocked = True
+                    break
             if not blocked:
                 return x
         raise LayoutError(f"{self.cell}: no room for a trunk near x = {wanted:.2f}")
@@ -616,33 +682,88 @@ class Floorplan:
             return sum(device.w + 2 * MIM_PLATE + CAP_GAP for device in self.cap_members(name)) - CAP_GAP
         return item_places(self.row_items(name, kind), 0.0)[1]
 
+    def well_room(self, lower, items, x0, y0):
+        """Height to add below a PMOS row so that its wells clear the other nets' wells of the row below."""
+        places, _ = item_places(items, x0)
+        need = 0.0
+        for net, left, right in well_spans(items, places):
+            for other, (wx0, _, wx1, wy1) in lower:
+                apart = max(wx0 - (right + NWELL_ENCLOSURE), (left - NWELL_ENCLOSURE) - wx1)
+                if other != net and apart < NWELL_SPACE_OTHER:
+                    need = max(need, NWELL_SPACE_OTHER - (y0 - NWELL_ENCLOSURE - wy1))
+        return math.ceil(need / GRID) * GRID if need > 0 else 0.0
+
+    def draw_wells(self):
+        """Draws every well, joins those of one net in neighbouring rows, and checks the spacing of the others."""
+        boxes = [(net, box) for _, net, box in self.wells]
+        for index, net, lower in self.wells:
+            for following, other, upper in self.wells:
+                if following != index + 1 or other != net:
+                    continue
+                x0, x1 = max(lower[0], upper[0]), min(lower[2], upper[2])
+                if x1 - x0 >= NWELL_MIN_WIDTH:
+                    boxes.append((net, (x0, lower[3] - GRID, x1, upper[1] + GRID)))
+        for net, box in boxes:
+            self.canvas.box(NWELL, *box)
+        for first, (net, a) in enumerate(boxes):
+            for other, b in boxes[first + 1:]:
+                if other == net:
+                    continue
+                dx = max(0.0, b[0] - a[2], a[0] - b[2])
+                dy = max(0.0, b[1] - a[3], a[1] - b[3])
+                if math.hypot(dx, dy) < NWELL_SPACE_OTHER - 1e-6:
+                    raise LayoutError(f"{self.cell}: the wells on {net} and {other} are {math.hypot(dx, dy):.2f} um "
+                                      f"apart, under the {NWELL_SPACE_OTHER} um that wells on different nets need")
+
     def build(self):
         widths = {name: self.row_width(name, kind) for name, kind in self.rows}
         widest = max(widths.values())
         y = 0.0
+        lower = []
         for index, (name, kind) in enumerate(self.rows):
             x0 = snap((widest - widths[name]) / 2)
             margin = CHANNEL_MARGIN if index else 0.0
             if kind == "c":
-                nets = {net for device in self.cap_members(name) for net in device.nets}
-                start = y + len(nets) * TRACK_PITCH + CHANNEL_MARGIN + margin
+                channel = Channel(spaced=self.spaced)
+                for device in self.cap_members(name):
+                    plus, minus = device.nets
+                    channel.add(minus, 0.0)
+                    channel.add(plus, 0.0)
+                start = y + channel.height + CHANNEL_MARGIN + margin
                 top = self.cap_row(name, start, x0)
+                lower = []
             else:
                 items = self.row_items(name, kind)
-                nets = {net for item in items if isinstance(item, Island) for net in item.nets}
-                depth = POLY_END + CHANNEL_MARGIN + TRACK_PITCH * len(nets | {"vss" if kind == "n" else "vdd"})
-                top = self.mos_row(name, kind, y + depth + margin, x0)
+                below = Channel(spaced=self.spaced)
+                for item in items:
+                    for net in item.nets:
+                        below.add(net, 0.0)
+                y0 = y + POLY_END + COLUMN_MARGIN + below.height + margin
                 if kind == "p":
-                    self.nwell_rows.append((index, self.nwell[-1]))
+                    y0 += self.well_room(lower, items, x0, y0)
+                top, wells = self.mos_row(name, kind, y0, x0)
+                self.wells += [(index, net, box) for net, box in wells]
+                lower = wells
             y = top
-        # one well across neighbouring PMOS rows
-        for box in self.nwell:
-            self.canvas.box(NWELL, *box)
-        for (index, lower), (following, upper) in zip(self.nwell_rows, self.nwell_rows[1:]):
-            if following == index + 1:
-                self.canvas.box(NWELL, max(lower[0], upper[0]), lower[3] - GRID, min(lower[2], upper[2]), upper[1] + GRID)
+        self.draw_wells()
         self.route()
         return self.canvas.cell(self.cell)
+
+
+def well_spans(items, places):
+    """Bulk net, left and right edge of each run of taps and islands that shares a well."""
+    spans, net, left, right = [], None, 0.0, 0.0
+    for item, at in zip(items, places):
+        if not isinstance(item, Tap):
+            continue
+        if item.net != net:
+            if net is not None:
+                spans.append((net, left, right))
+            net, left = item.net, at
+        right = at + TAP_WIDTH
+    if net is not None:
+        spans.append((net, left, right))
+    return spans
 
 
 def item_places(items, x0):
@@ -650,18 +771,23 @@ def item_places(items, x0):
     places, x = [], x0
     for index, item in enumerate(items):
         if index:
-            gap = TAP_GAP if isinstance(item, Tap) or isinstance(items[index - 1], Tap) else ISLAND_GAP
-            x += gap
+            before = items[index - 1]
+            if isinstance(item, Tap) and isinstance(before, Tap) and item.net != before.net:
+                x += NWELL_SPACE_OTHER + 2 * NWELL_ENCLOSURE
+            elif isinstance(item, Tap) or isinstance(before, Tap):
+                x += TAP_GAP
+            else:
+                x += ISLAND_GAP
         places.append(x)
         x += TAP_WIDTH if isinstance(item, Tap) else item.width
     return places, x
 
 
 def draw(cell, spice_dir):
-    file, rows, place = CELLS[cell]
+    file, rows, place, spaced = CELLS[cell]
     ports, devices = read_netlist(spice_dir / file, cell)
-    check_table(cell, devices, rows, place)
-    return Floorplan(cell, ports, devices, rows, place).build()
+    place = resolve_table(cell, devices, rows, place)
+    return Floorplan(cell, ports, devices, rows, place, spaced).build()
 
 
 def main():

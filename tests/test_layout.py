@@ -4,7 +4,7 @@ from pathlib import Path
 
 import pytest
 
-pytest.importorskip("gdstk")
+gdstk = pytest.importorskip("gdstk")
 
 ROOT = Path(__file__).resolve().parents[1]
 
@@ -73,3 +73,71 @@ def test_missing_subcircuit_stops(tmp_path):
     folder = copy_netlists(tmp_path, lambda text: text.replace("tusvin_ota", "nokit_ota"))
     with pytest.raises(core.LayoutError, match="no subcircuit tusvin_ota"):
         core.draw("tusvin_ota", folder)
+
+
+def build(folder):
+    file, rows, place, spaced = core.CELLS["tusvin_ota"]
+    ports, devices = core.read_netlist(folder / file, "tusvin_ota")
+    plan = core.Floorplan("tusvin_ota", ports, devices, rows, core.resolve_table("tusvin_ota", devices, rows, place), spaced)
+    return plan, plan.build()
+
+
+def own_wells(text):
+    text = text.replace("xcpp outp gcpp foldp vdd sg13_lv_pmos", "xcpp outp gcpp foldp foldp sg13_lv_pmos")
+    return text.replace("xcpn outn gcpn foldn vdd sg13_lv_pmos", "xcpn outn gcpn foldn foldn sg13_lv_pmos")
+
+
+def test_pmos_on_another_bulk_gets_its_own_tied_well(tmp_path):
+    plan, cell = build(copy_netlists(tmp_path, own_wells))
+    taps = [item.net for item in plan.row_items("pcasc", "p") if isinstance(item, core.Tap)]
+    assert taps == ["foldp", "foldp", "foldn", "foldn", "vdd", "vdd"]
+
+    wells = [polygon for polygon in cell.polygons if (polygon.layer, polygon.datatype) == core.NWELL]
+    merged = gdstk.boolean(wells, [], "or")
+    assert len(merged) == 3
+    grown = [gdstk.offset(polygon, core.NWELL_SPACE_OTHER / 2 - 0.001) for polygon in merged]
+    for index, first in enumerate(grown):
+        for second in grown[index + 1:]:
+            assert not gdstk.boolean(first, second, "and")
+
+    nets = {net for _, net, _ in plan.wells}
+    assert nets == {"vdd", "foldp", "foldn"}
+
+
+def test_nmos_off_vss_stops(tmp_path):
+    folder = copy_netlists(tmp_path, lambda text: text.replace("xmt tail vbn vss vss", "xmt tail vbn vss tail"))
+    with pytest.raises(core.LayoutError, match="xmt has its bulk on tail"):
+        core.draw("tusvin_ota", folder)
+
+
+def test_group_with_two_bulk_nets_stops(tmp_path):
+    folder = copy_netlists(tmp_path, lambda text: text.replace("xlapp gcpp vbpc vdd vdd", "xlapp gcpp vbpc vdd gcpp"))
+    with pytest.raises(core.LayoutError, match="group lap mixes the bulk nets"):
+        core.draw("tusvin_ota", folder)
+
+
+def test_table_takes_either_name_of_the_top_sources(tmp_path):
+    folder = copy_netlists(tmp_path, lambda text: text.replace("xtp75p ", "xtpbp ").replace("xtp75n ", "xtpbn "))
+    labels = {label.text for label in core.draw("tusvin_ota", folder).labels}
+    assert "outp" in labels
+
+
+def test_both_names_of_one_instance_stop(tmp_path):
+    extra = "xtpbp foldp vbp vdd vdd sg13_lv_pmos w=9.1u l=0.3u\n.ends tusvin_ota"
+    folder = copy_netlists(tmp_path, lambda text: text.replace(".ends tusvin_ota", extra))
+    with pytest.raises(core.LayoutError, match="xtp75p and xtpbp"):
+        core.draw("tusvin_ota", folder)
+
+
+def test_missing_renamed_instance_names_both(tmp_path):
+    folder = copy_netlists(tmp_path, lambda text: re.sub(r"(?m)^xtp75n .*\n", "", text))
+    with pytest.raises(core.LayoutError, match="xtp75n or xtpbn, which the netlist lacks"):
+        core.draw("tusvin_ota", folder)
+
+
+def test_spaced_nets_get_wider_gaps():
+    channel = core.Channel(nets=["vdd", "foldp", "foldn", "vbp"], spaced={"foldp", "foldn"})
+    pitch, gap = core.TRACK_PITCH, core.SPACED_GAP
+    assert channel.track("foldp") == pytest.approx(pitch + gap)
+    assert channel.track("foldn") == pytest.approx(2 * pitch + 3 * gap)
+    assert channel.track("vbp") == pytest.approx(3 * pitch + 4 * gap)
