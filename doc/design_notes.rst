@@ -168,3 +168,29 @@ drc,lvs`` on the GDS that ``make layout`` writes.
   dc_gain. The probes need a schematic-only bench of their own (``signoff
   sim ... --schematic``) before the gain row can be judged on the layout.
   This is not fixed in the drawn core.
+
+Wells, track levels and wiring of the folding nodes
+---------------------------------------------------
+
+Figures in this section come from ``signoff run signoff/core.toml --only
+drc,lvs,pex`` and ``signoff extract``, on extracted layout.
+
+- A first pex figure of the unchanged OTA read 574.6 fF instead of 585 fF.
+  The run had judged a GDS that a trial of the generator had left in
+  ``build/gds``, because signoff takes whatever lies at the layout path. We
+  now write trial layouts to their own folder with their own configuration
+  and run ``make layout`` before every run on ``signoff/core.toml``.
+- The netlists of the faster sizing still carry the wire load capacitors
+  (cwop, cwon, cwfp, cwfn, cwip, cwin, and cwfb in the CMFB), so the
+  generator stopped with "cwop is not a kit device". The trial copy had them
+  removed. They have to leave those files before the files replace the drawn
+  ones, because extraction now gives those loads.
+- Spreading every track to a 1.2 um pitch took only 12 fF off foldp. Most of
+  the folding node's wiring is in the devices' own columns, and in columns
+  of neighbouring nets that run side by side down to a deep track. Shared
+  track levels cut that second part (outn from 46.5 fF to 40.3 fF), and the
+  p and n halves now match within 2.4 fF.
+- The first version of shared levels stopped on foldn, whose trunk had to
+  land inside two track stretches that do not overlap. A net that finds no
+  room now gets a level of its own in the channel where its track is
+  shortest, and the cell is drawn again.

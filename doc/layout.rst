@@ -25,6 +25,12 @@ the table lacks, when the table names one that the netlist lacks, or when the
 netlist holds anything but sg13_lv_nmos, sg13_lv_pmos and cap_cmim (the wire
 load estimates had to leave the netlists for that reason).
 
+A table key may give more than one name for the same instance, split by
+``|``. The top sources are listed as ``xtp75p|xtpbp`` and ``xtp75n|xtpbn``,
+so the table takes the present netlist and the renamed one of the faster
+sizing alike. The netlist must use exactly one of the names. With neither,
+the error names both (``xtp75n or xtpbn, which the netlist lacks``).
+
 A new device therefore needs one line in the table. A new row needs one
 line in the row list, with its type: ``n``, ``p`` or ``c`` for MIM units.
 
@@ -38,7 +44,7 @@ pair       n     xm1a/xm1b with dummies, xrapp/xrapn
 sink       n     xsnp/xsnn
 ncasc      n     xcnp, xcnn
 pcasc      p     xcpp, xcpn, xranp/xrann
-top        p     xtp75p/xtp75n, xtpcp/xtpcn
+top        p     xtp75p/xtp75n (or xtpbp/xtpbn), xtpcp/xtpcn
 pload      p     xlapp/xlapn
 =========  ====  =============================================
 
@@ -68,42 +74,99 @@ Ties and wells
 
 Every row starts and ends with a tie column, and another is inserted before
 the run of diffusion since the last tie would pass 18 um. Long devices are cut
-into islands at a source column on the rail for that. NMOS rows get ptap ties
-(Activ and pSD) on vss, PMOS rows ntap ties on vdd, and one NWell covers the
-PMOS rows. The kit's LU.b check (20 um to a tie) passes with this rule.
+into islands at a source column on the well's net for that. NMOS rows get
+ptap ties (Activ and pSD) on vss. The kit's LU.b check (20 um to a tie) passes
+with this rule.
+
+The bulk of each PMOS comes from the netlist. Groups are taken in table order,
+and each run of groups on one bulk net gets a well of its own, with ntap
+columns on that net at both ends. A PMOS cascode whose bulk is its source
+(``xcpp ... foldp foldp``) therefore sits in a foldp well, tied to foldp. Two
+wells on different nets are kept 1.8 um apart (NW.b1 of the kit's DRC deck,
+the minimum p-well width between n-wells of different nets). In a row this is
+a wider gap between the two tie columns, and between rows the upper row is
+moved up when its channels do not already give the room. Wells of the same
+net in neighbouring rows are joined across the channels. The script checks
+the spacing of every pair of wells again before it writes the cell.
+
+Two cases stop the script. An NMOS with a bulk other than vss would need an
+isolated p-well, which is not drawn, because every NMOS sits in the common
+substrate. A group whose devices have different bulk nets cannot share a well,
+so each bulk net needs a group of its own.
 
 Wiring
 ------
 
-Below each row runs a channel of horizontal Metal2 tracks, one for each
-source or drain net of the row, and the Metal1 columns of the diffusion drop
-onto their own track through one Via1. Above the row a second channel carries
-the gate nets; each gate bar (poly with contacts and a Metal1 strap) reaches
-its track through one Metal1 stub. A net that appears in more than one channel,
-and every port, gets a vertical Metal3 trunk with one Via2 on each of its
-tracks. The port's label sits on the top end of its trunk. All Metal1 to Metal3
-lines are at most 0.3 um wide, so the wide-line spacing rules never apply. The
-MIM units' plates come down to their channel through Metal4 stubs (the top
-plate through TopMetal1, TopVia1 and a Metal5 island).
+Below each row runs a channel of horizontal Metal2 tracks for the source and
+drain nets of the row, and the Metal1 columns of the diffusion drop onto their
+own track through one Via1. The columns are as wide as the contacts (0.16 um,
+as in the kit's MOS generator) and widen to 0.21 um only at the Via1. Above
+the row a second channel carries the gate nets. Each gate bar (poly with
+contacts and a Metal1 strap) reaches its track through one Metal1 stub. A net
+that appears in more than one channel, and every port, gets a vertical Metal3
+trunk with one Via2 on each of its tracks. The port's label sits on the top
+end of its trunk. All Metal1 to Metal3 lines are at most 0.3 um wide, so the
+wide-line spacing rules never apply. The MIM units' plates come down to their
+channel through Metal4 stubs (the top plate through TopMetal1, TopVia1 and a
+Metal5 island).
+
+A track only spans the columns that drop onto it, so nets that lie apart
+along the row can share one level of the channel. Tracks are put on the
+lowest level where they stay 0.3 um clear of the tracks already there, in the
+order in which their columns appear. In the row of PMOS cascodes, for
+example, foldp and foldn share the first level under vdd and outp and outn
+the second, so both halves come down equally far. The trunk of a net on a
+shared level must land inside the net's own track, because a longer track
+would run into its neighbour. When no such place is free, the net gets a
+level of its own in the channel where its track is shortest, and the cell is
+drawn again. The OTA takes eleven such steps.
+
+The nets whose wiring sets the OTA's speed (foldp, foldn, outp and outn,
+listed in ``OTA_SPACED``) get 0.6 um more on each side of their tracks and
+trunks, which takes the gap to a neighbour from 0.3 um to 0.9 um, or 1.5 um
+between two of them.
 
 Results
 -------
 
-Run on 2026-12-25 with ``signoff run signoff/core.toml`` (whole, which ended
-SIGNOFF OPEN on the gain row below). Wiring is the total capacitance that
-Magic extracts between nets, figure CELL.wiring_fF of the pex check.
+Run on 2026-12-25 with ``signoff run signoff/core.toml --only drc,lvs,pex -j
+2`` on the GDS that ``make layout`` writes. Wiring is the total capacitance
+that Magic extracts between nets, figure CELL.wiring_fF of the pex check.
+The gain row is not part of this run.
 
 ===========  ================  =====  =====  ===========
 Cell         Size (um)         DRC    LVS    Wiring (fF)
 ===========  ================  =====  =====  ===========
-tusvin_ota   64.56 x 116.66    clean  match  585
-tusvin_cmfb  35.80 x 36.42     clean  match  65
+tusvin_ota   64.56 x 118.41    clean  match  555
+tusvin_cmfb  35.80 x 35.72     clean  match  62
 ===========  ================  =====  =====  ===========
 
-The folding nodes carry the most wiring, 111 fF (foldp) and 102 fF (foldn)
-summed over every neighbour, 45 fF of it to vdd between the interleaved
-source and drain columns of the top sources. The schematic's old estimate was
-15 fF.
+The OTA's wiring per net, summed over every neighbour from the C lines of the
+extracted netlist. The first column is the generator before the narrow
+columns, the shared levels and the spaced nets (wiring 585 fF in all).
+
+=======  ===========  ========
+Net      Before (fF)  Now (fF)
+=======  ===========  ========
+foldp    111.2        87.1
+foldn    101.9        89.5
+outp     41.7         39.5
+outn     45.6         40.3
+=======  ===========  ========
+
+What is left on the folding nodes is mostly in the devices' own columns.
+About 36 fF of each goes to vdd, most of it between the drain and source
+columns of the top sources (each drain column sits between two vdd columns
+over a 9.1 um finger), and about 14 fF to the output between the source and
+drain columns of the PMOS cascode. Only fewer or wider fingers take these
+down. Wider gaps than 0.6 um did not help, because the trunks grow longer and
+the fringe to the substrate takes over.
 
 The same DRC and LVS pass on a copy of the netlists with every OTA width
-scaled by 1.25 (the OTA then measures 64.56 x 134.38 um).
+scaled by 1.25 (the OTA then measures 64.56 x 136.13 um), and on a copy of
+a faster sizing still in progress, which renames the top sources to xtpbp and
+xtpbn and puts each PMOS cascode in a well on its source (67.52 x 111.57 um,
+wiring 495 fF, foldp 85.2 fF, foldn 88.4 fF, outp 28.5 fF, outn 29.6 fF).
+Note that a well on foldp adds its junction to the substrate (159 um2 and
+51 um of edge for each cascode), which neither the schematic nor the
+extracted netlist holds.

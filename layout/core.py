@@ -44,6 +44,8 @@ TRACK_PITCH = 0.60
 TRUNK = 0.30
 TRUNK_PITCH = 0.60
 TRUNK_CLEARANCE = 0.30
+TRACK_END = 0.30
+TRACK_END_GAP = 0.30
 VIA1_ENDCAP = 0.05
 
 # extra room on each side of a track or trunk whose net must stay light
@@ -76,6 +78,14 @@ CAP_GAP = 1.00
 
 class LayoutError(Exception):
     pass
+
+
+class Crowded(Exception):
+    """A trunk found no room inside the stretch of a track that shares its level."""
+
+    def __init__(self, net, key):
+        super().__init__(net, key)
+        self.net, self.key = net, key
 
 
 # placement tables: rows bottom up, then every instance with its row and group;
@@ -380,40 +390,80 @@ def split_long(island, rail):
 
 @dataclass
 class Channel:
-    """Horizontal Metal2 tracks, one for each net, with the x places that drop onto them."""
+    """Horizontal Metal2 tracks with the x places that drop onto them.
+
+    In a shared channel, nets whose tracks lie apart along the channel are put on one level, so that
+    the columns of every group come down only as far as their own tracks."""
     nets: list = field(default_factory=list)
     base: float = 0.0
     upward: bool = True
     spaced: set = field(default_factory=set)
+    share: bool = False
+    alone: set = field(default_factory=set)
+    key: tuple = None
     anchors: dict = field(default_factory=dict)
+    plan: tuple = field(default=None, repr=False)
 
     def add(self, net, x):
         if net not in self.nets:
             self.nets.append(net)
         self.anchors.setdefault(net, []).append(x)
 
+    def levels(self):
+        """Nets of each level, and the level and stretch of each net, fixed at the first call."""
+        if self.plan is None:
+            levels, level_of, stretch = [], {}, {}
+            for net in self.nets:
+                xs = self.anchors.get(net, [0.0])
+                stretch[net] = (min(xs), max(xs))
+                low, high = min(xs) - TRACK_END, max(xs) + TRACK_END
+                index = len(levels)
+                if self.share and net not in self.alone:
+                    for number, level in enumerate(levels):
+                        if level["alone"]:
+                            continue
+                        if all(low >= b + TRACK_END_GAP or high <= a - TRACK_END_GAP for a, b in level["spans"]):
+                            index = number
+                            break
+                if index == len(levels):
+                    levels.append({"nets": [], "spans": [], "alone": not self.share or net in self.alone})
+                levels[index]["nets"].append(net)
+                levels[index]["spans"].append((low, high))
+                level_of[net] = index
+            self.plan = ([level["nets"] for level in levels], level_of, stretch)
+        return self.plan
+
     def offset(self, index):
+        levels = self.levels()[0]
         offset = 0.0
-        for before, after in zip(self.nets[:index], self.nets[1:index + 1]):
-            offset += TRACK_PITCH + SPACED_GAP * len({before, after} & self.spaced)
+        for below, above in zip(levels[:index], levels[1:index + 1]):
+            offset += TRACK_PITCH + SPACED_GAP * (bool(set(below) & self.spaced) + bool(set(above) & self.spaced))
         return offset
 
     def track(self, net):
-        offset = self.offset(self.nets.index(net))
+        offset = self.offset(self.levels()[1][net])
         if self.upward:
             return self.base + offset
         return self.base - TRACK - offset
 
+    def shared(self, net):
+        levels, level_of, _ = self.levels()
+        return len(levels[level_of[net]]) > 1
+
+    def stretch(self, net):
+        return self.levels()[2][net]
+
     @property
     def height(self):
-        return self.offset(len(self.nets) - 1) + TRACK_PITCH if self.nets else 0.0
+        return self.offset(len(self.levels()[0]) - 1) + TRACK_PITCH if self.nets else 0.0
 
 
 class Floorplan:
-    def __init__(self, cell, ports, devices, rows, place, spaced=()):
+    def __init__(self, cell, ports, devices, rows, place, spaced=(), alone=()):
         self.cell, self.ports, self.devices = cell, ports, devices
         self.rows, self.place = rows, place
         self.spaced = set(spaced)
+        self.alone = set(alone)
         self.canvas = Canvas()
         self.channels = []
         self.obstacles = []
@@ -475,10 +525,11 @@ class Floorplan:
             wells = [(net, (left - NWELL_ENCLOSURE, y0 - NWELL_ENCLOSURE, right + NWELL_ENCLOSURE, y0 + tap_height + NWELL_ENCLOSURE))
                      for net, left, right in well_spans(items, places)]
 
-        below = Channel(upward=False, base=y0 - POLY_END - COLUMN_MARGIN, spaced=self.spaced)
-        for net, cx, _, _ in columns:
-            below.add(net, cx)
-        above = Channel(upward=True, base=y0 + height + POLY_END + POLY_BAR + CHANNEL_MARGIN, spaced=self.spaced)
+        below = self.column_channel(name, items, places)
+        below.base = y0 - POLY_END - COLUMN_MARGIN
+        key = (name, "gates")
+        above = Channel(upward=True, base=y0 + height + POLY_END + POLY_BAR + CHANNEL_MARGIN, spaced=self.spaced,
+                        share=True, alone={net for where, net in self.alone if where == key}, key=key)
         for net, cx, _, _ in segments:
             above.add(net, cx)
 
@@ -497,6 +548,22 @@ class Floorplan:
             self.canvas.square(VIA[1], cx, track + TRACK / 2, VIA_SIZE)
         self.channels += [below, above]
         return above.base + above.height, wells
+
+    def column_channel(self, name, items, places):
+        """The channel below a row, with the place of every diffusion column along it."""
+        key = (name, "columns")
+        channel = Channel(upward=False, spaced=self.spaced, share=True,
+                          alone={net for where, net in self.alone if where == key}, key=key)
+        for item, at in zip(items, places):
+            if isinstance(item, Tap):
+                channel.add(item.net, at + TAP_WIDTH / 2)
+                continue
+            cx = at + CNT_ACTIV + CNT / 2
+            channel.add(item.fingers[0].left, cx)
+            for finger in item.fingers:
+                cx = cx + CNT / 2 + CNT_GATE + finger.length + CNT_GATE + CNT / 2
+                channel.add(finger.right, cx)
+        return channel
 
     def draw_island(self, island, kind, x, y0):
         h = island.height
@@ -638,7 +705,14 @@ class Floorplan:
             xs = [x for channel in channels for x in channel.anchors[net]]
             wanted = sum(xs) / len(xs)
             spaced = net in self.spaced
-            x = self.free_x(wanted, low, high, trunks, spaced)
+            # a track that shares its level must not grow toward its neighbours to meet the trunk
+            shared = [channel for channel in channels if channel.shared(net)]
+            left = max([channel.stretch(net)[0] for channel in shared], default=-math.inf)
+            right = min([channel.stretch(net)[1] for channel in shared], default=math.inf)
+            x = self.free_x(wanted, low, high, trunks, spaced, (left, right))
+            if x is None:
+                narrowest = min(shared, key=lambda channel: channel.stretch(net)[1] - channel.stretch(net)[0])
+                raise Crowded(net, narrowest.key)
             trunks.append((x - TRUNK / 2, x + TRUNK / 2, low, high, spaced))
             self.canvas.box(METAL[3], x - TRUNK / 2, low, x + TRUNK / 2, high)
             for channel in channels:
@@ -657,11 +731,14 @@ class Floorplan:
                     x0, x1 = (x0 + x1) / 2 - 0.3, (x0 + x1) / 2 + 0.3
                 self.canvas.box(METAL[2], x0, y, x1, y + TRACK)
 
-    def free_x(self, wanted, low, high, trunks, spaced=False):
+    def free_x(self, wanted, low, high, trunks, spaced=False, bounds=(-math.inf, math.inf)):
         base = round(wanted / TRUNK_PITCH) * TRUNK_PITCH
         others = trunks + [box + (False,) for box in self.obstacles]
+        bounded = math.isfinite(bounds[0]) or math.isfinite(bounds[1])
         for step in range(2000):
             x = base + (step + 1) // 2 * TRUNK_PITCH * (1 if step % 2 else -1)
+            if not bounds[0] - 1e-9 <= x <= bounds[1] + 1e-9:
+                continue
             blocked = False
             for x0, x1, y0, y1, other_spaced in others:
                 clearance = TRUNK_CLEARANCE + SPACED_GAP * (spaced + other_spaced)
@@ -670,6 +747,8 @@ class Floorplan:
                     break
             if not blocked:
                 return x
+        if bounded:
+            return None
         raise LayoutError(f"{self.cell}: no room for a trunk near x = {wanted:.2f}")
 
     def cap_members(self, name):
@@ -734,10 +813,7 @@ class Floorplan:
                 lower = []
             else:
                 items = self.row_items(name, kind)
-                below = Channel(spaced=self.spaced)
-                for item in items:
-                    for net in item.nets:
-                        below.add(net, 0.0)
+                below = self.column_channel(name, items, item_places(items, x0)[0])
                 y0 = y + POLY_END + COLUMN_MARGIN + below.height + margin
                 if kind == "p":
                     y0 += self.well_room(lower, items, x0, y0)
@@ -783,11 +859,26 @@ def item_places(items, x0):
     return places, x
 
 
-def draw(cell, spice_dir):
+def plan(cell, spice_dir):
+    """The built floorplan of a cell and its GDS cell."""
     file, rows, place, spaced = CELLS[cell]
     ports, devices = read_netlist(spice_dir / file, cell)
     place = resolve_table(cell, devices, rows, place)
-    return Floorplan(cell, ports, devices, rows, place, spaced).build()
+    # a net whose trunk found no room on a shared level gets a level of its own there, and the cell is drawn again
+    alone = set()
+    for _ in range(8 * len(devices) + 1):
+        floorplan = Floorplan(cell, ports, devices, rows, place, spaced, alone)
+        try:
+            return floorplan, floorplan.build()
+        except Crowded as crowded:
+            if (crowded.key, crowded.net) in alone:
+                break
+            alone.add((crowded.key, crowded.net))
+    raise LayoutError(f"{cell}: no room for the trunks of {', '.join(sorted({net for _, net in alone}))}")
+
+
+def draw(cell, spice_dir):
+    return plan(cell, spice_dir)[1]
 
 
 def main():

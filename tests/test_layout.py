@@ -75,20 +75,13 @@ def test_missing_subcircuit_stops(tmp_path):
         core.draw("tusvin_ota", folder)
 
 
-def build(folder):
-    file, rows, place, spaced = core.CELLS["tusvin_ota"]
-    ports, devices = core.read_netlist(folder / file, "tusvin_ota")
-    plan = core.Floorplan("tusvin_ota", ports, devices, rows, core.resolve_table("tusvin_ota", devices, rows, place), spaced)
-    return plan, plan.build()
-
-
 def own_wells(text):
     text = text.replace("xcpp outp gcpp foldp vdd sg13_lv_pmos", "xcpp outp gcpp foldp foldp sg13_lv_pmos")
     return text.replace("xcpn outn gcpn foldn vdd sg13_lv_pmos", "xcpn outn gcpn foldn foldn sg13_lv_pmos")
 
 
 def test_pmos_on_another_bulk_gets_its_own_tied_well(tmp_path):
-    plan, cell = build(copy_netlists(tmp_path, own_wells))
+    plan, cell = core.plan("tusvin_ota", copy_netlists(tmp_path, own_wells))
     taps = [item.net for item in plan.row_items("pcasc", "p") if isinstance(item, core.Tap)]
     assert taps == ["foldp", "foldp", "foldn", "foldn", "vdd", "vdd"]
 
@@ -141,3 +134,15 @@ def test_spaced_nets_get_wider_gaps():
     assert channel.track("foldp") == pytest.approx(pitch + gap)
     assert channel.track("foldn") == pytest.approx(2 * pitch + 3 * gap)
     assert channel.track("vbp") == pytest.approx(3 * pitch + 4 * gap)
+
+
+def test_tracks_apart_along_a_channel_share_a_level():
+    channel = core.Channel(share=True)
+    for net, x in [("vss", 0.0), ("vss", 20.0), ("outp", 2.0), ("outp", 8.0), ("outn", 12.0), ("outn", 18.0), ("xnp", 7.0)]:
+        channel.add(net, x)
+    assert channel.levels()[0] == [["vss"], ["outp", "outn"], ["xnp"]]
+    assert channel.track("outp") == channel.track("outn")
+    assert channel.shared("outp") and not channel.shared("xnp")
+
+    alone = core.Channel(share=True, alone={"outn"}, nets=list(channel.nets), anchors=dict(channel.anchors))
+    assert alone.levels()[0] == [["vss"], ["outp"], ["outn"], ["xnp"]]
