@@ -43,7 +43,7 @@ foreach dev xm1a xm1b xmt xcnp xcnn xsnp xsnn xrapp xrapn xlanp xlann
   let flicker_nv = flicker / $pin_gain * 1e9
   echo "pin_nv_$dev = $&part_nv (flicker $&flicker_nv)"
 end
-foreach dev xtp75p xtp75n xtpcp xtpcn xcpp xcpn xlapp xlapn xranp xrann
+foreach dev xtpbp xtpbn xtpcp xtpcn xcpp xcpn xlapp xlapn xranp xrann
   let part = onoise_n.xota.{$dev}.nsg13_lv_pmos
   let flicker = onoise_n.xota.{$dev}.nsg13_lv_pmos_flicker
   let ota_squared = ota_squared + part^2
@@ -51,6 +51,20 @@ foreach dev xtp75p xtp75n xtpcp xtpcn xcpp xcpn xlapp xlapn xranp xrann
   let flicker_nv = flicker / $pin_gain * 1e9
   echo "pin_nv_$dev = $&part_nv (flicker $&flicker_nv)"
 end
+
+* device groups at the OTA pins
+let group_pair = onoise_n.xota.xm1a.nsg13_lv_nmos^2 + onoise_n.xota.xm1b.nsg13_lv_nmos^2
+let group_tail = onoise_n.xota.xmt.nsg13_lv_nmos^2
+let group_sink = onoise_n.xota.xsnp.nsg13_lv_nmos^2 + onoise_n.xota.xsnn.nsg13_lv_nmos^2
+let group_cascode = onoise_n.xota.xcnp.nsg13_lv_nmos^2 + onoise_n.xota.xcnn.nsg13_lv_nmos^2 + onoise_n.xota.xcpp.nsg13_lv_pmos^2 + onoise_n.xota.xcpn.nsg13_lv_pmos^2
+let group_top = onoise_n.xota.xtpbp.nsg13_lv_pmos^2 + onoise_n.xota.xtpbn.nsg13_lv_pmos^2 + onoise_n.xota.xtpcp.nsg13_lv_pmos^2 + onoise_n.xota.xtpcn.nsg13_lv_pmos^2
+let group_amp_p = onoise_n.xota.xrapp.nsg13_lv_nmos^2 + onoise_n.xota.xrapn.nsg13_lv_nmos^2 + onoise_n.xota.xlapp.nsg13_lv_pmos^2 + onoise_n.xota.xlapn.nsg13_lv_pmos^2
+let group_amp_n = onoise_n.xota.xranp.nsg13_lv_pmos^2 + onoise_n.xota.xrann.nsg13_lv_pmos^2 + onoise_n.xota.xlanp.nsg13_lv_nmos^2 + onoise_n.xota.xlann.nsg13_lv_nmos^2
+foreach group pair tail top cascode sink amp_p amp_n
+  let group_nv = sqrt(group_{$group}) / $pin_gain * 1e9
+  echo "pin_nv_group_$group = $&group_nv"
+end
+
 let vn_1mhz_nv = total / $stage_gain * 1e9
 let ota_vn_1mhz_nv = sqrt(ota_squared) / $pin_gain * 1e9
 let ota_share_pct = ota_squared / total^2 * 100

@@ -9,7 +9,41 @@ setplot const
 op
 let idd_ua = -i(vdd) * 1e6
 echo "idd_ua = $&idd_ua"
-foreach dev xtp75p xtp75n xtpcp xtpcn
+
+* bias generator branches, each at the device that carries it
+foreach dev xmi2 xmi3 xmnd xmpas xrap xrbp xrpr xrs xmnb xrsn
+  let ids = abs(@n.xbias.{$dev}.nsg13_lv_nmos[ids]) * 1e6
+  echo "bias_ua_$dev = $&ids"
+end
+foreach dev xmi
+  let ids = abs(@n.xbias.{$dev}.nsg13_lv_nmos[ids]) * 1e6
+  echo "bias_ua_$dev = $&ids"
+end
+foreach dev xrw xran xdv1 xrns
+  let ids = abs(@n.xbias.{$dev}.nsg13_lv_pmos[ids]) * 1e6
+  echo "bias_ua_$dev = $&ids"
+end
+let xrps_ua = abs(@n.xbias.xrps.nsg13_lv_nmos[ids]) * 1e6
+echo "bias_ua_xrps = $&xrps_ua"
+
+* supply current of the bias generator with the reference, the regulating amplifiers' share of xrns taken out
+let ota_amp_n_ua = (abs(@n.xota.xranp.nsg13_lv_pmos[ids]) + abs(@n.xota.xrann.nsg13_lv_pmos[ids])) * 1e6
+let ota_amp_p_ua = (abs(@n.xota.xrapp.nsg13_lv_nmos[ids]) + abs(@n.xota.xrapn.nsg13_lv_nmos[ids])) * 1e6
+let bias_vdd_ua = 0
+foreach dev xmpl xmpd xmpn xmbpc xmpa xr0s xr75 xrc xrbl xdv1 xmnbs xrns
+  let bias_vdd_ua = bias_vdd_ua + abs(@n.xbias.{$dev}.nsg13_lv_pmos[ids]) * 1e6
+end
+let bias_vdd_ua = bias_vdd_ua + abs(@n.xbias.xrwn.nsg13_lv_nmos[ids]) * 1e6 - ota_amp_n_ua + abs(@n.xbias.xmi.nsg13_lv_nmos[ids]) * 1e6
+let ota_tail_ua = abs(@n.xota.xmt.nsg13_lv_nmos[ids]) * 1e6
+let ota_top_ua = (abs(@n.xota.xtpbp.nsg13_lv_pmos[ids]) + abs(@n.xota.xtpcp.nsg13_lv_pmos[ids])) * 1e6
+let ota_vcmfb_share_pct = abs(@n.xota.xtpcp.nsg13_lv_pmos[ids]) * 1e6 / ota_top_ua * 100
+echo "bias_total_ua = $&bias_vdd_ua"
+echo "ota_tail_ua = $&ota_tail_ua"
+echo "ota_top_ua = $&ota_top_ua"
+echo "ota_vcmfb_share_pct = $&ota_vcmfb_share_pct"
+echo "ota_amp_p_ua = $&ota_amp_p_ua"
+echo "ota_amp_n_ua = $&ota_amp_n_ua"
+foreach dev xtpbp xtpbn xtpcp xtpcn
   let ids = @n.xota.{$dev}.nsg13_lv_pmos[ids]
   let gds = @n.xota.{$dev}.nsg13_lv_pmos[gds]
   let vds = @n.xota.{$dev}.nsg13_lv_pmos[vds]
@@ -53,7 +87,7 @@ echo "dc_gain_db = $&dc_gain_db"
 .endc
 .include $ROOT/benches/full_output.inc
 .control
-foreach dev xtp75p xtp75n xtpcp xtpcn
+foreach dev xtpbp xtpbn xtpcp xtpcn
   let ids = @n.xota.{$dev}.nsg13_lv_pmos[ids]
   let gds = @n.xota.{$dev}.nsg13_lv_pmos[gds]
   let vds = @n.xota.{$dev}.nsg13_lv_pmos[vds]

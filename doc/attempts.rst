@@ -69,17 +69,168 @@ of reach for this architecture and power, and it stays printed as unmet.
 Settling and output common mode over corners
 --------------------------------------------
 
-Settling at 50 MS/s is met at tt and missed at ss_hot (2.3%) and ss_cold
-(0.65%), and the output common mode is met at tt and missed at ss_cold and
-ss_hot. These rows have not been attempted yet, because the corner work comes
-after this first cut. The figures are those of the ``signoff run`` named in
-the README.
+The attempts below ran in copies of the project with ``signoff sim
+signoff/tusvin.toml BENCH --corner CORNER --samples 0`` on 2026-12-25,
+mostly at tt and ss_hot, the corners that decide the rows. A dash means that
+the attempt was not run at that corner. The first line is the first cut from
+the CI run of d265f21, and the last line is the committed circuit, run at all
+four corners. The settling figures are the error at the end of the
+integration phase at 50 MS/s (settle.error_50_pct), the worst error over its
+last nanosecond (settle.error_50_window_pct) and the output common mode at
+the phase ends (settle.cm_error_mv).
 
-One lead for the settling rows comes from the probe bench. The PMOS-side
-regulating amplifier's loop crosses unity at 52 MHz at ss_hot and 62 MHz at
-tt, below the differential loop's crossover of 81 and 103 MHz. A regulating
-loop slower than the main loop leaves a pole-zero doublet near its own
-crossover, whose slow tail of a few nanoseconds would show as a settling
-error that no single-pole estimate predicts. This has not been simulated as a
-cause yet (probe bench, ``signoff sim signoff/tusvin.toml probe`` at each
-corner, schematic, 2026-12-25).
+.. list-table:: Settling at 50 MS/s (%), end of phase and worst over the last nanosecond
+   :header-rows: 1
+   :widths: 4 40 10 10 10 10 30
+
+   * - #
+     - change
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_cold
+     - other figures, and why it was or was not kept
+   * - 1
+     - First cut: 288 uA tail, tops 336 uA nominal (286 uA at ss_hot), cascodes
+       240/0.5 um and 192/0.8 um, 40 uA in each regulating amplifier.
+     - 0.159 (window 0.577)
+     - 0.646
+     - 2.33
+     - 0.119
+     - Slewing ends 5.8 ns after p2 starts at ss_hot. The tt figure is a zero
+       crossing of a +0.95% overshoot.
+   * - 2
+     - Budget targets: tail 26 fingers (331 uA at tt), sinks 22 fingers so
+       that the tops carry the tail plus 19%, 40% of the top on vcmfb,
+       cascodes 180/0.3 um and 96/0.5 um, NMOS-side amplifiers at 20 uA.
+     - 0.298 (window 0.465)
+     - \-
+     - 2.82 (window 3.41)
+     - \-
+     - Slewing 5.3 ns at ss_hot, loop crossover 97 MHz, gm_pole 343 MHz, but
+       dc_gain 54.2 dB at ss_hot against its 60 dB row. Not kept.
+   * - 3
+     - 2 with the tops' drain level at 0.14 V and the sinks' at 0.128 V,
+       PMOS cascode wells on their sources, NMOS-side amplifiers 17/0.8 um
+       with 6.4/2 um loads.
+     - \-
+     - \-
+     - 2.88 (window 3.07)
+     - \-
+     - dc_gain 60.3 dB, crossover 117.5 MHz, PMOS-side regulating loop
+       103 MHz, slewing 4.5 ns, but the loop at full output crosses at 34 MHz
+       with 4.9 dB of gain. Not kept.
+   * - 4
+     - 3 without the wells on the sources, sinks 18 fingers, the vcmfb part
+       100/0.2 um, C1 = C2 = 54 fF.
+     - 0.342 (window 0.546)
+     - \-
+     - 2.33 (window 2.46)
+     - \-
+     - dc_gain 61.4 dB at ss_hot. The same OTA as 2 with 22, 18 and 16 sink
+       fingers gave 2.82, 1.95 and 1.43% at ss_hot. Not kept: worse at tt
+       than the first cut.
+   * - 5
+     - 4 with 16 sink fingers, the sinks' level at 0.08 to 0.09 V, the tops'
+       at 0.14 to 0.15 V, and every amplifier replica at an eighth of an
+       amplifier to bring the bias generator near 100 uA.
+     - 0.374 (window 0.429)
+     - 0.352 (window 0.387)
+     - 0.411 (window 0.641)
+     - 0.204 (window 0.342)
+     - dc_gain 61.1 dB at ss_hot, but the regulating loops kept only 49 to
+       56 deg at tt (rows at 55 deg) and the start-up took 20.5 cycles at
+       ss_cold. Not kept.
+   * - 6
+     - 5 with the PMOS replicas at a quarter and the NMOS replica at half an
+       amplifier, xmnb at 2.8 um for the same sinks' level (0.07 to 0.09 V),
+       C1 = C2 = 75 fF (committed).
+     - 0.556 (window 0.611)
+     - 0.963 (window 1.000)
+     - 1.66 (window 1.78)
+     - 0.055 (window 0.202)
+     - Slewing 3.5 ns at tt and 4.6 ns at ss_hot, crossover 110.8 MHz at
+       ss_hot (81.6 MHz at full output, 10.5 dB), dc_gain 60.9 dB at
+       ss_hot. Kept, because it is the best at ss_hot that keeps dc_gain,
+       the regulating margins and the start-up; it misses at tt, where the
+       first cut met the row.
+
+Every attempt since the first cut moves the slow corners a long way and the
+typical corner a little the wrong way. What is left at ss_hot and tt is the
+end of the step, where both output stacks sit near triode and the loop gain
+at full output is 10.5 dB at ss_hot. The review's plan for the next step
+is the recycling folded cascode, which doubles gm and the slewing current for
+the same current. It changes the architecture, so it was not built.
+
+.. list-table:: Output common mode at the phase ends (mV)
+   :header-rows: 1
+   :widths: 4 40 10 10 10 10 30
+
+   * - #
+     - change
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_cold
+     - other figures, and why it was or was not kept
+   * - 1
+     - First cut (25% of the top width on vcmfb, 13% of its current at tt).
+     - 18.7
+     - 36.9
+     - 22.9
+     - 9.5
+     - CM loop 35 MHz at tt, 23.5 MHz at ss_hot.
+   * - 2
+     - Attempt 3 of the settling table (40% on vcmfb).
+     - \-
+     - \-
+     - 18.3
+     - \-
+     - CM loop 52.5 MHz at ss_hot against a differential 117.5 MHz. Not
+       kept, for the settling.
+   * - 3
+     - Attempt 4 of the settling table.
+     - 10.5
+     - \-
+     - 17.2
+     - \-
+     - Not kept, for the settling.
+   * - 4
+     - Attempt 5 of the settling table.
+     - 10.7
+     - 29.2
+     - 15.5
+     - 8.4
+     - The eighth-size replicas leave vbc 11 to 30 mV off. Not kept.
+   * - 5
+     - Committed circuit (attempt 6 of the settling table).
+     - 8.2
+     - 18.5
+     - 17.9
+     - 5.6
+     - Static part 5.5 mV at tt and 13.6 mV at ss_cold. CM loop 53.8 MHz
+       at ss_cold and 56.2 MHz at ss_hot against 145.5 and 110.8 MHz
+       differential. Met at every corner.
+
+.. list-table:: Rows with mismatch, 10 seeds at tt
+   :header-rows: 1
+   :widths: 4 40 20 20 16
+
+   * - #
+     - change
+     - settling_mismatch (%)
+     - output_cm_mismatch (mV)
+     - why it was or was not kept
+   * - 1
+     - First cut.
+     - 0.119 to 0.877
+     - 16.3 to 48.9
+     - vcmfb moves 13% of the top current, vbc comes from a 1/14 replica.
+   * - 2
+     - Committed circuit.
+     - FMC_SET
+     - FMC_CM
+     - FMC_NOTE
+
+Only the committed circuit was run with mismatch, so the two mismatch rows
+have one attempt each since the first cut, not three.

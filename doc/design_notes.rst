@@ -147,3 +147,92 @@ Layout rule script
   20 um with it reaches a little further than 20 um and could hide a far N+
   corner. The script grows each tie by a 64-gon inscribed in the circle
   instead, with its vertices rounded toward the centre.
+
+Smaller cascodes and the DC gain
+--------------------------------
+
+The first speed cut shrank the cascodes to 180/0.3 um (PMOS) and 96/0.5 um
+(NMOS), put 40% of the top current on vcmfb and ran the sinks at 22 fingers,
+so the tops carried the tail plus 19%. The DC gain fell from 60.8 dB to
+54.2 dB at ss_hot. Two things cost it. The PMOS-side amplifier had only 0.16
+to 0.18 V of drain voltage against a vdsat of 0.19 V, so its gain was 5 to 6.
+The tops at 0.1 V have a gds/ID of 3.3 /V, and length does not help there,
+because 0.1 V is below their vdsat: the gm/ID tables give 2.75 /V at
+L = 0.3 um and 2.58 /V at L = 1 um (gm/ID 16, 0.1 V, ss_hot). A wider top in
+weak inversion would help, but it adds the folding-node load that the second
+noise attempt already showed. What worked was a higher drain level for the
+tops. A narrower xmpa moves it from 0.10 V to about 0.14 V, where gds/ID
+falls to about 1.5 /V, and a longer NMOS-side amplifier (17/0.8 um with a
+6.4/2 um load) adds about 1.4 dB.
+
+Settling at ss_hot is decided at full output
+--------------------------------------------
+
+A faster loop at zero output did not settle faster. With the crossover at
+117.5 MHz instead of 81 MHz, the PMOS-side regulating loop at 103 MHz instead
+of 52 MHz and slewing done in 4.5 ns instead of 5.8 ns, the 50 MS/s error at
+ss_hot rose from 2.33% to 2.88%. The loop bench at full output showed why. At
+0.93 and 0.13 V each output stack has about 0.14 V, both cascodes of the
+squeezed sides sit in triode (gds of 5.8 and 8.3 mS), each regulating
+amplifier is left with 0.10 to 0.12 V of drain, and the loop crosses unity at
+34 MHz with 4.9 dB of gain. The error then creeps over the last nanoseconds
+with a time constant near 8 ns.
+
+Two changes relieve the squeezed stacks. The sinks went from 22 to 16
+fingers, which took the same OTA from 2.82% through 1.95% (18 fingers) to
+1.43% at ss_hot, because the squeezed NMOS cascode carries less current in
+triode. A sink level of about 0.09 V instead of 0.11 V gives that cascode
+more room. One version with both reached 0.41% at ss_hot and 0.37% at tt,
+but it also had eighth-size amplifier replicas and 54 fF CMFB capacitors,
+which cost the regulating margins and the start-up (next notes). The
+committed circuit gives 1.66% at ss_hot and 0.56% at tt. Which part of that
+difference comes from the replicas, the capacitors or the 6 to 9 mV higher
+static common mode of that version has not been separated. Both changes work
+against the DC gain, which is why the tops' level stays high (previous note).
+The price of 16 sink fingers is that the tops carry about the tail, not the
+tail plus 15%, so the slewing side's cascode has almost no current while the
+pair slews.
+
+Half-width copies of the reference
+----------------------------------
+
+To save 5 uA the vpl branch (xmi3 and xmpl) was halved to 2/2 um and 4/2 um
+at the same density. The tail fell from 331 uA to 294 uA at tt, because the
+narrow copies do not hold the ratio. The branch stays at 4/2 and 8/2 um, and
+the savings come from the amplifier replicas (one eighth of an amplifier
+each) and the two level branches (half current each) instead.
+
+Regulating-amplifier replicas and the loop margin
+-------------------------------------------------
+
+With each amplifier replica cut to an eighth of an amplifier to save bias
+current, both regulating loops crossed unity near 53 MHz with 49 to 56 deg of
+margin at tt (54 deg PMOS side, 49 deg NMOS side, integration phase), against
+80 deg with half-size replicas. The replica's load diode (vbpc, vbnc) drives
+the gates of every amplifier load, and at 5 uA its pole falls inside the
+loops, which reach it through the shared source nodes vrp and vrn. The PMOS
+replicas are now a quarter of an amplifier and the NMOS replica half of one,
+which gives 67 to 71 deg and 61 to 62 deg at tt (probe bench).
+
+The narrow NMOS replica had also moved the sinks' level, to 0.084 V instead
+of 0.100 V at tt, and that lower level was what had brought the settling
+error down. With the half-size replica the error went back up to 0.52% at tt
+and 1.82% at ss_hot, so xmnb went from 2 um to 2.8 um to lower the level
+again.
+
+Smaller CMFB capacitors and the start-up
+----------------------------------------
+
+C1 = C2 = 54 fF instead of 75 fF took about 0.16% off the settling error at
+ss_hot, but the common-mode start-up at ss_cold then took 21.5 cycles (23.5
+from vcmfb at VDD) against the limit of 20. The output common mode recovered
+by only about a fifth of its error per cycle, probably because each phase 2
+moves vcmfb by a smaller share against the larger vcmfb gate. C1 and C2 stay
+at 75 fF.
+
+Several benches in one signoff sim call
+---------------------------------------
+
+``signoff sim CONFIG A B C`` runs its benches at the same time, so one call
+with six benches at four corners started 24 ngspice runs. Each call now takes
+``-j 1`` when it names more than one bench.

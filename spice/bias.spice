@@ -16,47 +16,51 @@ xmpd vbp vbp vdd vdd sg13_lv_pmos w=9u l=0.3u
 xmpn vbn vpl vdd vdd sg13_lv_pmos w=9.6u l=2u
 xmnd vbn vbn vss vss sg13_lv_nmos w=6u l=0.5u
 
-* regulating-amplifier load diodes, fed by the half-size amplifier replicas below
+* regulating-amplifier load diodes, fed by the amplifier replicas below (a quarter on the PMOS side, half on the NMOS side)
+* Smaller replicas put a slow pole on vbpc and vbnc, inside every regulating loop.
 * so every amplifier runs at its replica's density whatever the mirror errors
-xmbpc vbpc vbpc vdd vdd sg13_lv_pmos w=28.8u l=1u ng=3
-xmbnc vbnc vbnc vss vss sg13_lv_nmos w=6.4u l=1u ng=3
+xmbpc vbpc vbpc vdd vdd sg13_lv_pmos w=14.4u l=1u ng=3
+xmbnc vbnc vbnc vss vss sg13_lv_nmos w=3.2u l=2u
 
 * folding-node level, VDD minus the VSG difference of a dense and a sparse PMOS
-xmpa nodea nodea vdd vdd sg13_lv_pmos w=0.6u l=0.3u
+* xmpa sets the tops' drain at about 0.14 V, which the OTA's DC gain at ss_hot needs
+xmpa nodea nodea vdd vdd sg13_lv_pmos w=0.45u l=0.3u
 xmpas nodea vbn vss vss sg13_lv_nmos w=1.25u l=0.5u
-xr0s xr0 vbp vdd vdd sg13_lv_pmos w=9.75u l=0.3u
-xrw xr0 nodea vss vdd sg13_lv_pmos w=18u l=0.3u ng=2
+xr0s xr0 vbp vdd vdd sg13_lv_pmos w=4.88u l=0.3u
+xrw xr0 nodea vss vdd sg13_lv_pmos w=9u l=0.3u
 
 * vrp, shared source of every PMOS-side regulating amplifier
 * xrap sets it so that each amplifier holds its folding node at xr0
-xrap vbpc xr0 vrp vss sg13_lv_nmos w=1.6u l=0.13u
-xrps vrp vbn vss vss sg13_lv_nmos w=60u l=0.5u ng=10
+xrap vbpc xr0 vrp vss sg13_lv_nmos w=0.8u l=0.13u
+xrps vrp vbn vss vss sg13_lv_nmos w=48u l=0.5u ng=8
 
-* replica of one OTA side, top at 1/14 scale, sink and tail parts one finger each
+* replica of one OTA side, top at 1/14.3 scale, sink and tail parts one finger each
 * the pair replica draws from the folding-node replica, the sink replica through the cascode
 * its top is regulated like a folding node and each NMOS sits at its OTA drain voltage
 * vbc is the vcmfb gate voltage that carries the branch current at balance
-xr75 xr1 vbp vdd vdd sg13_lv_pmos w=19.5u l=0.3u ng=2
-xrc xr1 vbc vdd vdd sg13_lv_pmos w=6u l=0.3u
-xrcas vbc gcr xr1 vdd sg13_lv_pmos w=15u l=0.5u
-xrbp gcr xr1 vrp vss sg13_lv_nmos w=1.6u l=0.13u
-xrbl gcr vbpc vdd vdd sg13_lv_pmos w=28.8u l=1u ng=3
+xr75 xr1 vbp vdd vdd sg13_lv_pmos w=13.4u l=0.3u ng=2
+xrc xr1 vbc vdd vdd sg13_lv_pmos w=7u l=0.2u
+xrcas vbc gcr xr1 vdd sg13_lv_pmos w=12.6u l=0.3u
+xrbp gcr xr1 vrp vss sg13_lv_nmos w=0.8u l=0.13u
+xrbl gcr vbpc vdd vdd sg13_lv_pmos w=14.4u l=1u ng=3
 xrwc vbc nodeb xs2 vss sg13_lv_nmos w=48u l=0.5u ng=4
 xrs xs2 vbn vss vss sg13_lv_nmos w=6u l=0.5u
-xrpr xr1 vmid trr vss sg13_lv_nmos w=10.7u l=0.4u
+xrpr xr1 vmid trr vss sg13_lv_nmos w=9.85u l=0.4u
 xrt trr vbn vss vss sg13_lv_nmos w=6u l=0.5u
 
 * VDD/2 for the pair replica, two equal PMOS diodes with their wells on their sources
 xdv1 vmid vmid vdd vdd sg13_lv_pmos w=1u l=4u
 xdv2 vss vss vmid vmid sg13_lv_pmos w=1u l=4u
 
-* sink level, VGS difference of a dense and a sparse NMOS
-xmnb nodeb nodeb vss vss sg13_lv_nmos w=3u l=0.5u
+* sink level, VGS difference of a dense and a sparse NMOS, about 0.09 V
+* A higher sink level gains DC gain but leaves the NMOS cascode no room at full output.
+xmnb nodeb nodeb vss vss sg13_lv_nmos w=2.8u l=0.5u
 xmnbs nodeb vbp vdd vdd sg13_lv_pmos w=2.25u l=0.3u
-xrwn vdd nodeb xnr vss sg13_lv_nmos w=40u l=0.5u ng=4
-xrsn xnr vbn vss vss sg13_lv_nmos w=6u l=0.5u
+* follower at half its first width on a 1 um sink, so this level branch draws about 5 uA
+xrwn vdd nodeb xnr vss sg13_lv_nmos w=20u l=0.5u ng=2
+xrsn xnr vbn vss vss sg13_lv_nmos w=6u l=1u
 
 * vrn, shared source of every NMOS-side regulating amplifier
-xran vbnc xnr vrn vdd sg13_lv_pmos w=10.6u l=0.5u
-xrns vrn vbp vdd vdd sg13_lv_pmos w=90u l=0.3u ng=10
+xran vbnc xnr vrn vdd sg13_lv_pmos w=8.5u l=0.8u
+xrns vrn vbp vdd vdd sg13_lv_pmos w=45u l=0.3u ng=5
 .ends tusvin_bias

@@ -5,27 +5,28 @@
 * L 0.4 keeps the tail above 120 mV at ss_cold with the input at VDD/2
 xm1a foldn inp tail vss sg13_lv_nmos w=128u l=0.4u ng=8
 xm1b foldp inn tail vss sg13_lv_nmos w=128u l=0.4u ng=8
-* tail, 288 uA on vbn
+* tail, 26 fingers of about 12.8 uA on vbn, the only slewing current
 * every NMOS on vbn has 6 um fingers like the bias diode, because the threshold moves with finger width
-xmt tail vbn vss vss sg13_lv_nmos w=144u l=0.5u ng=24
+xmt tail vbn vss vss sg13_lv_nmos w=156u l=0.5u ng=26
 
-* top sources, 75% on vbp and 25% on vcmfb
-* 336 uA a side, so the cascode keeps 48 uA while the pair slews and the folding node never collapses
-xtp75p foldp vbp vdd vdd sg13_lv_pmos w=273u l=0.3u ng=30
-xtp75n foldn vbp vdd vdd sg13_lv_pmos w=273u l=0.3u ng=30
-* short device keeps the gate load on vcmfb near 0.15 pF
-xtpcp foldp vcmfb vdd vdd sg13_lv_pmos w=84u l=0.3u ng=9
-xtpcn foldn vcmfb vdd vdd sg13_lv_pmos w=84u l=0.3u ng=9
+* top sources, the half tail plus the sink current, about the tail a side
+* the vbp part alone carries 1.2 times the half tail, so a start with vcmfb at VDD cannot starve the cascodes
+xtpbp foldp vbp vdd vdd sg13_lv_pmos w=191.1u l=0.3u ng=21
+xtpbn foldn vbp vdd vdd sg13_lv_pmos w=191.1u l=0.3u ng=21
+* about 37% of the top current on vcmfb, short and dense to keep the gate load on vcmfb near 0.2 pF a side
+xtpcp foldp vcmfb vdd vdd sg13_lv_pmos w=100u l=0.2u ng=10
+xtpcn foldn vcmfb vdd vdd sg13_lv_pmos w=100u l=0.2u ng=10
 
-* PMOS cascodes, short for a high folding-node pole
-xcpp outp gcpp foldp vdd sg13_lv_pmos w=240u l=0.5u ng=20
-xcpn outn gcpn foldn vdd sg13_lv_pmos w=240u l=0.5u ng=20
+* PMOS cascodes, a third of the first cut's gate area for a fast regulating loop
+xcpp outp gcpp foldp vdd sg13_lv_pmos w=180u l=0.3u ng=18
+xcpn outn gcpn foldn vdd sg13_lv_pmos w=180u l=0.3u ng=18
 
-* NMOS cascodes
-xcnp outp gcnp xnp vss sg13_lv_nmos w=192u l=0.8u ng=16
-xcnn outn gcnn xnn vss sg13_lv_nmos w=192u l=0.8u ng=16
+* NMOS cascodes, half the first cut's width for less output load
+xcnp outp gcnp xnp vss sg13_lv_nmos w=96u l=0.5u ng=12
+xcnn outn gcnn xnn vss sg13_lv_nmos w=96u l=0.5u ng=12
 
-* sinks, 192 uA on vbn
+* sinks, 16 fingers on vbn
+* More sink current squeezes the cascode at full output and slows the end of the step at ss_hot.
 xsnp xnp vbn vss vss sg13_lv_nmos w=96u l=0.5u ng=16
 xsnn xnn vbn vss vss sg13_lv_nmos w=96u l=0.5u ng=16
 
@@ -36,11 +37,11 @@ xrapn gcpn foldn vrp vss sg13_lv_nmos w=3.2u l=0.13u ng=2
 xlapp gcpp vbpc vdd vdd sg13_lv_pmos w=57.6u l=1u ng=6
 xlapn gcpn vbpc vdd vdd sg13_lv_pmos w=57.6u l=1u ng=6
 
-* regulating amplifiers on the NMOS cascodes
-xranp gcnp xnp vrn vdd sg13_lv_pmos w=21.2u l=0.5u ng=2
-xrann gcnn xnn vrn vdd sg13_lv_pmos w=21.2u l=0.5u ng=2
-xlanp gcnp vbnc vss vss sg13_lv_nmos w=12.8u l=1u ng=6
-xlann gcnn vbnc vss vss sg13_lv_nmos w=12.8u l=1u ng=6
+* regulating amplifiers on the NMOS cascodes, 20 uA each, long devices for gain
+xranp gcnp xnp vrn vdd sg13_lv_pmos w=17u l=0.8u ng=2
+xrann gcnn xnn vrn vdd sg13_lv_pmos w=17u l=0.8u ng=2
+xlanp gcnp vbnc vss vss sg13_lv_nmos w=6.4u l=2u ng=2
+xlann gcnn vbnc vss vss sg13_lv_nmos w=6.4u l=2u ng=2
 
 * wire load estimates
 cwop outp vss 20f
