@@ -8,8 +8,15 @@ Tusvin noise at 1 MHz in the held integration phase, referred to the stage input
 * run temperature as a node voltage, for the known case
 btemper celsius 0 v=temper
 
+* Device noise is read by schematic instance name, which the extracted OTA does not have,
+* so it is printed only with devices=1 (make devices, on the schematic).
+.param devices=0
+bdevices devflag 0 v={devices}
+
 .control
 let kelvin = v(celsius) + 273.15
+let flag = v(devflag)
+set devices_on = $&flag
 set kelvin = $&kelvin
 setplot const
 let boltzmann = 1.380649e-23
@@ -34,30 +41,46 @@ reset
 noise v(outp,outn) vsigp lin 1 1meg 1meg 1
 let total = onoise_spectrum
 set total = $&total
-let ota_squared = 0
-foreach dev xm1a xm1b xmt xcnp xcnn xsnp xsnn xrapp xrapn xlanp xlann
-  let part = onoise_n.xota.{$dev}.nsg13_lv_nmos
-  let flicker = onoise_n.xota.{$dev}.nsg13_lv_nmos_flicker
-  let ota_squared = ota_squared + part^2
-  let part_nv = part / $pin_gain * 1e9
-  let flicker_nv = flicker / $pin_gain * 1e9
-  echo "pin_nv_$dev = $&part_nv (flicker $&flicker_nv)"
+if $devices_on > 0.5
+  let ota_squared = 0
+  foreach dev xm1a xm1b xmt xcnp xcnn xsnp xsnn xrapp xrapn xlanp xlann
+    let part = onoise_n.xota.{$dev}.nsg13_lv_nmos
+    let flicker = onoise_n.xota.{$dev}.nsg13_lv_nmos_flicker
+    let ota_squared = ota_squared + part^2
+    let part_nv = part / $pin_gain * 1e9
+    let flicker_nv = flicker / $pin_gain * 1e9
+    echo "pin_nv_$dev = $&part_nv (flicker $&flicker_nv)"
+  end
+  foreach dev xtpbp xtpbn xtpcp xtpcn xcpp xcpn xlapp xlapn xranp xrann
+    let part = onoise_n.xota.{$dev}.nsg13_lv_pmos
+    let flicker = onoise_n.xota.{$dev}.nsg13_lv_pmos_flicker
+    let ota_squared = ota_squared + part^2
+    let part_nv = part / $pin_gain * 1e9
+    let flicker_nv = flicker / $pin_gain * 1e9
+    echo "pin_nv_$dev = $&part_nv (flicker $&flicker_nv)"
+  end
+
+* device groups at the OTA pins
+  let group_pair = onoise_n.xota.xm1a.nsg13_lv_nmos^2 + onoise_n.xota.xm1b.nsg13_lv_nmos^2
+  let group_tail = onoise_n.xota.xmt.nsg13_lv_nmos^2
+  let group_sink = onoise_n.xota.xsnp.nsg13_lv_nmos^2 + onoise_n.xota.xsnn.nsg13_lv_nmos^2
+  let group_cascode = onoise_n.xota.xcnp.nsg13_lv_nmos^2 + onoise_n.xota.xcnn.nsg13_lv_nmos^2 + onoise_n.xota.xcpp.nsg13_lv_pmos^2 + onoise_n.xota.xcpn.nsg13_lv_pmos^2
+  let group_top = onoise_n.xota.xtpbp.nsg13_lv_pmos^2 + onoise_n.xota.xtpbn.nsg13_lv_pmos^2 + onoise_n.xota.xtpcp.nsg13_lv_pmos^2 + onoise_n.xota.xtpcn.nsg13_lv_pmos^2
+  let group_amp_p = onoise_n.xota.xrapp.nsg13_lv_nmos^2 + onoise_n.xota.xrapn.nsg13_lv_nmos^2 + onoise_n.xota.xlapp.nsg13_lv_pmos^2 + onoise_n.xota.xlapn.nsg13_lv_pmos^2
+  let group_amp_n = onoise_n.xota.xranp.nsg13_lv_pmos^2 + onoise_n.xota.xrann.nsg13_lv_pmos^2 + onoise_n.xota.xlanp.nsg13_lv_nmos^2 + onoise_n.xota.xlann.nsg13_lv_nmos^2
+  foreach group pair tail top cascode sink amp_p amp_n
+    let group_nv = sqrt(group_{$group}) / $pin_gain * 1e9
+    echo "pin_nv_group_$group = $&group_nv"
+  end
+  let ota_vn_1mhz_nv = sqrt(ota_squared) / $pin_gain * 1e9
+  let ota_share_pct = ota_squared / total^2 * 100
+  echo "ota_vn_1mhz_nv = $&ota_vn_1mhz_nv"
+  echo "ota_share_pct = $&ota_share_pct"
 end
-foreach dev xtp75p xtp75n xtpcp xtpcn xcpp xcpn xlapp xlapn xranp xrann
-  let part = onoise_n.xota.{$dev}.nsg13_lv_pmos
-  let flicker = onoise_n.xota.{$dev}.nsg13_lv_pmos_flicker
-  let ota_squared = ota_squared + part^2
-  let part_nv = part / $pin_gain * 1e9
-  let flicker_nv = flicker / $pin_gain * 1e9
-  echo "pin_nv_$dev = $&part_nv (flicker $&flicker_nv)"
-end
+
 let vn_1mhz_nv = total / $stage_gain * 1e9
-let ota_vn_1mhz_nv = sqrt(ota_squared) / $pin_gain * 1e9
-let ota_share_pct = ota_squared / total^2 * 100
 let noise_gain = $pin_gain
 echo "vn_1mhz_nv = $&vn_1mhz_nv"
-echo "ota_vn_1mhz_nv = $&ota_vn_1mhz_nv"
-echo "ota_share_pct = $&ota_share_pct"
 echo "noise_gain = $&noise_gain"
 set vn_first = $&vn_1mhz_nv
 

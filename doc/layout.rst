@@ -25,12 +25,6 @@ the table lacks, when the table names one that the netlist lacks, or when the
 netlist holds anything but sg13_lv_nmos, sg13_lv_pmos and cap_cmim (the wire
 load estimates had to leave the netlists for that reason).
 
-A table key may give more than one name for the same instance, split by
-``|``. The top sources are listed as ``xtp75p|xtpbp`` and ``xtp75n|xtpbn``,
-so the table takes the present netlist and the renamed one of the faster
-sizing alike. The netlist must use exactly one of the names. With neither,
-the error names both (``xtp75n or xtpbn, which the netlist lacks``).
-
 A new device therefore needs one line in the table. A new row needs one
 line in the row list, with its type: ``n``, ``p`` or ``c`` for MIM units.
 
@@ -44,7 +38,7 @@ pair       n     xm1a/xm1b with dummies, xrapp/xrapn
 sink       n     xsnp/xsnn
 ncasc      n     xcnp, xcnn
 pcasc      p     xcpp, xcpn, xranp/xrann
-top        p     xtp75p/xtp75n (or xtpbp/xtpbn), xtpcp/xtpcn
+top        p     xtpbp/xtpbn, xtpcp/xtpcn
 pload      p     xlapp/xlapn
 =========  ====  =============================================
 
@@ -60,11 +54,11 @@ A group of two equal devices is interdigitated in two-finger units in the
 order ABBA, repeated, and the units share their source columns. For the input
 pair this gives ``A B B A A B B A`` (eight fingers a side), common-centroid in
 one row, with one shorted dummy finger on vss at each end. The dummies have
-gate, source and drain on vss, so LVS drops them. The top sources (15 units a
-side), the vcmfb sources (odd finger count, so the last unit of each side is
-one finger), the sinks and the regulating amplifiers' loads are
+gate, source and drain on vss, so LVS drops them. The top sources (xtpbp/n
+with 21 fingers a side, so the last unit of each side is one finger), the
+vcmfb sources, the sinks and the regulating amplifiers' loads are
 interdigitated the same way. With an odd number of units the centroids of the
-two sides differ by 1/n of a unit pitch, which is 0.09 um for xtp75p/n.
+two sides differ by 1/n of a unit pitch.
 
 Groups of unequal devices are placed one after the other, each turned so that
 it shares the column of its neighbour where the nets allow.

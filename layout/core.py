@@ -104,7 +104,7 @@ OTA_PLACE = {
     "xcnp": ("ncasc", "cnp"), "xcnn": ("ncasc", "cnn"),
     "xcpp": ("pcasc", "cpp"), "xcpn": ("pcasc", "cpn"),
     "xranp": ("pcasc", "ran"), "xrann": ("pcasc", "ran"),
-    "xtp75p|xtpbp": ("top", "tpb"), "xtp75n|xtpbn": ("top", "tpb"),
+    "xtpbp": ("top", "tpb"), "xtpbn": ("top", "tpb"),
     "xtpcp": ("top", "tpc"), "xtpcn": ("top", "tpc"),
     "xlapp": ("pload", "lap"), "xlapn": ("pload", "lap"),
 }
@@ -211,16 +211,8 @@ def read_netlist(path, cell):
 def resolve_table(cell, devices, rows, place):
     """The placement table keyed by the netlist's own instance names."""
     names = {device.name for device in devices}
-    resolved, missing = {}, []
-    for key, spot in place.items():
-        choices = key.split("|")
-        found = [name for name in choices if name in names]
-        if len(found) > 1:
-            raise LayoutError(f"{cell}: the netlist has {' and '.join(found)}, which the table takes as one instance")
-        if found:
-            resolved[found[0]] = spot
-        else:
-            missing.append(" or ".join(choices))
+    resolved = {name: spot for name, spot in place.items() if name in names}
+    missing = [name for name in place if name not in names]
     unknown = sorted(names - resolved.keys())
     if unknown:
         raise LayoutError(f"{cell}: the placement table has no row for {', '.join(unknown)}")

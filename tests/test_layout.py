@@ -109,25 +109,6 @@ def test_group_with_two_bulk_nets_stops(tmp_path):
         core.draw("tusvin_ota", folder)
 
 
-def test_table_takes_either_name_of_the_top_sources(tmp_path):
-    folder = copy_netlists(tmp_path, lambda text: text.replace("xtp75p ", "xtpbp ").replace("xtp75n ", "xtpbn "))
-    labels = {label.text for label in core.draw("tusvin_ota", folder).labels}
-    assert "outp" in labels
-
-
-def test_both_names_of_one_instance_stop(tmp_path):
-    extra = "xtpbp foldp vbp vdd vdd sg13_lv_pmos w=9.1u l=0.3u\n.ends tusvin_ota"
-    folder = copy_netlists(tmp_path, lambda text: text.replace(".ends tusvin_ota", extra))
-    with pytest.raises(core.LayoutError, match="xtp75p and xtpbp"):
-        core.draw("tusvin_ota", folder)
-
-
-def test_missing_renamed_instance_names_both(tmp_path):
-    folder = copy_netlists(tmp_path, lambda text: re.sub(r"(?m)^xtp75n .*\n", "", text))
-    with pytest.raises(core.LayoutError, match="xtp75n or xtpbn, which the netlist lacks"):
-        core.draw("tusvin_ota", folder)
-
-
 def test_spaced_nets_get_wider_gaps():
     channel = core.Channel(nets=["vdd", "foldp", "foldn", "vbp"], spaced={"foldp", "foldn"})
     pitch, gap = core.TRACK_PITCH, core.SPACED_GAP
@@ -146,3 +127,9 @@ def test_tracks_apart_along_a_channel_share_a_level():
 
     alone = core.Channel(share=True, alone={"outn"}, nets=list(channel.nets), anchors=dict(channel.anchors))
     assert alone.levels()[0] == [["vss"], ["outp"], ["outn"], ["xnp"]]
+
+
+def test_missing_instance_stops(tmp_path):
+    folder = copy_netlists(tmp_path, lambda text: re.sub(r"(?m)^xtpbn .*\n", "", text))
+    with pytest.raises(core.LayoutError, match="names xtpbn, which the netlist lacks"):
+        core.draw("tusvin_ota", folder)
