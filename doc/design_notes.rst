@@ -230,6 +230,18 @@ by only about a fifth of its error per cycle, probably because each phase 2
 moves vcmfb by a smaller share against the larger vcmfb gate. C1 and C2 stay
 at 75 fF.
 
+Common-mode start-up at ss_cold
+-------------------------------
+
+The committed circuit takes 24.5 cycles at ss_cold to bring the output
+common mode into its 20 mV band (26.5 from vcmfb at VDD), against 16.5 for
+the first cut and a limit of 20. It is met at the other corners (10.5 to 14
+cycles). During the supply ramp the common mode falls to about -350 mV and
+then recovers by about a fifth of its error per cycle. The cause has not been
+found yet. Candidates are the smaller share of the top current on vbp with
+16 sink fingers and the shorter vcmfb devices (100/0.2 um), whose current
+moves more with vcmfb.
+
 Several benches in one signoff sim call
 ---------------------------------------
 

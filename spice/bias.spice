@@ -23,7 +23,7 @@ xmbpc vbpc vbpc vdd vdd sg13_lv_pmos w=14.4u l=1u ng=3
 xmbnc vbnc vbnc vss vss sg13_lv_nmos w=3.2u l=2u
 
 * folding-node level, VDD minus the VSG difference of a dense and a sparse PMOS
-* xmpa sets the tops' drain at about 0.14 V, which the OTA's DC gain at ss_hot needs
+* xmpa sets the tops' drain at 0.11 to 0.14 V, which the OTA's DC gain at ss_hot needs
 xmpa nodea nodea vdd vdd sg13_lv_pmos w=0.45u l=0.3u
 xmpas nodea vbn vss vss sg13_lv_nmos w=1.25u l=0.5u
 xr0s xr0 vbp vdd vdd sg13_lv_pmos w=4.88u l=0.3u
@@ -52,11 +52,11 @@ xrt trr vbn vss vss sg13_lv_nmos w=6u l=0.5u
 xdv1 vmid vmid vdd vdd sg13_lv_pmos w=1u l=4u
 xdv2 vss vss vmid vmid sg13_lv_pmos w=1u l=4u
 
-* sink level, VGS difference of a dense and a sparse NMOS, about 0.09 V
+* sink level, VGS difference of a dense and a sparse NMOS, 0.07 to 0.09 V
 * A higher sink level gains DC gain but leaves the NMOS cascode no room at full output.
 xmnb nodeb nodeb vss vss sg13_lv_nmos w=2.8u l=0.5u
 xmnbs nodeb vbp vdd vdd sg13_lv_pmos w=2.25u l=0.3u
-* follower at half its first width on a 1 um sink, so this level branch draws about 5 uA
+* follower at half its first width on a 1 um sink, 8.6 uA at tt
 xrwn vdd nodeb xnr vss sg13_lv_nmos w=20u l=0.5u ng=2
 xrsn xnr vbn vss vss sg13_lv_nmos w=6u l=1u
 

@@ -13,7 +13,7 @@ xmt tail vbn vss vss sg13_lv_nmos w=156u l=0.5u ng=26
 * the vbp part alone carries 1.2 times the half tail, so a start with vcmfb at VDD cannot starve the cascodes
 xtpbp foldp vbp vdd vdd sg13_lv_pmos w=191.1u l=0.3u ng=21
 xtpbn foldn vbp vdd vdd sg13_lv_pmos w=191.1u l=0.3u ng=21
-* about 37% of the top current on vcmfb, short and dense to keep the gate load on vcmfb near 0.2 pF a side
+* 31 to 40% of the top current on vcmfb, short and dense, about 0.2 pF of gate a side by the gm/ID tables
 xtpcp foldp vcmfb vdd vdd sg13_lv_pmos w=100u l=0.2u ng=10
 xtpcn foldn vcmfb vdd vdd sg13_lv_pmos w=100u l=0.2u ng=10
 

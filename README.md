@@ -25,7 +25,7 @@ generator makes every switch phase from the bench clock.
 
 | cell | file | contents |
 |---|---|---|
-| tusvin_ota | spice/ota.spice | NMOS pair (128/0.4 um), 330 uA tail, top sources of about the tail each (about 37% on vcmfb), PMOS and NMOS cascodes, four single-transistor regulating amplifiers |
+| tusvin_ota | spice/ota.spice | NMOS pair (128/0.4 um), 330 uA tail, top sources of about the tail each (31 to 40% on vcmfb), PMOS and NMOS cascodes, four single-transistor regulating amplifiers |
 | tusvin_cmfb | spice/cmfb.spice | C1 and C2 (75 fF each per side) with their switches |
 | tusvin_bias | spice/bias.spice | reference mirrors, drain-level references for the regulating amplifiers (vrp, vrn), replica of one OTA side for vbc |
 | tusvin_tgate | spice/tgate.spice | one transmission gate (NMOS 10/0.3 um, PMOS 16/0.13 um) |
