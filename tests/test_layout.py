@@ -44,35 +44,30 @@ def test_wider_devices_give_a_larger_cell(tmp_path):
     assert device_area(wide, core.ACTIV) > 1.15 * device_area(base, core.ACTIV)
 
 
-def test_instance_missing_from_the_table_stops(tmp_path):
-    extra = "xextra gcnn vbnc vss vss sg13_lv_nmos w=1u l=1u\n.ends tusvin_ota"
-    folder = copy_netlists(tmp_path, lambda text: text.replace(".ends tusvin_ota", extra))
-    with pytest.raises(core.LayoutError, match="no row for xextra"):
-        core.draw("tusvin_ota", folder)
+BROKEN_NETLISTS = {
+    "instance missing from the table": (
+        lambda text: text.replace(".ends tusvin_ota", "xextra gcnn vbnc vss vss sg13_lv_nmos w=1u l=1u\n.ends tusvin_ota"),
+        "no row for xextra"),
+    "table entry missing from the netlist": (
+        lambda text: re.sub(r"(?m)^xrapn .*\n", "", text),
+        "xrapn, which the netlist lacks"),
+    "ideal element": (
+        lambda text: text.replace(".ends tusvin_ota", "cwop outp vss 20f\n.ends tusvin_ota"),
+        "cwop is not a kit device"),
+    "multiplier": (
+        lambda text: text.replace("xmt tail vbn vss vss sg13_lv_nmos", "xmt tail vbn vss vss sg13_lv_nmos m=2"),
+        "repeat the instance"),
+    "missing subcircuit": (
+        lambda text: text.replace("tusvin_ota", "nokit_ota"),
+        "no subcircuit tusvin_ota"),
+}
 
 
-def test_table_entry_missing_from_the_netlist_stops(tmp_path):
-    folder = copy_netlists(tmp_path, lambda text: re.sub(r"(?m)^xrapn .*\n", "", text))
-    with pytest.raises(core.LayoutError, match="xrapn, which the netlist lacks"):
-        core.draw("tusvin_ota", folder)
-
-
-def test_ideal_element_stops(tmp_path):
-    folder = copy_netlists(tmp_path, lambda text: text.replace(".ends tusvin_ota", "cwop outp vss 20f\n.ends tusvin_ota"))
-    with pytest.raises(core.LayoutError, match="cwop is not a kit device"):
-        core.draw("tusvin_ota", folder)
-
-
-def test_multiplier_stops(tmp_path):
-    folder = copy_netlists(tmp_path, lambda text: text.replace("xmt tail vbn vss vss sg13_lv_nmos", "xmt tail vbn vss vss sg13_lv_nmos m=2"))
-    with pytest.raises(core.LayoutError, match="repeat the instance"):
-        core.draw("tusvin_ota", folder)
-
-
-def test_missing_subcircuit_stops(tmp_path):
-    folder = copy_netlists(tmp_path, lambda text: text.replace("tusvin_ota", "nokit_ota"))
-    with pytest.raises(core.LayoutError, match="no subcircuit tusvin_ota"):
-        core.draw("tusvin_ota", folder)
+@pytest.mark.parametrize("case", BROKEN_NETLISTS)
+def test_broken_netlist_stops(tmp_path, case):
+    edit, message = BROKEN_NETLISTS[case]
+    with pytest.raises(core.LayoutError, match=message):
+        core.draw("tusvin_ota", copy_netlists(tmp_path, edit))
 
 
 def own_wells(text):
