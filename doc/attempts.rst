@@ -234,3 +234,83 @@ the same current. It changes the architecture, so it was not built.
 
 Only the committed circuit was run with mismatch, so the two mismatch rows
 have one attempt each since the first cut, not three.
+
+Common-mode start-up and the replica's diode loop
+-------------------------------------------------
+
+The committed circuit of the settling table (attempt 6) missed two rows that
+the first cut met: cm_startup at ss_cold and replica_margin_diode at ff_cold.
+Attempts 1 and 6 below ran with ``signoff sim signoff/tusvin.toml startup``
+and ``probe`` at one corner (``--schematic --samples 0``), and attempts 7 and
+8 with ``signoff sim signoff/tusvin.toml settle startup ota loop probe
+--corner tt,ss_cold,ss_hot,ff_cold --schematic --samples 0 -j 2``. Attempts 2
+to 5 ran ngspice on the deck that signoff had written for one of those runs
+at the corner named, with only the cells changed, and ``benches/measure.py``
+on its output. Start-up is given in cycles from the supply ramp, with the
+start from vcmfb at VDD in parentheses. The CMFB switches are given as the
+width of the NMOS and the PMOS of each switch, all at L = 0.13 um. Where
+four figures are given, they are at tt, ss_cold, ss_hot and ff_cold.
+
+.. list-table:: Start-up, diode loop margin and output common mode
+   :header-rows: 1
+   :widths: 4 34 16 14 32
+
+   * - #
+     - change
+     - startup.cycles
+     - rd2_pm_deg
+     - other figures, and why it was or was not kept
+   * - 1
+     - Committed circuit, switches 0.5 and 1 um.
+     - 25.5 (26.5) at ss_cold
+     - 53.0 at ff_cold
+     - The diode loop crosses at 430 MHz, the replica's regulating loop
+       (rb2) at 532 MHz with 63.5 deg. C2 does not settle within a phase
+       at ss_cold (design notes).
+   * - 2
+     - Switches 2 and 2 um.
+     - 13.5 (15.5) at ss_cold
+     - \-
+     - Kept for attempt 7.
+   * - 3
+     - Switches 2 and 4 um.
+     - 13.0 (15.0) at ss_cold
+     - \-
+     - Little gain over 2 for twice the PMOS. Not kept.
+   * - 4
+     - Switches 1 and 2 um.
+     - 16.0 (18.0) at ss_cold
+     - \-
+     - Kept for attempt 8, once attempt 7 had shown the cost of equal
+       widths.
+   * - 5
+     - PMOS gate of 4/2 um from vbc to VDD (xcvbc).
+     - \-
+     - 76.0 at ff_cold
+     - Diode loop at 177 MHz, rb2 76.0 deg. Kept.
+   * - 6
+     - 2 and 5.
+     - 13.5 (15.0) at ss_cold
+     - \-
+     - Kept for the run at every corner.
+   * - 7
+     - 2 and 5 at every corner.
+     - 10.5, 13.5 (15.0), 11.5, 9.5
+     - 77.9, 79.6, 79.2, 76.5
+     - output_cm 14.6, 12.4, 12.8 and 16.5 mV against 8.2, 18.5, 17.9 and
+       5.6 mV for attempt 1 (tt, ss_cold, ss_hot, ff_cold). Settling 0.527%
+       (window 0.575%) at tt and 1.51% (1.60%) at ss_hot. Not kept: with
+       equal widths the NMOS channel charge is no longer cancelled, and the
+       margin of output_cm at ff_cold falls to 3.5 mV.
+   * - 8
+     - 4 and 5 (committed).
+     - 10.5 (11.0), 16.0 (17.5), 11.5 (12.0), 9.5 (10.0)
+     - 77.7, 79.5, 79.0, 76.3
+     - Diode loop at 144, 119, 116 and 175 MHz. output_cm 7.5, 16.4, 13.0
+       and 3.5 mV. Settling 0.518% (window 0.576%) at tt and 1.52% (1.62%)
+       at ss_hot. Every row that attempt 1 met is still met. Kept.
+
+The settle bench at ff_cold with the switches of attempt 4 and the cap of
+attempt 5 (ngspice on the deck of attempt 7) gave an output common mode of
+-3.5 mV and a settling error of 0.050%, against +16.5 mV and 0.062% with the
+switches of attempt 2.

@@ -280,14 +280,55 @@ at 75 fF.
 Common-mode start-up at ss_cold
 -------------------------------
 
-The committed circuit takes 24.5 cycles at ss_cold to bring the output
-common mode into its 20 mV band (26.5 from vcmfb at VDD), against 16.5 for
-the first cut and a limit of 20. It is met at the other corners (10.5 to 14
-cycles). During the supply ramp the common mode falls to about -350 mV and
-then recovers by about a fifth of its error per cycle. The cause has not been
-found yet. Candidates are the smaller share of the top current on vbp with
-16 sink fingers and the shorter vcmfb devices (100/0.2 um), whose current
-moves more with vcmfb.
+The speed rework took the common-mode start-up at ss_cold from 16.5 cycles to
+25.5 (26.5 from vcmfb at VDD, ``signoff sim signoff/tusvin.toml startup
+--corner ss_cold --schematic``), against a limit of 20. The OTA was not what
+held the common mode down. From 140 ns on, vcmfb sits within 10 mV of vbc,
+the folding nodes, cascodes and sinks sit at their operating levels, and the
+CM loop is in its linear range. What was slow is the SC CMFB itself. Each
+cycle C2 should carry vcm - vbc onto C1 and remove about half of C1's error,
+but it removed only about a fifth (the error at the p2 ends went -303, -235,
+-190, -155 mV).
+
+C2 did not settle within a phase. Every CMFB switch passes a level near
+VDD/2: vcm at 0.54 V, the outputs near it, and vbc and vcmfb at 0.56 V at
+ss_cold (0.75 V at tt, 0.88 V at ff_cold). At 1.08 V and -20 C the
+0.5/0.13 um NMOS and 1/0.13 um PMOS of each switch then have about 0.5 V of
+gate drive, close to their thresholds. In one phase 1 of that run C2's top
+plate reached only 0.470 V against vcm at 0.540 V, and its bottom plate
+0.613 V against vbc at 0.571 V, so C2 kept most of the charge that the
+previous phase 2 had left on it. The level of vbc and vcmfb follows the OTA's
+vcmfb device, which is why ss_cold is the corner that misses. Neither candidate
+named before (the smaller vbp share with 16 sink fingers, the shorter vcmfb
+devices) holds the common mode down, and the vcmfb gate capacitance does not
+enter while the CM loop holds vcmfb.
+
+The dip to about -300 mV that the recovery starts from comes from the bias
+generator. vbn reaches its level only about 40 ns after the supply ramp
+(0.13 V at 100 ns, 0.39 V at 140 ns), so the replica's sink is weak and vbc
+rises to 0.84 V. The cycles of phase 1 in that time sample vcm - vbc about
+0.3 V too low onto C2.
+
+Every CMFB switch is now twice its first width, a 1/0.13 um NMOS and a
+2/0.13 um PMOS. The same bench gives 16.0 cycles at ss_cold (17.5 from vcmfb
+at VDD), and the error falls by about 30% a cycle (-231, -155, -108, -77 mV
+at the p2 ends). Equal widths of 2 um were faster (13.5 cycles), but the
+NMOS channel charge was then no longer cancelled by the PMOS, and the output
+common mode at ff_cold moved from 5.6 mV to 16.5 mV against its 20 mV row.
+
+The replica's diode loop
+------------------------
+
+The diode loop of the vbc replica runs from vbc through xrc, the regulated
+folding-node replica xr1 and the cascode xrcas back to vbc. vbc was loaded
+only by the small devices of the 1/14.3 replica (the gate of xrc at 7/0.2 um
+and a few junctions), so the loop crossed at 430 MHz at ff_cold. That is
+close to the crossover of the replica's own regulating loop (532 MHz), whose
+closed-loop response the diode loop passes through, and the margin was
+53.0 deg against 55 deg. A 4/2 um PMOS gate from vbc to VDD (xcvbc) is now
+the loop's dominant pole. It is tied to VDD because vbc is a gate voltage
+referred to VDD. The loop then crosses at 175 MHz with 76.3 deg at ff_cold,
+and keeps 77.7 to 79.5 deg at the other corners (probe bench, schematic).
 
 Several benches in one signoff sim call
 ---------------------------------------

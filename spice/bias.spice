@@ -40,6 +40,8 @@ xrps vrp vbn vss vss sg13_lv_nmos w=48u l=0.5u ng=8
 * vbc is the vcmfb gate voltage that carries the branch current at balance
 xr75 xr1 vbp vdd vdd sg13_lv_pmos w=13.4u l=0.3u ng=2
 xrc xr1 vbc vdd vdd sg13_lv_pmos w=7u l=0.2u
+* gate capacitance on vbc, the dominant pole of the replica's diode loop
+xcvbc vdd vbc vdd vdd sg13_lv_pmos w=4u l=2u
 xrcas vbc gcr xr1 vdd sg13_lv_pmos w=12.6u l=0.3u
 xrbp gcr xr1 vrp vss sg13_lv_nmos w=0.8u l=0.13u
 xrbl gcr vbpc vdd vdd sg13_lv_pmos w=14.4u l=1u ng=3
