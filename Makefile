@@ -1,6 +1,7 @@
 # Tusvin integrator stage
 PYTHON ?= python3
 JOBS ?= 4
+VIEW ?=
 CROSSINGS := ff_low_hot,ss_high_cold,ss_bcs,ff_wcs
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
@@ -52,8 +53,9 @@ devices:
 
 # outside CI: the settle bench over 200 fixed seeds at tt, and each block's shortest
 # bench at the crossings of the specification's ranges (signoff/extra/crossings.toml)
+# VIEW=--schematic runs the seeds on the schematic, about half the time of the extracted core
 mc: layout
-	signoff sim signoff/tusvin.toml settle --corner tt --samples 200 -j $(JOBS) --out build/signoff/mc
+	signoff sim signoff/tusvin.toml settle --corner tt --samples 200 $(VIEW) -j $(JOBS) --out build/signoff/mc
 
 crossings: layout
 	signoff sim signoff/extra/crossings.toml tgate clkgen ota loop probe startup settle \

@@ -86,9 +86,14 @@ corners and under mismatch, which is the corner work that comes next.
 | command | what it does |
 |---|---|
 | `make` | the main job: the step response of the whole stage at the typical corner, through `signoff sim`, printing its figures |
-| `make test` | the measurement tests (pytest), then `signoff run` on every configuration in signoff/, then the open items in signoff/pending |
+| `make test` | the measurement and layout tests (pytest), the own layout rules, then `signoff run` on every configuration in signoff/ (the stage and the drawn core), then the open items in signoff/pending |
+| `make layout` | draws the OTA and CMFB core with layout/core.py into build/gds/tusvin_ota.gds and build/gds/tusvin_cmfb.gds |
+| `make layout-png` | redraws doc/layout_tusvin_ota.png and doc/layout_tusvin_cmfb.png from those files |
+| `make rules` | measures LU.b and the wide-metal spacing rules on the drawn core with layout/rules.py (see the design document Layout rules of our own) |
+| `make devices` | the ota and noise benches on the schematic at the four corners with every device's operating point and noise printed |
+| `make mc` | outside CI: the settle bench over 200 fixed seeds at tt (extracted core; `VIEW=--schematic` for the schematic) |
+| `make crossings` | outside CI: each block's bench at the crossings of the specification's ranges (signoff/extra/crossings.toml) |
 | `make tables` | remakes the sizing tables in sizing/tables/ |
-| `make rules` | measures LU.b and the wide-metal spacing rules on the drawn core (build/gds/tusvin_ota.gds and tusvin_cmfb.gds) with layout/rules.py (see the design document Layout rules of our own) |
 
 `.ci/run` installs what CI uses and runs `make test`.
 
@@ -96,9 +101,10 @@ corners and under mismatch, which is the corner work that comes next.
 
 | tool | used for |
 |---|---|
-| signoff | the project's sign-off: runs every bench at every corner of the locked specification and judges each row. Its last line decides: only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending. |
+| signoff | the project's sign-off: runs every bench at every corner of the locked specification, on the extracted core where a cell is drawn, and judges each row; on signoff/core.toml it runs KLayout's DRC, Magic's extraction and netgen's LVS on the drawn cells. Its last line decides: only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending. |
 | ngspice 45 with the PSP OSDI model | every simulation |
-| IHP SG13G2 PDK ($PDK_ROOT/ihp-sg13g2) | sg13_lv_nmos, sg13_lv_pmos, cap_cmim and their corner libraries |
-| Python 3 with numpy, pytest | the measurement module benches/measure.py, its tests, the sizing scripts |
-| KLayout Python module (klayout.db) | layout/rules.py and its tests |
+| IHP SG13G2 PDK ($PDK_ROOT/ihp-sg13g2) | sg13_lv_nmos, sg13_lv_pmos, cap_cmim, their corner libraries and the kit's DRC, extraction and LVS set-up that signoff uses |
+| gdstk (PyPI) | layout/core.py, which draws the core |
+| KLayout Python module (klayout.db, PyPI) | layout/rules.py, layout/plot.py and their tests |
+| Python 3 with numpy, pytest | the measurement module benches/measure.py, the probe bench, the tests, the sizing scripts |
 | GNU make | the targets above |
