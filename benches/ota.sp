@@ -21,6 +21,18 @@ let sink_vds_v = v(xota.xnp)
 echo "top_vsd_v = $&top_vsd_v"
 echo "sink_vds_v = $&sink_vds_v"
 
+* bias levels
+foreach net vrp vrn vbpc vbnc vbc vbn vbp
+  let lvl = v({$net})
+  echo "level_$net = $&lvl"
+end
+if $devices_on > 0.5
+  foreach net gcpp gcnp
+    let lvl = v(xota.{$net})
+    echo "level_$net = $&lvl"
+  end
+end
+
 * bias generator branches, each at the device that carries it
 foreach dev xmi2 xmi3 xmnd xmpas xrap xrbp xrpr xrs xmnb xrsn
   let ids = abs(@n.xbias.{$dev}.nsg13_lv_nmos[ids]) * 1e6
@@ -105,6 +117,16 @@ let hi_top_vsd_v = v(vdd) - v(xota.foldp)
 let hi_sink_vds_v = v(xota.xnn)
 echo "hi_top_vsd_v = $&hi_top_vsd_v"
 echo "hi_sink_vds_v = $&hi_sink_vds_v"
+if $devices_on > 0.5
+  foreach net gcpp gcpn gcnp gcnn xnp xnn foldp foldn
+    let lvl = v(xota.{$net})
+    echo "hi_level_$net = $&lvl"
+  end
+  foreach net vrp vrn vbpc vbnc
+    let lvl = v({$net})
+    echo "hi_level_$net = $&lvl"
+  end
+end
 if $devices_on > 0.5
   foreach dev xtpbp xtpbn xtpcp xtpcn
     let ids = @n.xota.{$dev}.nsg13_lv_pmos[ids]

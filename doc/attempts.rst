@@ -153,7 +153,141 @@ the phase ends (settle.cm_error_mv).
        ss_hot (81.6 MHz at full output, 10.5 dB), dc_gain 60.9 dB at
        ss_hot. Kept, because it is the best at ss_hot that keeps dc_gain,
        the regulating margins and the start-up; it misses at tt, where the
-       first cut met the row.
+       first cut met the row. Not kept since 18.
+   * - 7
+     - 6 rebuilt as 5 from the record: xrap and xrbp 0.4 um, xmbpc and
+       xrbl 7.2 um in 2 fingers, xran 2.125 um, xmbnc 0.8 um, xmnb 2 um,
+       C1 and C2 at 6 by 6 um (about 55 fF).
+     - 0.479 (window 0.544)
+     - \-
+     - 0.463 (window 0.554)
+     - \-
+     - Slewing 3.3 ns at tt and 4.2 ns at ss_hot. vrp 18 and 21 mV lower,
+       vrn 13 and 14 mV higher, output common mode 15 mV above vcm before
+       the step at ss_hot against 6 mV. It gives 5's figure at ss_hot but not
+       at tt, so 5 differed in some detail that its record does not keep.
+       Not kept (5's margins and output common mode).
+   * - 8
+     - 6 with C1 = C2 at 6 by 6 um only.
+     - 0.482 (window 0.543)
+     - \-
+     - 1.50 (window 1.54)
+     - \-
+     - Not kept: 0.12% at ss_hot, and the start-up at ss_cold gets slower.
+   * - 9
+     - 6 with both PMOS replicas at an eighth only (xrap, xmbpc, xrbp,
+       xrbl as in 7).
+     - 0.453 (window 0.505)
+     - \-
+     - 1.01 (window 1.15)
+     - \-
+     - vrp at 0.402 and 0.275 V against 0.420 and 0.296 V, tops' drain at
+       0.147 and 0.153 V against 0.135 and 0.137 V, PMOS-side amplifiers
+       9% more current. At full output gcpp reaches 0.353 V against
+       0.391 V at ss_hot. Not kept (5's PMOS-side margin).
+   * - 10
+     - 6 with the vrp replica (xrap, xmbpc) at an eighth only.
+     - 0.424 (window 0.473)
+     - \-
+     - 1.17 (window 1.32)
+     - \-
+     - Output common mode 22.0 mV at ss_hot against its 20 mV row. Not
+       kept.
+   * - 11
+     - 6 with the amplifier of the vbc replica (xrbp, xrbl) at an eighth
+       only.
+     - 0.584 (window 0.654)
+     - \-
+     - 1.44 (window 1.52)
+     - \-
+     - Output common mode 13 mV above vcm before the step at ss_hot
+       against 6 mV. Not kept.
+   * - 12
+     - 6 with the NMOS replica at an eighth (xran, xmbnc as in 7) and xmnb
+       2 um only.
+     - 0.657 (window 0.728)
+     - \-
+     - 1.16 (window 1.22)
+     - \-
+     - vrn 13 and 14 mV higher, vbnc 19 and 22 mV higher, NMOS-side
+       amplifiers 18% more current, sinks' level unchanged. Not kept: worse
+       at tt, and 5's NMOS-side margin.
+   * - 13
+     - 6 with 5's amplifier currents through the sources instead: xrps
+       54 um in 9 fingers, xrns 54 um in 6 fingers.
+     - 0.536 (window 0.608)
+     - \-
+     - 1.73 (window 1.78)
+     - \-
+     - Not kept. The current alone does not help.
+   * - 14
+     - 6 with xrw at 13 um for a higher tops' drain level.
+     - 0.601 (window 0.673)
+     - \-
+     - 1.55 (window 1.64)
+     - \-
+     - Not kept.
+   * - 15
+     - 6 with the finger widths of 7's replicas at the committed
+       currents: xrap and xrbp in 2 fingers, xmbpc and xrbl in 4, xran and
+       xmbnc in 4, xmnb 2 um.
+     - 0.629 (window 0.708)
+     - \-
+     - 1.20 (window 1.28)
+     - \-
+     - Not kept: worse at tt.
+   * - 16
+     - 15 on the PMOS side only.
+     - 0.613 (window 0.688)
+     - \-
+     - 1.37 (window 1.46)
+     - \-
+     - Not kept: worse at tt.
+   * - 17
+     - 16 with xrap and xrbp in 4 fingers of 0.2 um.
+     - 0.533 (window 0.593)
+     - \-
+     - 1.49 (window 1.56)
+     - \-
+     - Not kept.
+   * - 18
+     - 6 with both PMOS replicas at about a sixth of an amplifier: xrap and
+       xrbp 0.8 to 0.55 um, xmbpc and xrbl 14.4 um in 3 fingers to 9.6 um
+       in 2.
+     - 0.501 (window 0.550)
+     - 0.789 (window 0.805)
+     - 1.32 (window 1.44)
+     - 0.093 (window 0.236)
+     - Slewing 3.5 ns at tt and 4.4 ns at ss_hot, crossover 115.7 MHz at
+       ss_hot (82.2 MHz at full output), dc_gain 61.2 dB at ss_hot,
+       regulating margins 62 to 73 deg, output common mode 19.6 mV at
+       ss_cold, 24.5 cycles of start-up at ss_cold and 52.8 deg on the
+       replica's diode loop at ff_cold as in 6. Kept (committed): better
+       than 6 at tt, ss_cold and ss_hot with every row of 6 still met.
+
+Attempts 7 to 18 ran in the project itself with ``signoff sim
+signoff/tusvin.toml settle --corner tt,ss_hot --schematic --samples 0 -j 2``,
+and levels come from the ota bench with ``--at devices=1`` at the same
+corners. Line 18 also ran with ``settle startup ota loop probe --corner
+tt,ss_cold,ss_hot,ff_cold`` (build/signoff/e4_confirm), which gives its
+ss_cold and ff_cold figures. The same command on the circuit of line 6 gave 0.539% (window
+0.599%) at tt and 1.61% (window 1.71%) at ss_hot, a little under the figures
+of line 6.
+
+What 6 lost against 5 at ss_hot comes from two levels that the small
+replicas moved, not from their currents or their finger widths (13, 15 to
+17). The first is vrp. An eighth-size vrp replica sets it about 20 mV lower
+(9, 10), so the PMOS-side amplifiers can pull the squeezed cascode's gate
+further at full output, and this alone takes ss_hot from 1.61% to 1.17%.
+The second is the output common mode at the end of the step. During slewing
+the common mode falls about 20 mV below vcm at ss_hot and is still 14 mV low
+at the phase end in 6, which takes room from the NMOS stack of the low
+output (0.13 V). The eighth-size NMOS replica and vbc amplifier (11, 12)
+start the step with a higher common mode and end it 5 to 9 mV low instead.
+The capacitors give the last 0.12%. The common-mode part cannot be taken,
+because the same offset puts the output common mode over its 20 mV row at
+ss_cold (5 gave 29.2 mV), and the vrp part costs the PMOS-side margin at an
+eighth, which leaves a replica between a quarter and an eighth (18).
 
 Every attempt since the first cut moves the slow corners a long way and the
 typical corner a little the wrong way. What is left at ss_hot and tt is the

@@ -258,8 +258,9 @@ margin at tt (54 deg PMOS side, 49 deg NMOS side, integration phase), against
 80 deg with half-size replicas. The replica's load diode (vbpc, vbnc) drives
 the gates of every amplifier load, and at 5 uA its pole falls inside the
 loops, which reach it through the shared source nodes vrp and vrn. The PMOS
-replicas are now a quarter of an amplifier and the NMOS replica half of one,
-which gives 67 to 71 deg and 61 to 62 deg at tt (probe bench).
+replicas then went to a quarter of an amplifier and the NMOS replica to half
+of one, which gave 67 to 71 deg and 61 to 62 deg at tt (probe bench). The
+PMOS replicas are at a sixth now (replica size and the end of the step, below).
 
 The narrow NMOS replica had also moved the sinks' level, to 0.084 V instead
 of 0.100 V at tt, and that lower level was what had brought the settling
@@ -288,6 +289,34 @@ then recovers by about a fifth of its error per cycle. The cause has not been
 found yet. Candidates are the smaller share of the top current on vbp with
 16 sink fingers and the shorter vcmfb devices (100/0.2 um), whose current
 moves more with vcmfb.
+
+Replica size and the end of the step
+------------------------------------
+
+Figures in this note come from ``signoff sim signoff/tusvin.toml settle
+--corner tt,ss_hot --schematic --samples 0``, with the levels from the ota
+bench at ``--at devices=1``. The settling attempts 7 to 18 of the attempts
+note give every figure.
+
+The eighth-size replicas of attempt 5 looked like a current change, because
+they move a larger share of xrps and xrns into the OTA's amplifiers. Giving
+the amplifiers that current through wider sources with the committed
+replicas (attempt 13) made ss_hot worse, 1.73% against 1.61%. Copying only
+the replicas' narrow fingers at the committed currents (15 to 17) did not
+move vrp far enough either. What the smaller replica really does is run its
+load diode at a lower current and set vrp about 20 mV lower, and a smaller
+vbc amplifier lifts the output common mode.
+
+The vrp replica alone at an eighth (attempt 10) reached 1.17% at ss_hot, but
+its output common mode read 22.0 mV there, against the 20 mV row. The vbc
+amplifier has to shrink with it, so both PMOS replicas always move
+together. The common-mode lift of the NMOS replica helps ss_hot too, but
+the same lift is what left attempt 5 at 29.2 mV at ss_cold, so it stays out.
+The fix is both PMOS replicas at about a sixth of an amplifier (xrap and
+xrbp 0.55 um, xmbpc and xrbl 9.6 um in 2 fingers). The four-corner run
+(``settle startup ota loop probe``, build/signoff/e4_confirm) gives 0.50%
+at tt and 1.32% at ss_hot against 0.54% and 1.61%, with the regulating
+margins at 62 to 73 deg and the output common mode at 19.6 mV at ss_cold.
 
 Several benches in one signoff sim call
 ---------------------------------------

@@ -16,10 +16,10 @@ xmpd vbp vbp vdd vdd sg13_lv_pmos w=9u l=0.3u
 xmpn vbn vpl vdd vdd sg13_lv_pmos w=9.6u l=2u
 xmnd vbn vbn vss vss sg13_lv_nmos w=6u l=0.5u
 
-* regulating-amplifier load diodes, fed by the amplifier replicas below (a quarter on the PMOS side, half on the NMOS side)
-* Smaller replicas put a slow pole on vbpc and vbnc, inside every regulating loop.
+* regulating-amplifier load diodes, fed by the amplifier replicas below (a sixth on the PMOS side, half on the NMOS side),
 * so every amplifier runs at its replica's density whatever the mirror errors
-xmbpc vbpc vbpc vdd vdd sg13_lv_pmos w=14.4u l=1u ng=3
+* Smaller replicas put a slow pole on vbpc and vbnc, inside every regulating loop (an eighth left 49 to 54 deg).
+xmbpc vbpc vbpc vdd vdd sg13_lv_pmos w=9.6u l=1u ng=2
 xmbnc vbnc vbnc vss vss sg13_lv_nmos w=3.2u l=2u
 
 * folding-node level, VDD minus the VSG difference of a dense and a sparse PMOS
@@ -31,7 +31,8 @@ xrw xr0 nodea vss vdd sg13_lv_pmos w=9u l=0.3u
 
 * vrp, shared source of every PMOS-side regulating amplifier
 * xrap sets it so that each amplifier holds its folding node at xr0
-xrap vbpc xr0 vrp vss sg13_lv_nmos w=0.8u l=0.13u
+* A sixth-size replica puts vrp lower than a quarter-size one, which leaves the amplifiers room at full output.
+xrap vbpc xr0 vrp vss sg13_lv_nmos w=0.55u l=0.13u
 xrps vrp vbn vss vss sg13_lv_nmos w=48u l=0.5u ng=8
 
 * replica of one OTA side, top at 1/14.3 scale, sink and tail parts one finger each
@@ -41,8 +42,9 @@ xrps vrp vbn vss vss sg13_lv_nmos w=48u l=0.5u ng=8
 xr75 xr1 vbp vdd vdd sg13_lv_pmos w=13.4u l=0.3u ng=2
 xrc xr1 vbc vdd vdd sg13_lv_pmos w=7u l=0.2u
 xrcas vbc gcr xr1 vdd sg13_lv_pmos w=12.6u l=0.3u
-xrbp gcr xr1 vrp vss sg13_lv_nmos w=0.8u l=0.13u
-xrbl gcr vbpc vdd vdd sg13_lv_pmos w=14.4u l=1u ng=3
+* amplifier at the vrp replica's size, or the output common mode moves
+xrbp gcr xr1 vrp vss sg13_lv_nmos w=0.55u l=0.13u
+xrbl gcr vbpc vdd vdd sg13_lv_pmos w=9.6u l=1u ng=2
 xrwc vbc nodeb xs2 vss sg13_lv_nmos w=48u l=0.5u ng=4
 xrs xs2 vbn vss vss sg13_lv_nmos w=6u l=0.5u
 xrpr xr1 vmid trr vss sg13_lv_nmos w=9.85u l=0.4u
