@@ -124,43 +124,42 @@ Results
 -------
 
 Run on 2026-12-25 with ``signoff run signoff/core.toml --only drc,lvs,pex -j
-2`` on the GDS that ``make layout`` writes. Wiring is the total capacitance
-that Magic extracts between nets, figure CELL.wiring_fF of the pex check.
-The gain row is not part of this run.
+2`` on the GDS that ``make layout`` writes for the committed netlists. Wiring
+is the total capacitance that Magic extracts between nets, figure
+CELL.wiring_fF of the pex check. The gain row of the core runs in ``make
+test``, not in this run.
 
 ===========  ================  =====  =====  ===========
 Cell         Size (um)         DRC    LVS    Wiring (fF)
 ===========  ================  =====  =====  ===========
-tusvin_ota   64.56 x 118.41    clean  match  555
-tusvin_cmfb  35.80 x 35.72     clean  match  62
+tusvin_ota   49.08 x 114.27    clean  match  455
+tusvin_cmfb  35.80 x 37.22     clean  match  65
 ===========  ================  =====  =====  ===========
 
 The OTA's wiring per net, summed over every neighbour from the C lines of the
-extracted netlist. The first column is the generator before the narrow
-columns, the shared levels and the spaced nets (wiring 585 fF in all).
+extracted netlist of the same run:
 
-=======  ===========  ========
-Net      Before (fF)  Now (fF)
-=======  ===========  ========
-foldp    111.2        87.1
-foldn    101.9        89.5
-outp     41.7         39.5
-outn     45.6         40.3
-=======  ===========  ========
+=======  ========
+Net      Wiring (fF)
+=======  ========
+foldp    77.2
+foldn    79.1
+outp     30.2
+outn     31.4
+=======  ========
 
-What is left on the folding nodes is mostly in the devices' own columns.
-About 36 fF of each goes to vdd, most of it between the drain and source
-columns of the top sources (each drain column sits between two vdd columns
-over a 9.1 um finger), and about 14 fF to the output between the source and
-drain columns of the PMOS cascode. Only fewer or wider fingers take these
-down. Wider gaps than 0.6 um did not help, because the trunks grow longer and
-the fringe to the substrate takes over.
+An earlier sizing of the OTA (tops 273/0.3 um and 84/0.3 um, cascodes
+240/0.5 um and 192/0.8 um) measured 64.56 x 118.41 um with 555 fF of wiring,
+111.2 fF on foldp before the narrow columns, the shared levels and the spaced
+nets and 87.1 fF after them. What is left on the folding nodes is mostly in
+the devices' own columns: between the drain and source columns of the top
+sources (each drain column sits between two vdd columns over a 9.1 um
+finger), and between the source and drain columns of the PMOS cascode. Only
+fewer or wider fingers take these down. Wider gaps than 0.6 um did not help,
+because the trunks grow longer and the fringe to the substrate takes over.
 
-The same DRC and LVS pass on a copy of the netlists with every OTA width
-scaled by 1.25 (the OTA then measures 64.56 x 136.13 um), and on a copy of
-a faster sizing still in progress, which renames the top sources to xtpbp and
-xtpbn and puts each PMOS cascode in a well on its source (67.52 x 111.57 um,
-wiring 495 fF, foldp 85.2 fF, foldn 88.4 fF, outp 28.5 fF, outn 29.6 fF).
-Note that a well on foldp adds its junction to the substrate (159 um2 and
-51 um of edge for each cascode), which neither the schematic nor the
-extracted netlist holds.
+With an earlier version of the script, DRC and LVS also passed on a copy of
+the netlists with every OTA width scaled by 1.25, and on a sizing with each PMOS cascode in a well on its source. The
+committed cascodes have their bulk on vdd. A well on foldp would add its
+junction to the substrate, which neither the schematic nor the extracted
+netlist holds.
