@@ -3,7 +3,7 @@ Attempts at unmet rows
 
 This note keeps every attempt at a row of the specification that the stage
 does not meet yet, with the figure that each attempt gave and what limits it.
-All figures come from the schematic. Each attempt ran in a copy of the project
+Figures come from the schematic unless a line says extracted. Each attempt ran in a copy of the project
 with ``signoff sim CONFIG noise ota loop --corner tt --samples 0`` (and, for
 the third, the ota and noise benches at ss_hot and the settle bench at tt),
 on 2026-12-25. Attempts that
@@ -289,10 +289,17 @@ because the same offset puts the output common mode over its 20 mV row at
 ss_cold (5 gave 29.2 mV), and the vrp part costs the PMOS-side margin at an
 eighth, which leaves a replica between a quarter and an eighth (18).
 
+The committed circuit is attempt 18 with attempt 8 of the start-up table
+below and the replica trim of line 6 of the mismatch table. On the extracted
+core (whole ``signoff run signoff/tusvin.toml`` on 118ec22) it gives 0.493%
+(window 0.533%) at tt, 0.826% (0.891%) at ss_cold, 1.27% (1.51%) at ss_hot
+and 0.125% (0.251%) at ff_cold, with slewing in 3.58 ns at tt and 4.65 ns at
+ss_hot and 9.6 dB of loop gain at full output at ss_hot.
+
 Every attempt since the first cut moves the slow corners a long way and the
 typical corner a little the wrong way. What is left at ss_hot and tt is the
 end of the step, where both output stacks sit near triode and the loop gain
-at full output is 10.5 dB at ss_hot. The review's plan for the next step
+at full output is 9.6 dB at ss_hot on the extracted core. The review's plan for the next step
 is the recycling folded cascode, which doubles gm and the slewing current for
 the same current. It changes the architecture, so it was not built.
 
@@ -361,13 +368,47 @@ the same current. It changes the architecture, so it was not built.
      - 16.3 to 48.9
      - vcmfb moves 13% of the top current, vbc comes from a 1/14 replica.
    * - 2
-     - Committed circuit.
-     - FMC_SET
-     - FMC_CM
-     - FMC_NOTE
+     - Attempt 6 of the settling table, extracted core (whole run of
+       ``signoff run signoff/tusvin.toml`` on 528c690).
+     - 0.475 to 0.854
+     - 10.6 to 24.0
+     - Two seeds over 20 mV. Not kept (start-up).
+   * - 3
+     - 2 with attempt 8 of the start-up table below (CMFB switches 1 and
+       2 um, xcvbc).
+     - 0.350 to 0.667 (extracted 0.463 to 0.827)
+     - 8.0 to 17.3 (extracted 9.7 to 17.6)
+     - Met. The static part (cm_start_mv) spans -1.8 to 13.0 mV. Kept.
+   * - 4
+     - 3 with the vbc replica at twice its scale (every replica device
+       doubled, xrps 54 um in 9 fingers for the extra amplifier current).
+     - 0.341 to 0.672
+     - 6.1 to 17.8
+     - The static part narrows to -3.8 to 7.7 mV, but the worst seed is
+       set by the dip during the step and stays. Not kept: 45 uW more for
+       the same worst figure.
+   * - 5
+     - 3 with attempt 18 of the settling table, extracted core (whole run
+       of ``signoff run signoff/tusvin.toml`` on c6bb728).
+     - 0.347 to 0.600
+     - 11.4 to 20.3
+     - One seed 0.27 mV over. The worst output common mode at every corner
+       is the dip below vcm at a phase end (-13.3, -20.0, -15.3 and
+       -10.7 mV at tt, ss_cold, ss_hot and ff_cold), while the level before
+       the step is 3 to 13 mV above vcm.
+   * - 6
+     - 5 with the replica top xr75 2% under scale (13.15 um against
+       13.4 um), which lowers vbc by about 3 mV, extracted core.
+     - 0.350 to 0.604
+     - 11.9 to 18.1
+     - Met, and output_cm at the four corners 11.3, 17.7, 13.5 and 9.0 mV
+       against 13.3, 20.0, 15.3 and 10.7 mV. Kept (committed).
 
-Only the committed circuit was run with mismatch, so the two mismatch rows
-have one attempt each since the first cut, not three.
+Runs 3 and 4 used ``signoff sim signoff/tusvin.toml settle --corner tt
+--samples 10`` on the schematic (``--schematic``) and, for the extracted
+figures of 3 and the figures of 6, on the extracted core. settling_mismatch
+follows the settling row at tt (0.50% without mismatch), so the attempts at
+that row are those of the settling table.
 
 Common-mode start-up and the replica's diode loop
 -------------------------------------------------

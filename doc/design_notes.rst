@@ -274,9 +274,9 @@ Smaller CMFB capacitors and the start-up
 C1 = C2 = 54 fF instead of 75 fF took about 0.16% off the settling error at
 ss_hot, but the common-mode start-up at ss_cold then took 21.5 cycles (23.5
 from vcmfb at VDD) against the limit of 20. The output common mode recovered
-by only about a fifth of its error per cycle, probably because each phase 2
-moves vcmfb by a smaller share against the larger vcmfb gate. C1 and C2 stay
-at 75 fF.
+by only about a fifth of its error per cycle. C1 and C2 stay at 75 fF. We
+first put the slow recovery down to the larger vcmfb gate, but the next note
+shows that the narrow CMFB switches were the cause.
 
 Common-mode start-up at ss_cold
 -------------------------------
@@ -365,3 +365,17 @@ Several benches in one signoff sim call
 ``signoff sim CONFIG A B C`` runs its benches at the same time, so one call
 with six benches at four corners started 24 ngspice runs. Each call now takes
 ``-j 1`` when it names more than one bench.
+
+Output common mode centred on its dip
+-------------------------------------
+
+With the start-up and settling changes together the extracted core gave
+19.96 mV of output common mode at ss_cold and 20.3 mV on one seed of ten at
+tt (``signoff run signoff/tusvin.toml`` on c6bb728). The worst phase end at
+every corner was below vcm (-10.7 to -20.0 mV), where the common mode dips
+after the step, while the level before the step was 3 to 13 mV above vcm.
+The replica top xr75 is now 2% under its scale (13.15 um against 13.4 um),
+which lowers vbc by about 3 mV and moves both levels up. The worst phase end
+became 11.3, 17.7, 13.5 and 9.0 mV at tt, ss_cold, ss_hot and ff_cold, and
+the ten seeds at tt stay within 18.1 mV (settle bench, extracted core).
+

@@ -7,9 +7,9 @@ specification and the PSP parameters. A second set of cases came later from
 another reading of the plan and the specification. Nothing was simulated in
 either review. The table keeps each finding, the fix taken, the test or run
 that covers it, and that test's state at this landing. The states come from
-the CI run of commit d265f21 on 2026-12-25 (``.ci/run`` on a clean clone, the
-whole ``signoff run signoff/tusvin.toml``), and all figures come from the
-schematic.
+the whole ``signoff run signoff/tusvin.toml`` on commit 118ec22 on
+2026-12-25 (called the run of 118ec22 below), with the OTA and CMFB extracted
+from their drawn layouts and the other blocks from their schematics.
 
 Findings of the first review
 ----------------------------
@@ -33,7 +33,7 @@ Findings of the first review
      - dc_gain row at every corner (ota bench); ota.gain_hi_db at +/-0.4 V a
        side; gds/ID and VDS of every source and sink printed by the ota bench;
        sizing/tables/gds_vds_*.txt.
-     - Met at every corner, worst 60.8 dB at ss_hot (CI run of d265f21).
+     - Met at every corner, worst 61.2 dB at ss_hot (run of 118ec22).
    * - R2
      - At ss_hot the squeezed stacks fall short at the step's end and
        settle.gain nears 0.95.
@@ -41,20 +41,22 @@ Findings of the first review
      - Headroom analysed at ss_hot: drain levels of sources and sinks come
        from PTAT references (VGS differences of dense and sparse devices), so
        they grow with temperature as weak inversion needs.
-     - integration row at ss_hot (settle bench); ota.gain_hi_db at ss_hot.
-       The crossing run is not built yet.
-     - integration met at every corner, worst 0.984 at ss_hot (CI run of
-       d265f21). The crossing run is listed in signoff/pending.
+     - integration row at ss_hot (settle bench); ota.gain_hi_db at ss_hot;
+       ``make crossings``.
+     - integration met at every corner, worst 0.976 at ss_hot (run of
+       118ec22). The crossings are in the design document Mismatch and
+       crossings.
    * - R3
      - CMFB start-up ignores the gate capacitance on vcmfb.
      - high
-     - vcmfb drives a short device with 25% of the top current (84/0.3 um);
-       C1 = C2 = 75 fF; the settle deck starts the CMFB at its steady state;
-       the startup deck also starts from vcmfb at VDD.
+     - vcmfb drives a short device with 31 to 40% of the top current
+       (100/0.2 um); C1 = C2 = 75 fF with switches wide enough for C2 to
+       settle within a phase at ss_cold; the settle deck starts the CMFB at
+       its steady state; the startup deck also starts from vcmfb at VDD.
      - cm_startup row at every corner (startup bench, prints vcmfb at each
        phase end and startup.cycles_vcmfb_high).
-     - Met at every corner, worst 16.5 cycles at ss_cold (CI run of
-       d265f21).
+     - Met at every corner, worst 16.0 cycles at ss_cold (17.5 from vcmfb
+       at VDD) (run of 118ec22).
    * - R4
      - Output common mode is only as good as the replica behind vbc.
      - medium
@@ -62,9 +64,9 @@ Findings of the first review
        amplifier, cascode, pair (driven from VDD/2) and sink, each device at
        its OTA drain voltage.
      - output_cm and output_cm_mismatch rows (settle bench).
-     - Open and listed: output_cm met at tt (18.7 mV), missed at ss_cold
-       (36.9 mV) and ss_hot (22.9 mV); output_cm_mismatch up to 48.9 mV
-       (CI run of d265f21).
+     - output_cm met at every corner, worst 17.7 mV at ss_cold;
+       output_cm_mismatch met, 11.9 to 18.1 mV over the 10 seeds (run of
+       118ec22).
    * - R5
      - Transmission gates barely conduct at mid-supply at ss_cold.
      - high
@@ -73,7 +75,7 @@ Findings of the first review
      - tgate_ron row at every corner (tgate bench); settling row at ss_cold;
        power row at tt.
      - tgate_ron met at every corner, worst 812 Ohm at ss_cold; power met
-       (1.238 mW); settling open at ss_cold, 0.65% (CI run of d265f21).
+       (1.140 mW); settling open at ss_cold, 0.83% (run of 118ec22).
    * - R6
      - Gigaohm DC paths cannot carry the PSP gate current.
      - high
@@ -84,7 +86,7 @@ Findings of the first review
      - ota, loop, noise and the three probe benches at every corner (the
        probe benches hold each phase in turn).
      - Every held-phase bench ran at every corner with its operating
-       point within 2 mV of the transient (CI run of d265f21).
+       point within 2 mV of the transient (run of 118ec22).
    * - R7
      - Noise referred to the OTA pins hides the 1/beta noise gain.
      - high
@@ -93,9 +95,8 @@ Findings of the first review
      - noise row at every corner; known case: 10 kOhm in series with the S2
        reference must read within 3% of 12.9 nV/rtHz at 27 C, or the bench
        stops.
-     - Noise row open and listed, 39.2 nV/rtHz at tt and 50.1 at ss_hot;
-       the known case read within 2.4% at every corner (CI run of
-       d265f21).
+     - Noise row open and listed, 36.3 nV/rtHz at tt and 43.4 at ss_hot;
+       the known case read within 0.6% at every corner (run of 118ec22).
    * - R8
      - Input, output and folding-node capacitances were underestimated.
      - medium
@@ -103,16 +104,18 @@ Findings of the first review
        add overlap to PSP's intrinsic cgg); the pair's Cgg is printed.
      - phase_margin row and loop.fc_mhz, loop.fold_pole_mhz at every corner;
        settling_70 (stretch); ota.pair_cgg_ff.
-     - phase_margin met at every corner, worst 71.2 deg at ff_cold;
-       settling_70 (stretch) printed at 0.79% at tt and 6.41% at ss_hot
-       (CI run of d265f21).
+     - phase_margin met at every corner, worst 80.6 deg at ff_cold;
+       settling_70 (stretch) printed at 0.80% at tt and 3.28% at ss_hot
+       (run of 118ec22).
    * - R9
      - Two planted faults could not fail their rows.
      - medium
      - The fault table of the plan (tail bias halved, CMFB references
        swapped, early phases swapped, missing via).
-     - ``signoff run signoff/tusvin.toml --only faults``
-     - Not built yet; listed in signoff/pending.
+     - ``signoff run signoff/core.toml --only faults`` for the missing via;
+       ``signoff run signoff/tusvin.toml --only faults`` for the others.
+     - The missing via is built and fails LVS as it must. The three circuit
+       faults come with the model and are listed in signoff/pending.
 
 Cases of the second review
 --------------------------
@@ -139,33 +142,179 @@ Cases of the second review
        noise of the small PMOS-side regulating amplifiers and the top
        sources.
      - ota.pair_cgg_ff; noise row; settling row.
-     - Noise open and listed (39.2 nV/rtHz at tt); pair Cgg 238 fF a
-       side; settling met at tt (0.159%) (CI run of d265f21).
+     - Noise open and listed (36.3 nV/rtHz at tt); settling open at tt
+       (0.49%) (run of 118ec22). The pair's Cgg of 238 fF a side comes
+       from the CI run of d265f21; the pair has not changed since.
    * - C2
      - The tail exceeds the top sources, so a folding node collapses while
        the pair slews.
      - high
-     - Top sources of 336 uA against a 288 uA tail, so the slewing side keeps
-       48 uA in its cascode. No clamp was needed. The recovery is part of
+     - Top sources of about the tail a side (330 uA tail), whose vbp part
+       alone carries 1.2 times the half tail, so the slewing side keeps
+       current in its cascode. No clamp was needed. The recovery is part of
        every settle run.
      - settling row (settle bench).
-     - Settling met at tt (0.159%) and ff_cold (0.119%), open at ss_cold
-       (0.65%) and ss_hot (2.33%), listed (CI run of d265f21).
+     - Settling met at ff_cold (0.13%), open at tt (0.49%), ss_cold
+       (0.83%) and ss_hot (1.27%), listed (run of 118ec22).
    * - C3
      - The stability of the regulating amplifiers and of the CMFB loop is
        never shown.
      - medium
      - Tian probes on every local loop. The loop bench cuts the CMFB at the
-       vcmfb gate with the integration phase held. The probe benches put
-       probes into a copy of the netlist and cut the cascode gate of one
-       PMOS-side and one NMOS-side regulating amplifier in both held phases
-       (probe), the CMFB at the vcmfb gate in the sampling phase
-       (probe_cmfb), and the two loops of the vbc replica in the bias
-       generator (probe_bias). Each has a row of 55 deg.
+       vcmfb gate with the integration phase held. The probe bench puts
+       probes into a copy of the netlists, extracted ones included, finds
+       each cut by its nets, and cuts the cascode gate of one PMOS-side and
+       one NMOS-side regulating amplifier in both held phases, the CMFB at
+       the vcmfb gate in the sampling phase, and the two loops of the vbc
+       replica in the bias generator. Each has a row of 55 deg.
      - cmfb_phase_margin (loop bench); regulating_margin_p_sampling,
        regulating_margin_p_integration, regulating_margin_n_sampling,
-       regulating_margin_n_integration (probe), cmfb_phase_margin_sampling
-       (probe_cmfb), replica_margin_amplifier, replica_margin_diode
-       (probe_bias), at every corner.
-     - All eight margin rows met at every corner, worst 61.6 deg
-       (replica_margin_diode, ff_cold) (CI run of d265f21).
+       regulating_margin_n_integration, cmfb_phase_margin_sampling,
+       replica_margin_amplifier, replica_margin_diode (probe), at every
+       corner.
+     - All eight margin rows met at every corner, worst 62.6 deg
+       (regulating_margin_p_sampling, ff_cold) (run of 118ec22).
+
+Findings of the review of the first landing
+-------------------------------------------
+
+The first transistor cut was read again from its netlists and from the logs
+and waveform tables of the CI run of d265f21 (schematic), and the revised
+budgets were then recomputed by hand by a reader with no part in them (V9 to
+V13). The states below come from the run of 118ec22.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 24 6 26 20 20
+
+   * - #
+     - failing case
+     - severity
+     - fix or reason for none
+     - test or run
+     - state
+   * - V1
+     - The step slews for most of the integration phase: 10% error only
+       4.4 ns (tt) and 5.8 ns (ss_hot) after p2 starts, of 9.4 ns.
+     - high
+     - Tail from 288 to 330 uA (26 fingers), smaller cascodes (PMOS
+       180/0.3 um, NMOS 96/0.5 um) and their wiring drawn short, so the
+       output load a side falls.
+     - settle.slew_ns at every corner; settling row.
+     - Open. Slewing to 10% takes 3.58 ns at tt and 4.65 ns at ss_hot against
+       the 3.3 ns target; settling 0.49% at tt and 1.27% at ss_hot,
+       listed.
+   * - V2
+     - The regulating loops cross unity below the differential loop and
+       leave a doublet tail (3.1 ns at ss_hot, a zero crossing of a -0.95%
+       overshoot at tt).
+     - high
+     - Smaller cascode gates and NMOS-side amplifiers at 17/0.8 um. The
+       window of 1.5 fc was not reached, because a faster loop needs a
+       smaller cascode and that costs the DC gain (V11).
+     - regulating_bandwidth rows (probe bench, ratio to the differential
+       crossover that the bench measures itself); settling_window row.
+     - Open and listed. The regulating loops cross at 0.44 to 0.67 times the
+       differential crossover; settling_window 0.53% at tt and 1.51%
+       at ss_hot.
+   * - V3
+     - The top sources at 100 mV take signal current (gm_pole 159 MHz at
+       ss_hot) and turn the regulating amplifiers' noise into current.
+     - high
+     - Tops' drain level raised to 0.11 to 0.14 V by the folding-node
+       reference (xmpa); noise printed by device group.
+     - loop.gm_pole_mhz; noise bench device groups (`make devices`) at
+       every corner.
+     - gm_pole 494 MHz at ss_hot (159 MHz in the first cut), 4.6 times fc.
+       Noise 36.3 nV/rtHz at tt, below the first cut's 39.2.
+   * - V4
+     - The output common mode dips during the step and the CM loop
+       (23.5 to 35 MHz) is too slow to recover by the phase end.
+     - high
+     - 31 to 40% of the top current on vcmfb (100/0.2 um a side).
+     - output_cm row at every corner; loop.cm_fc_mhz printed beside fc.
+     - output_cm met at every corner, worst 17.7 mV at ss_cold. The CM
+       loop crosses at 0.56, 0.39, 0.55 and 0.54 times the differential
+       loop at tt, ss_cold, ss_hot and ff_cold, short of half at ss_cold.
+   * - V5
+     - About 17 mV rms of static common-mode error over the seeds.
+     - high
+     - Larger vcmfb share (V12 bounds it), CMFB switches that settle C2
+       within a phase, and the replica top trimmed 2% so the common mode
+       sits centred between its level before the step and its dip after.
+     - output_cm_mismatch (10 seeds); `make mc` (200 seeds).
+     - output_cm_mismatch met, 11.9 to 18.1 mV over the 10 seeds. The
+       200-seed run is in the design document Mismatch and crossings.
+   * - V6
+     - settling_mismatch reads the integrated offset as settling error.
+     - medium
+     - The error compares the step's increment over its integration phase
+       (end minus start) in both runs.
+     - tests/test_measure.py cases with a known offset that must cancel;
+       settling_mismatch.
+     - Built; the offset cases pass in ``make test``. settling_mismatch
+       now reads 0.35 to 0.60%, which follows the settling row at tt
+       (0.49%), listed.
+   * - V7
+     - The bias generator draws about 140 uA, 14% of the power.
+     - medium
+     - Leaner generator (amplifier replicas at a sixth and a half of an
+       amplifier), each branch printed at its current by the ota bench.
+     - power row; ota.bias_* branch currents printed by the ota bench.
+     - Power met, 1.140 mW at tt against 1.238 mW in the first cut. The bias
+       branches printed by the ota bench add to about 105 uA at tt.
+   * - V8
+     - Loop margin and speed are taken only at zero output.
+     - medium
+     - The loop bench also holds the integration phase at 0.8 V
+       differential.
+     - phase_margin_full_output row (loop.hi_pm_deg) at every corner.
+     - Met at every corner, worst 80.6 deg at ff_cold; the loop at full
+       output crosses at 75.5 MHz with 9.6 dB of gain at ss_hot, which
+       is what holds the settling row.
+   * - V9
+     - A 50 uA bias budget cannot hold the generator's branches and a
+       larger replica.
+     - high
+     - Budget 100 uA with every branch listed; replica devices matched by
+       gate area at low current.
+     - power row; bias branch currents (ota bench).
+     - Power met (1.140 mW). The generator draws about 105 uA at tt against
+       the 100 uA budget, not a row of the specification.
+   * - V10
+     - 20 nV/rtHz at the stage input is below this core's thermal floor at
+       1.3 mW.
+     - high
+     - None within the power row; the row carries out_of_reach in the lock
+       with three recorded attempts, and the rework must not raise it.
+     - noise row at every corner with its device groups.
+     - Open and listed, 36.3 nV/rtHz at tt and 43.4 at ss_hot. signoff stops
+       the row with an error on the lock's out_of_reach entries
+       (signoff/pending).
+   * - V11
+     - A faster regulating window with smaller cascodes costs DC gain.
+     - high
+     - dc_gain checked with the smaller cascodes first (attempt 2 of the
+       settling table gave 54.2 dB at ss_hot); the tops' drain level raised
+       to keep the PMOS-side amplifier's drain voltage.
+     - dc_gain and regulating_bandwidth rows at every corner.
+     - dc_gain met, worst 61.2 dB at ss_hot; the regulating-bandwidth rows
+       stay open.
+   * - V12
+     - A large vcmfb share brings back the starved-cascode state.
+     - high
+     - Share held below 45% (31 to 40% of the top current), the vbp part at
+       1.2 times the half tail.
+     - cm_startup from both starts; output_cm_mismatch; `make mc`.
+     - cm_startup met from both starts, worst 16.0 (17.5) cycles at ss_cold;
+       output_cm_mismatch met.
+   * - V13
+     - A higher source setpoint saturates the regulating amplifiers at full
+       output.
+     - medium
+     - Sinks' level kept at 0.07 to 0.09 V and the tops' at 0.11 to 0.14 V,
+       sized at full output.
+     - phase_margin_full_output; integration at ss_hot; the crossings run.
+     - Sinks at 70 to 94 mV and tops at 113 to 143 mV at the held operating
+       point; integration met, worst 0.976 at ss_hot;
+       phase_margin_full_output met.

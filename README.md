@@ -26,7 +26,7 @@ generator makes every switch phase from the bench clock.
 | cell | file | contents |
 |---|---|---|
 | tusvin_ota | spice/ota.spice | NMOS pair (128/0.4 um), 330 uA tail, top sources of about the tail each (31 to 40% on vcmfb), PMOS and NMOS cascodes, four single-transistor regulating amplifiers |
-| tusvin_cmfb | spice/cmfb.spice | C1 and C2 (75 fF each per side) with their switches |
+| tusvin_cmfb | spice/cmfb.spice | C1 and C2 (75 fF each per side) with their switches (NMOS 1/0.13 um, PMOS 2/0.13 um) |
 | tusvin_bias | spice/bias.spice | reference mirrors, drain-level references for the regulating amplifiers (vrp, vrn), replica of one OTA side for vbc |
 | tusvin_tgate | spice/tgate.spice | one transmission gate (NMOS 10/0.3 um, PMOS 16/0.13 um) |
 | tusvin_clkgen | spice/clkgen.spice | cross-coupled NOR latch, delay chains, drivers with aligned complements |
@@ -34,52 +34,81 @@ generator makes every switch phase from the bench clock.
 
 ## Results
 
-All figures below come from the schematic, in the CI run of commit d265f21 on
-2026-12-25 (`.ci/run` on a clean clone, which ran `signoff run
-signoff/tusvin.toml` whole and ended SIGNOFF OPEN). Mismatch rows give the
-range over the 10 fixed seeds at tt. Noise is an estimate from .noise with
-the integration phase held. Open rows are listed in signoff/pending.
+All figures below come from one run, `signoff run signoff/tusvin.toml -j 6`
+on commit 118ec22 on 2026-12-25, with the OTA and the CMFB extracted from
+their drawn layouts (Magic, wiring capacitance) and the bias generator,
+clock generator and switches from their schematics. It ended SIGNOFF OPEN.
+Its circuit is the one committed here. Note that signoff's own table labels
+each row "on the schematic" although the cells it simulated hold Magic's
+netlists of tusvin_ota and tusvin_cmfb. Mismatch rows give the range over the
+10 fixed seeds at tt. Noise is an estimate from .noise with the integration
+phase held. Open rows are listed in signoff/pending.
 
 | row | limit | tt | ss_cold | ss_hot | ff_cold | state |
 |---|---|---|---|---|---|---|
-| integration_typical (settle.gain) | 0.95 to 1.05 | 0.996 | | | | met |
-| integration (settle.gain) | 0.95 to 1.05 | 0.996 | 0.995 | 0.984 | 0.998 | met |
-| settling, 50 MS/s (%) | at most 0.2 | 0.159 | 0.646 | 2.33 | 0.119 | open |
-| settling_mismatch (%) | at most 0.2 | 0.119 to 0.877 | | | | open |
-| dc_gain (dB) | at least 60 | 64.6 | 64.1 | 60.8 | 68.0 | met |
-| phase_margin (deg) | at least 55 | 74.6 | 77.9 | 78.7 | 71.2 | met |
-| output_cm (mV) | at most 20 | 18.7 | 36.9 | 22.9 | 9.5 | open |
-| output_cm_mismatch (mV) | at most 20 | 16.3 to 48.9 | | | | open |
-| cm_startup (cycles) | at most 20 | 11.0 | 16.5 | 9.0 | 11.0 | met |
-| noise at 1 MHz (nV/rtHz) | at most 20 | 39.2 | 39.8 | 50.1 | 33.7 | open |
-| power (mW) | at most 1.3 | 1.238 | | | | met |
+| integration_typical (settle.gain) | 0.95 to 1.05 | 0.995 | | | | met |
+| integration (settle.gain) | 0.95 to 1.05 | 0.995 | 0.992 | 0.976 | 0.998 | met |
+| settling, 50 MS/s (%) | at most 0.2 | 0.493 | 0.826 | 1.27 | 0.125 | open |
+| settling_mismatch (%) | at most 0.2 | 0.350 to 0.604 | | | | open |
+| dc_gain (dB) | at least 60 | 64.4 | 64.4 | 61.2 | 67.1 | met |
+| phase_margin (deg) | at least 55 | 84.7 | 91.2 | 90.3 | 80.6 | met |
+| output_cm (mV) | at most 20 | 11.3 | 17.7 | 13.5 | 9.0 | met |
+| output_cm_mismatch (mV) | at most 20 | 11.9 to 18.1 | | | | met |
+| cm_startup (cycles) | at most 20 | 10.5 | 16.0 | 11.0 | 9.0 | met |
+| noise at 1 MHz (nV/rtHz) | at most 20 | 36.3 | 32.2 | 43.4 | 33.0 | open, out of reach (see signoff/pending) |
+| power (mW) | at most 1.3 | 1.140 | | | | met |
 | model_agreement (mV) | at most 2 | | | | | open, no model yet |
-| settling_70, stretch (%) | at most 0.2 | 0.79 | 4.56 | 6.41 | 1.09 | printed |
+| settling_70, stretch (%) | at most 0.2 | 0.804 | 2.22 | 3.28 | 0.276 | printed |
+
+cm_startup from vcmfb at VDD takes 11.0, 17.5, 12.0 and 10.5 cycles.
 
 Rows of the project's own, on the budgets of the plan and the stability of
 every local loop:
 
-| row | limit | tt | ss_cold | ss_hot | ff_cold |
-|---|---|---|---|---|---|
-| tgate_ron, mid-supply (Ohm) | at most 1000 | 303 | 812 | 638 | 164 |
-| tgate_ron_range, stretch (Ohm) | at most 1500 | 318 | 1325 | 702 | 169 |
-| clkgen_nonoverlap (ps) | 150 to 500 | 269 | 404 | 417 | 184 |
-| clkgen_early (ps) | at least 100 | 146 | 233 | 232 | 102 |
-| cmfb_phase_margin, integration (deg) | at least 55 | 79.2 | 84.6 | 82.5 | 75.4 |
-| cmfb_phase_margin_sampling (deg) | at least 55 | 107.7 | 120.5 | 116.2 | 101.6 |
-| regulating_margin_p_sampling (deg) | at least 55 | 79.6 | 79.5 | 82.0 | 77.4 |
-| regulating_margin_p_integration (deg) | at least 55 | 76.5 | 83.6 | 81.4 | 73.4 |
-| regulating_margin_n_sampling (deg) | at least 55 | 79.9 | 80.1 | 82.1 | 78.5 |
-| regulating_margin_n_integration (deg) | at least 55 | 79.4 | 78.0 | 80.9 | 78.6 |
-| replica_margin_amplifier (deg) | at least 55 | 82.5 | 86.6 | 88.7 | 76.1 |
-| replica_margin_diode (deg) | at least 55 | 70.0 | 75.2 | 76.8 | 61.6 |
+| row | limit | tt | ss_cold | ss_hot | ff_cold | state |
+|---|---|---|---|---|---|---|
+| settling_window (%) | at most 0.2 | 0.533 | 0.891 | 1.51 | 0.251 | open |
+| phase_margin_full_output (deg) | at least 55 | 88.2 | 96.5 | 110.5 | 80.6 | met |
+| tgate_ron, mid-supply (Ohm) | at most 1000 | 303 | 812 | 638 | 164 | met |
+| tgate_ron_range, stretch (Ohm) | at most 1500 | 318 | 1325 | 702 | 169 | met |
+| clkgen_nonoverlap (ps) | 150 to 500 | 269 | 404 | 417 | 184 | met |
+| clkgen_early (ps) | at least 100 | 146 | 233 | 232 | 102 | met |
+| cmfb_phase_margin, integration (deg) | at least 55 | 67.2 | 64.4 | 64.5 | 67.1 | met |
+| cmfb_phase_margin_sampling (deg) | at least 55 | 74.0 | 73.7 | 77.6 | 70.5 | met |
+| regulating_margin_p_sampling (deg) | at least 55 | 66.4 | 66.1 | 69.8 | 62.6 | met |
+| regulating_margin_p_integration (deg) | at least 55 | 65.5 | 68.0 | 68.0 | 63.2 | met |
+| regulating_margin_n_sampling (deg) | at least 55 | 64.9 | 67.1 | 67.0 | 63.3 | met |
+| regulating_margin_n_integration (deg) | at least 55 | 65.6 | 67.1 | 67.4 | 64.1 | met |
+| regulating_bandwidth_p_sampling (ratio) | at least 1.5 | 0.52 | 0.44 | 0.54 | 0.48 | open |
+| regulating_bandwidth_p_integration (ratio) | at least 1.5 | 0.54 | 0.44 | 0.55 | 0.51 | open |
+| regulating_bandwidth_n_sampling (ratio) | at least 1.5 | 0.65 | 0.62 | 0.65 | 0.63 | open |
+| regulating_bandwidth_n_integration (ratio) | at least 1.5 | 0.66 | 0.64 | 0.67 | 0.63 | open |
+| replica_margin_amplifier (deg) | at least 55 | 77.3 | 78.3 | 78.6 | 76.6 | met |
+| replica_margin_diode (deg) | at least 55 | 77.1 | 79.0 | 78.4 | 75.7 | met |
 
-Every row of the project's own is met. The noise row is held back by the
-thermal noise of the folded cascode itself, about 24 nV/rtHz at the stage
-input at tt, and the attempts at it are recorded in the design note Attempts
-at unmet rows.
-Settling and the output common mode are met at tt and missed at the slow
-corners and under mismatch, which is the corner work that comes next.
+Figures printed beside the rows in the same run:
+
+| figure | tt | ss_cold | ss_hot | ff_cold |
+|---|---|---|---|---|
+| slewing to 10% error after p2 starts (settle.slew_ns) | 3.58 | 4.50 | 4.65 | 2.78 |
+| loop crossover at zero output (loop.fc_mhz) | 131 | 145 | 108 | 162 |
+| loop crossover and gain at full output (loop.hi_fc_mhz, hi_t0_db) | 112, 27.9 dB | 105, 15.2 dB | 75.5, 9.6 dB | 158, 45.8 dB |
+| common-mode loop crossover (loop.cm_fc_mhz) | 73.6 | 56.0 | 58.9 | 87.0 |
+| OTA transconductance pole (loop.gm_pole_mhz) | 576 | 536 | 494 | 658 |
+
+The drawn core passes DRC with no error and matches its schematic in LVS
+(`signoff run signoff/core.toml`, see the design document Drawn core), and
+its DC gain row on the extracted OTA is the dc_gain row above. The runs over
+200 seeds and at the crossings of the specification's ranges, which sit
+outside CI, are in the design document Mismatch and crossings.
+
+Settling at 50 MS/s is the open row that matters. It misses at every corner
+but ff_cold, because the end of the step finds both output stacks near
+triode, where the loop keeps only 9.6 dB of gain at ss_hot. The attempts at
+it are recorded in the design note Attempts at unmet rows, and the next step
+named by the review is a recycling folded cascode, which changes the
+architecture. The noise row is held back by the thermal noise of the folded
+cascode itself, about 24 nV/rtHz at the stage input at tt.
 
 ## Commands
 
