@@ -66,6 +66,30 @@ power row's 1.3 mW. Lowering the tops' and sinks' gm/ID needs saturation
 voltages that a 1.08 V supply does not leave. We therefore take the row as out
 of reach for this architecture and power, and it stays printed as unmet.
 
+The speed and common-mode rework did not raise the noise. On the extracted
+core the committed circuit gives 36.3, 32.2, 43.4 and 33.0 nV/rtHz at tt,
+ss_cold, ss_hot and ff_cold (whole ``signoff run signoff/tusvin.toml`` on
+118ec22), against 39.2 and 50.1 at tt and ss_hot for the first cut. ``make
+devices`` on the schematic of the same commit gives 35.3 nV/rtHz at tt and
+splits the OTA's share by device group, per side at the OTA pins (noise gain
+2.59):
+
+======================  =======  ========  ========  ========
+Group                   tt       ss_cold   ss_hot    ff_cold
+======================  =======  ========  ========  ========
+top sources             9.33     8.35      11.28     7.86
+PMOS-side amplifiers    5.93     5.83      7.42      5.04
+pair                    4.40     3.92      5.19      3.92
+sinks                   4.40     4.14      5.39      3.64
+NMOS-side amplifiers    4.33     4.11      5.76      3.32
+cascodes                0.20     0.16      0.27      0.15
+======================  =======  ========  ========  ========
+
+The top sources now lead (9.3 nV/rtHz a side at tt, against 5.9 for the
+larger top source alone in the first cut), and the regulating amplifiers
+together give 7.3 against 7.1. The top sources' share has not been split
+into its flicker and thermal parts.
+
 Settling and output common mode over corners
 --------------------------------------------
 
