@@ -37,7 +37,8 @@ generator makes every switch phase from the bench clock.
 All figures below come from one run, `signoff run signoff/tusvin.toml -j 6`
 on commit 118ec22 on 2026-12-25, with the OTA and the CMFB extracted from
 their drawn layouts (Magic, wiring capacitance) and the bias generator,
-clock generator and switches from their schematics. It ended SIGNOFF OPEN.
+clock generator and switches from their schematics. It took 22 minutes on
+six cores and ended SIGNOFF OPEN.
 Its circuit is the one committed here. Note that signoff's own table labels
 each row "on the schematic" although the cells it simulated hold Magic's
 netlists of tusvin_ota and tusvin_cmfb. Mismatch rows give the range over the
