@@ -243,8 +243,10 @@ V13). The states below come from the run of 118ec22.
        within a phase, and the replica top trimmed 2% so the common mode
        sits centred between its level before the step and its dip after.
      - output_cm_mismatch (10 seeds); `make mc` (200 seeds).
-     - output_cm_mismatch met, 11.9 to 18.1 mV over the 10 seeds. The
-       200-seed run is in the design document Mismatch and crossings.
+     - output_cm_mismatch met, 11.9 to 18.1 mV over the 10 seeds. Over
+       200 seeds on the schematic 18 miss 20 mV, and the static part has
+       7.9 mV rms against the 6 mV budget; listed (design document
+       Mismatch and crossings).
    * - V6
      - settling_mismatch reads the integrated offset as settling error.
      - medium
