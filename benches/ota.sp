@@ -126,8 +126,6 @@ if $devices_on > 0.5
     let lvl = v({$net})
     echo "hi_level_$net = $&lvl"
   end
-end
-if $devices_on > 0.5
   foreach dev xtpbp xtpbn xtpcp xtpcn
     let ids = @n.xota.{$dev}.nsg13_lv_pmos[ids]
     let gds = @n.xota.{$dev}.nsg13_lv_pmos[gds]

@@ -422,7 +422,8 @@ the same current. It changes the architecture, so it was not built.
        the step is 3 to 13 mV above vcm.
    * - 6
      - 5 with the replica top xr75 2% under scale (13.15 um against
-       13.4 um), which lowers vbc by about 3 mV, extracted core.
+       13.4 um), which lowers vbc and raises the common mode before the step
+       by 1.8 to 3.0 mV at the four corners, extracted core.
      - 0.350 to 0.604
      - 11.9 to 18.1
      - Met, and output_cm at the four corners 11.3, 17.7, 13.5 and 9.0 mV

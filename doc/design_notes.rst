@@ -375,7 +375,7 @@ tt (``signoff run signoff/tusvin.toml`` on c6bb728). The worst phase end at
 every corner was below vcm (-10.7 to -20.0 mV), where the common mode dips
 after the step, while the level before the step was 3 to 13 mV above vcm.
 The replica top xr75 is now 2% under its scale (13.15 um against 13.4 um),
-which lowers vbc by about 3 mV and moves both levels up. The worst phase end
+which lowers vbc and moves both levels up by 1.7 to 3.0 mV. The worst phase end
 became 11.3, 17.7, 13.5 and 9.0 mV at tt, ss_cold, ss_hot and ff_cold, and
 the ten seeds at tt stay within 18.1 mV (settle bench, extracted core).
 

@@ -39,7 +39,7 @@ xrps vrp vbn vss vss sg13_lv_nmos w=48u l=0.5u ng=8
 * the pair replica draws from the folding-node replica, the sink replica through the cascode
 * its top is regulated like a folding node and each NMOS sits at its OTA drain voltage
 * vbc is the vcmfb gate voltage that carries the branch current at balance
-* xr75 is 2% under scale, which lowers vbc by about 3 mV and centres the output common mode,
+* xr75 is 2% under scale, which raises the output common mode by 2 to 3 mV and centres it,
 * since the phase ends sit 11 to 20 mV below vcm after the step and only 3 to 13 mV above it before
 xr75 xr1 vbp vdd vdd sg13_lv_pmos w=13.15u l=0.3u ng=2
 xrc xr1 vbc vdd vdd sg13_lv_pmos w=7u l=0.2u
