@@ -3,6 +3,7 @@
 .param restore=0 vcfp=0 vcfn=0 vc1p={vdd/2-vbcic} vc1n={vdd/2-vbcic}
 .param vac=0 iac=0 vaccm=0 iaccm=0 sig=0 pinsig=0
 .param rknown=1m knownnoisy=0
+.param slewstep=0 slewat=3n slewwidth=6n
 
 * blocks
 xclk clk p1 p1b p1e p1eb p2 p2b p2e p2eb vdd 0 tusvin_clkgen
@@ -53,10 +54,11 @@ cwcp cbp 0 5f
 cwcn cbn 0 5f
 
 * S2 references, the stage input in the integration phase
+* slewstep moves them in a transient with the phase held (model bench), zero elsewhere
 * rknown is 1 mOhm and silent except in the noise deck's known case
-vsigp refp_sig vcm dc 0 ac {sig/2}
+vsigp refp_sig vcm dc 0 ac {sig/2} pulse(0 {slewstep/2} {slewat} 50p 50p {slewwidth} 1)
 rknown refp refp_sig r={rknown} noisy={knownnoisy}
-vsign refn vcm dc 0 ac {-sig/2}
+vsign refn vcm dc 0 ac {-sig/2} pulse(0 {-slewstep/2} {slewat} 50p 50p {slewwidth} 1)
 
 * DC restoration across Cf and C1, left out of the transient
 * The 1 MH inductors make the transient fail at its first time point, so the transient runs

@@ -1,0 +1,146 @@
+* Tusvin stage model parameters from block runs: clock timing, feedback factor, gain curve, loop and slew
+* Follows held_phase.inc with the integration phase held (held = 2).
+.control
+set numdgt = 10
+
+* clock timing, from the running clock of the held-phase transient
+setplot $endplot
+let p1 = v(p1e)
+let p2 = v(p2e)
+let vdd = v(vdd)
+wrdata model_clock.txt p1 p2 vdd
+
+* feedback factor, from the outputs to the OTA inputs at 10 MHz
+setplot const
+alterparam vac = 1
+reset
+ac lin 1 10meg 10meg
+let beta = abs((v(otainp) - v(otainn)) / (v(outp) - v(outn)))
+echo "model_beta = $&beta"
+setplot const
+alterparam vac = 0
+set tian_file = model_loop_zero.txt
+.endc
+.include $ROOT/benches/tian_diff.inc
+
+.control
+* gain curve: the outputs moved to each level with the CMFB's C1 sources, the Cf sources
+* trimmed by secant steps until the C1 loop carries no differential current, so the OTA alone
+* holds the output there (as full_output.inc does at 0.8 V with one step)
+* Each level starts from the last level's trim. A level that does not converge within eight
+* operating points ends the sweep there, which is the end of the swing.
+reset
+op
+let zero_vod = v(outp) - v(outn)
+let zero_vid = v(otainp) - v(otainn)
+let zero_cm = (v(outp) + v(outn)) / 2
+echo "gain_point = $&zero_vod $&zero_vid 0 $&zero_cm"
+setplot const
+let trim_guess = 0
+let sweep_open = 1
+let full_found = 0
+let trim_full = 0
+foreach level -0.8 -0.4 0.05 0.1 0.15 0.2 0.25 0.3 0.35 0.4 0.45 0.5 0.55 0.6 0.65 0.7 0.75 0.8 0.85 0.9
+  setplot const
+  if sweep_open > 0.5
+    let half = $level / 2
+    if half < 0
+      let trim_now = 0
+    else
+      let trim_now = trim_guess
+    end
+    let trim_last = 0
+    let loop_last = 0
+    let iteration = 0
+    let converged = 0
+    while iteration < 8
+      setplot const
+      let lvl_c1p = c1_p + half
+      let lvl_c1n = c1_n - half
+      let lvl_cfp = cf_p + half + trim_now / 2
+      let lvl_cfn = cf_n - half - trim_now / 2
+      alterparam vc1p = $&lvl_c1p
+      alterparam vc1n = $&lvl_c1n
+      alterparam vcfp = $&lvl_cfp
+      alterparam vcfn = $&lvl_cfn
+      reset
+      op
+      let point_loop = (i(vc1p) - i(vc1n)) / 2 * 1e6
+      let point_vod = v(outp) - v(outn)
+      let point_vid = v(otainp) - v(otainn)
+      let point_cm = (v(outp) + v(outn)) / 2
+      set loop_now = $&point_loop
+      set vod_now = $&point_vod
+      set vid_now = $&point_vid
+      set cm_now = $&point_cm
+      setplot const
+      let loop_now = $loop_now
+      if abs(loop_now) < 0.02
+        let converged = 1
+        break
+      end
+      if iteration eq 0
+        let trim_next = trim_now + 0.5m
+      else
+        if abs(loop_now - loop_last) < 1e-6
+          break
+        end
+        let trim_next = trim_now - loop_now * (trim_now - trim_last) / (loop_now - loop_last)
+      end
+      let trim_last = trim_now
+      let loop_last = loop_now
+      let trim_now = trim_next
+      let iteration = iteration + 1
+    end
+    setplot const
+    if converged > 0.5
+      echo "gain_point = $vod_now $vid_now $loop_now $cm_now"
+      if half > 0
+        let trim_guess = trim_now
+      end
+      if abs(half - 0.4) < 1e-6
+        let trim_full = trim_now
+        let full_found = 1
+      end
+    else
+      echo "gain_stop = $level"
+      let sweep_open = 0
+    end
+  end
+end
+
+* back to the step's end, where the loop is taken next
+setplot const
+if full_found < 0.5
+  echo "Error: the gain sweep did not reach 0.8 V"
+  quit 1
+end
+let lvl_c1p = c1_p + 0.4
+let lvl_c1n = c1_n - 0.4
+let lvl_cfp = cf_p + 0.4 + trim_full / 2
+let lvl_cfn = cf_n - 0.4 - trim_full / 2
+alterparam vc1p = $&lvl_c1p
+alterparam vc1n = $&lvl_c1n
+alterparam vcfp = $&lvl_cfp
+alterparam vcfn = $&lvl_cfn
+set tian_file = model_loop_full.txt
+.endc
+.include $ROOT/benches/tian_diff.inc
+
+.control
+* slew: clock held in the integration phase, S2 references stepped up and back down
+setplot const
+alterparam restore = 0
+alterparam clkdelay = 1
+alterparam slewstep = 0.8
+alterparam slewat = 3n
+alterparam slewwidth = 40n
+reset
+save v(outp) v(outn) v(p2e) v(vdd)
+tran 10p 80n
+let vod = v(outp) - v(outn)
+let cm = (v(outp) + v(outn)) / 2
+let p2 = v(p2e)
+let vdd = v(vdd)
+wrdata model_slew.txt vod cm p2 vdd
+.endc
