@@ -5,7 +5,7 @@ VIEW ?=
 CROSSINGS := ff_low_hot,ss_high_cold,ss_bcs,ff_wcs
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all settle test unit signoff tables layout layout-png rules devices mc crossings clean
+.PHONY: all settle test unit model signoff tables layout layout-png rules devices mc crossings clean
 
 all: settle
 
@@ -13,10 +13,20 @@ all: settle
 settle:
 	signoff sim signoff/tusvin.toml settle --corner tt --samples 0
 
-test: unit rules signoff
+test: unit model rules signoff
 
 unit:
 	$(PYTHON) -m pytest -q -p no:cacheprovider tests
+
+# stage model testbench in Icarus
+# vvp can print a SORRY and still exit 0, so the summary line is required as well.
+model:
+	mkdir -p build/model
+	iverilog -g2012 -o build/model/tusvin_stage_tb.vvp model/tusvin_stage.sv model/tusvin_stage_tb.sv
+	vvp -n build/model/tusvin_stage_tb.vvp > build/model/tusvin_stage_tb.log; \
+	status=$$?; \
+	cat build/model/tusvin_stage_tb.log; \
+	[ $$status -eq 0 ] && grep -q '^tusvin_stage_tb: [0-9]* checks passed$$' build/model/tusvin_stage_tb.log
 
 # every configuration whole, then the open items
 signoff: layout

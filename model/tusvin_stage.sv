@@ -1,0 +1,206 @@
+// Real-number model of one switched-capacitor integrator stage. The differential input is
+// taken at the sampling instant after clk falls, and at the start of the integration phase
+// the output heads for the charge-conservation target, which carries the OTA's finite and
+// output-dependent gain. It moves at the slew rate until the error is within the linear
+// range, then settles with a fast and a slow time constant, and it freezes at the end of the
+// phase and holds through the sampling phase.
+`timescale 1ns / 1fs
+
+module tusvin_stage #(
+    parameter real VCM_V = 0.6,
+    parameter real CS_OVER_CF = 1.0,
+    parameter real CP_OVER_CF = 0.1,
+    parameter real GAIN_DB = 64.0,
+    parameter real GAIN_K2 = 0.0,
+    parameter real GAIN_K4 = 0.0,
+    parameter real GAIN_K6 = 0.0,
+    parameter real SWING_V = 1.0,
+    parameter real TAU_NS = 1.0,
+    parameter real SLEW_V_PER_US = 300.0,
+    parameter real SLOW_SHARE = 0.0,
+    parameter real SLOW_TAU_NS = 10.0,
+    parameter real KICK = 0.0,
+    parameter real T_SAMPLE_NS = 0.34,
+    parameter real T_INT_START_NS = 0.80,
+    parameter real T_INT_END_NS = 0.42,
+    parameter real STEP_PS = 10.0
+) (
+    input wire clk,
+    input real vinp,
+    input real vinn,
+    output real outp = VCM_V,
+    output real outn = VCM_V
+);
+
+    localparam real A0 = 10.0 ** (GAIN_DB / 20.0);
+    localparam real BETA = 1.0 / (1.0 + CS_OVER_CF + CP_OVER_CF);
+    localparam real SLEW_V_PER_NS = SLEW_V_PER_US * 1.0e-3;
+    localparam real V_LIN = SLEW_V_PER_US * 1.0e6 * TAU_NS * 1.0e-9;
+    localparam real STEP_NS = STEP_PS * 1.0e-3;
+
+    // phase state
+    real v = 0.0;
+    real s = 0.0;
+    real t0 = 0.0;
+    real t1 = 0.0;
+    real v_start = 0.0;
+    real vt = 0.0;
+    real e1 = 0.0;
+    real slew_sign = 0.0;
+    reg integrating = 1'b0;
+    reg clk_level = 1'bx;
+
+    function automatic bit finite(input real x);
+        return x - x == 0.0;
+    endfunction
+
+    // OTA input that holds the differential output v
+    function automatic real vid(input real v);
+        return (v / A0) * (1.0 + GAIN_K2 * v**2 + GAIN_K4 * v**4 + GAIN_K6 * v**6);
+    endfunction
+
+    function automatic real left_side(input real v);
+        return v + vid(v) / BETA;
+    endfunction
+
+    // vt + vid(vt)/beta = v0 + vid(v0)*(1 + Cp/Cf) + (Cs/Cf)*s, by bisection over the swing
+    function automatic real charge_target(input real v0, input real s);
+        real right_side;
+        real low;
+        real high;
+        real middle;
+
+        right_side = v0 + vid(v0) * (1.0 + CP_OVER_CF) + CS_OVER_CF * s;
+        if (!finite(right_side)) begin
+            $warning("%m: charge target is not finite at %0.4f ns, output held", $realtime);
+            return v0;
+        end
+        if (right_side >= left_side(SWING_V))
+            return SWING_V;
+        if (right_side <= left_side(-SWING_V))
+            return -SWING_V;
+
+        low = -SWING_V;
+        high = SWING_V;
+        repeat (100) begin
+            middle = 0.5 * (low + high);
+            if (left_side(middle) < right_side)
+                low = middle;
+            else
+                high = middle;
+        end
+        return 0.5 * (low + high);
+    endfunction
+
+    // output during the phase, slewing up to t1 and then settling
+    function automatic real v_at(input real t);
+        if (t < t1)
+            return v_start + slew_sign * SLEW_V_PER_NS * (t - t0);
+        return vt - e1 * ((1.0 - SLOW_SHARE) * $exp(-(t - t1) / TAU_NS)
+                          + SLOW_SHARE * $exp(-(t - t1) / SLOW_TAU_NS));
+    endfunction
+
+    task automatic drive_outputs;
+        outp = VCM_V + v / 2.0;
+        outn = VCM_V - v / 2.0;
+    endtask
+
+    task automatic take_sample;
+        s = vinp - vinn;
+        if (!finite(s)) begin
+            $warning("%m: input is not finite at %0.4f ns, taken as zero", $realtime);
+            s = 0.0;
+        end
+    endtask
+
+    task automatic start_integration;
+        real v0;
+        real e;
+
+        v0 = integrating ? v_at($realtime) : v;
+        t0 = $realtime;
+        vt = charge_target(v0, s);
+        v_start = v0 + KICK * CS_OVER_CF * s;
+        e = vt - v_start;
+        slew_sign = e < 0.0 ? -1.0 : 1.0;
+
+        if (e > V_LIN || e < -V_LIN) begin
+            t1 = t0 + (slew_sign * e - V_LIN) / SLEW_V_PER_NS;
+            e1 = slew_sign * V_LIN;
+        end else begin
+            t1 = t0;
+            e1 = e;
+        end
+
+        v = v_start;
+        integrating = 1'b1;
+        drive_outputs();
+    endtask
+
+    task automatic end_integration;
+        if (integrating) begin
+            v = v_at($realtime);
+            integrating = 1'b0;
+            drive_outputs();
+        end
+    endtask
+
+    // parameter checks
+    initial begin
+        if (!(TAU_NS > 0.0 && SLOW_TAU_NS > 0.0 && SLEW_V_PER_US > 0.0 && STEP_PS > 0.0))
+            $fatal(1, "%m: TAU_NS, SLOW_TAU_NS, SLEW_V_PER_US and STEP_PS must be positive");
+        if (!(SWING_V > 0.0 && CS_OVER_CF >= 0.0 && CP_OVER_CF >= 0.0 && finite(A0)))
+            $fatal(1, "%m: SWING_V must be positive, CS_OVER_CF and CP_OVER_CF not negative and GAIN_DB finite");
+        if (!(SLOW_SHARE >= 0.0 && SLOW_SHARE <= 1.0))
+            $fatal(1, "%m: SLOW_SHARE must lie in 0 to 1");
+        if (!(T_SAMPLE_NS >= 0.0 && T_SAMPLE_NS <= T_INT_START_NS && T_INT_END_NS >= 0.0))
+            $fatal(1, "%m: the sampling instant must come before the integration start");
+    end
+
+    // The bisection needs a rising vid(v), so we check the gain curve on a fine grid over the
+    // swing before time advances. The comparison is written so that a NaN also fails it.
+    initial begin : gain_curve_check
+        real previous;
+        real present;
+
+        previous = vid(-SWING_V);
+        for (int i = 1; i <= 2000; i++) begin
+            present = vid(-SWING_V + 2.0 * SWING_V * i / 2000.0);
+            if (!(present > previous) || !finite(present))
+                $fatal(1, "%m: vid(v) is not rising over the swing, check GAIN_K2, GAIN_K4 and GAIN_K6");
+            previous = present;
+        end
+    end
+
+    // Edges count only between known levels, so an x or z on clk at start-up is not an edge.
+    // A clock that is high from time zero may not raise an event, so its level is read once
+    // more at the end of time zero.
+    initial #0
+        if (clk === 1'b0 || clk === 1'b1)
+            clk_level = clk;
+
+    always @(clk) begin
+        if (clk === 1'b0 && clk_level === 1'b1)
+            fork
+                #(T_SAMPLE_NS) take_sample();
+                #(T_INT_START_NS) start_integration();
+            join_none
+        if (clk === 1'b1 && clk_level === 1'b0)
+            fork
+                #(T_INT_END_NS) end_integration();
+            join_none
+        if (clk === 1'b0 || clk === 1'b1)
+            clk_level = clk;
+    end
+
+    // output updates in the integration phase
+    always @(posedge integrating)
+        while (integrating) begin
+            #(STEP_NS);
+            if (integrating) begin
+                v = v_at($realtime);
+                drive_outputs();
+            end
+        end
+
+endmodule

@@ -116,7 +116,8 @@ cascode itself, about 24 nV/rtHz at the stage input at tt.
 | command | what it does |
 |---|---|
 | `make` | the main job: the step response of the whole stage at the typical corner, through `signoff sim`, printing its figures |
-| `make test` | the measurement and layout tests (pytest), the own layout rules, then `signoff run` on every configuration in signoff/ (the stage and the drawn core), then the open items in signoff/pending |
+| `make test` | the measurement and layout tests (pytest), the model's testbench, the own layout rules, then `signoff run` on every configuration in signoff/ (the stage and the drawn core), then the open items in signoff/pending |
+| `make model` | compiles the stage model (model/tusvin_stage.sv) with its self-checking testbench in Icarus and runs it, failing on any failed check |
 | `make layout` | draws the OTA and CMFB core with layout/core.py into build/gds/tusvin_ota.gds and build/gds/tusvin_cmfb.gds |
 | `make layout-png` | redraws doc/layout_tusvin_ota.png and doc/layout_tusvin_cmfb.png from those files |
 | `make rules` | measures LU.b and the wide-metal spacing rules on the drawn core with layout/rules.py (see the design document Layout rules of our own) |
@@ -133,6 +134,7 @@ cascode itself, about 24 nV/rtHz at the stage input at tt.
 |---|---|
 | signoff | the project's sign-off: runs every bench at every corner of the locked specification, on the extracted core where a cell is drawn, and judges each row; on signoff/core.toml it runs KLayout's DRC, Magic's extraction and netgen's LVS on the drawn cells. Its last line decides: only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending. |
 | ngspice 45 with the PSP OSDI model | every simulation |
+| Icarus Verilog 13 (iverilog, vvp) | the real-number model of the stage and its testbench |
 | IHP SG13G2 PDK ($PDK_ROOT/ihp-sg13g2) | sg13_lv_nmos, sg13_lv_pmos, cap_cmim, their corner libraries and the kit's DRC, extraction and LVS set-up that signoff uses |
 | gdstk (PyPI) | layout/core.py, which draws the core |
 | KLayout Python module (klayout.db, PyPI) | layout/rules.py, layout/plot.py and their tests |
