@@ -36,9 +36,9 @@ STEP_ON = 3 * PERIOD - PERIOD / 4
 STEP_OFF = 3 * PERIOD + 3 * PERIOD / 4
 STEP_STOP = 81e-9
 
-# slew run of model_blocks.inc: references stepped at 3 ns, back 40 ns after the top
+# slew run of model_blocks.inc: references stepped at 3 ns, back 25 ns after the top
 SLEW_AT = 3e-9
-SLEW_WIDTH = 40e-9
+SLEW_WIDTH = 25e-9
 SLEW_EDGE = 50e-12
 # the slope is taken between these shares of each transition, after the switch-edge kick
 SLEW_FROM = 0.2
@@ -63,13 +63,36 @@ def include(name):
     return (ROOT / "benches" / name).read_text().replace("$ROOT", str(ROOT))
 
 
-def run_ngspice(folder, name, text):
+# A gain-sweep point whose operating point fails is taken again from a fresh netlist
+# (gain_retry in the log). These are the only errors that such a point may leave.
+RETRY_ERRORS = (
+    r"Transient op failed",
+    r"The operating point could not be simulated successfully",
+    r'RHS "\(i\(vc1p\) - i\(vc1n\)\) / 2 \* 1e6" invalid',
+)
+
+
+def sweep_errors(log):
+    """Error lines of a log that the gain sweep's retries do not account for."""
+    errors = [line for line in log.splitlines() if re.match(r"\s*error", line, re.I)]
+    retries = len(re.findall(r"(?m)^\s*gain_retry\s*=", log))
+    failed = sum("operating point could not be simulated" in line for line in errors)
+    if failed > retries:
+        return errors
+    return [line for line in errors if not any(re.search(pattern, line) for pattern in RETRY_ERRORS)]
+
+
+def run_ngspice(folder, name, text, retries=False):
     path = folder / f"{name}.sp"
     path.write_text(text)
     result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)
     log = result.stdout + result.stderr
     (folder / f"{name}.log").write_text(log)
-    if result.returncode or re.search(r"(?im)^\s*error", log):
+    if retries:
+        errors = sweep_errors(log)
+    else:
+        errors = [line for line in log.splitlines() if re.match(r"\s*error", line, re.I)]
+    if result.returncode or errors:
         raise ModelError(f"ngspice failed on {name}.sp, see {name}.log:\n{log[-2000:]}")
     return log
 
@@ -321,8 +344,11 @@ def run_model(folder, parameters):
     binary = folder / "model_step.vvp"
     command = ["iverilog", "-g2012", "-o", str(binary)]
     for name, value in parameters.items():
-        text = f'"{value}"' if isinstance(value, str) else f"{value:.9g}"
-        command.append(f"-P{top}.{name}={text}")
+        if name == "GAIN_TABLE":
+            # a string, which Icarus passes down only as a macro
+            command.append(f'-DSTAGE_GAIN_TABLE="{value}"')
+        else:
+            command.append(f"-P{top}.{name}={value:.9g}")
     command += [str(ROOT / "model" / "tusvin_stage.sv"), str(ROOT / "model" / "tusvin_stage_step.sv")]
     (folder / "model_step.cmd").write_text(" ".join(command) + "\n")
     result = subprocess.run(command, cwd=folder, capture_output=True, text=True)
@@ -363,7 +389,7 @@ def block_parameters(folder, header, cells):
         "Tusvin model parameters from block runs, integration phase held",
         f".include {header}", f".include {cells}", ".param held=2",
         include("held_phase.inc"), include("model_blocks.inc"), ".end"]) + "\n"
-    log = run_ngspice(folder, "model_blocks", text)
+    log = run_ngspice(folder, "model_blocks", text, retries=True)
 
     figures = {}
     beta = echoed(log, "model_beta")

@@ -28,14 +28,30 @@ set tian_file = model_loop_zero.txt
 * trimmed by secant steps until the C1 loop carries no differential current, so the OTA alone
 * holds the output there (as full_output.inc does at 0.8 V with one step)
 * Each level starts from the last level's trim. A level that does not converge within eight
-* operating points ends the sweep there, which is the end of the swing.
+* operating points ends the sweep there, which is the end of the swing. The sources are moved
+* with alter, since a reset would read the whole netlist again for every point.
 reset
 op
 let zero_vod = v(outp) - v(outn)
 let zero_vid = v(otainp) - v(otainn)
 let zero_cm = (v(outp) + v(outn)) / 2
 echo "gain_point = $&zero_vod $&zero_vid 0 $&zero_cm"
+let zero_outp = v(outp)
+let zero_outn = v(outn)
+let zero_vcmfb = v(vcmfb)
+let zero_sump = v(sump)
+let zero_sumn = v(sumn)
+set outp_now = $&zero_outp
+set outn_now = $&zero_outn
+set vcmfb_now = $&zero_vcmfb
+set sump_now = $&zero_sump
+set sumn_now = $&zero_sumn
 setplot const
+let last_outp = $outp_now
+let last_outn = $outn_now
+let last_vcmfb = $vcmfb_now
+let last_sump = $sump_now
+let last_sumn = $sumn_now
 let trim_guess = 0
 let sweep_open = 1
 let full_found = 0
@@ -59,17 +75,50 @@ foreach level -0.8 -0.4 0.05 0.1 0.15 0.2 0.25 0.3 0.35 0.4 0.45 0.5 0.55 0.6 0.
       let lvl_c1n = c1_n - half
       let lvl_cfp = cf_p + half + trim_now / 2
       let lvl_cfn = cf_n - half - trim_now / 2
-      alterparam vc1p = $&lvl_c1p
-      alterparam vc1n = $&lvl_c1n
-      alterparam vcfp = $&lvl_cfp
-      alterparam vcfn = $&lvl_cfn
-      reset
+      alter vc1p dc = $&lvl_c1p
+      alter vc1n dc = $&lvl_c1n
+      alter vcfp dc = $&lvl_cfp
+      alter vcfn dc = $&lvl_cfn
+      let point_loop = 1e9
       op
+      set opplot = $curplot
       let point_loop = (i(vc1p) - i(vc1n)) / 2 * 1e6
+      set loop_now = $&point_loop
+      setplot const
+      let loop_now = $loop_now
+      if abs(loop_now) > 1e8
+* A failed operating point leaves the const plot current and point_loop at its mark. The point
+* is then taken again from a fresh netlist with nodesets at the last converged level.
+        alterparam vc1p = $&lvl_c1p
+        alterparam vc1n = $&lvl_c1n
+        alterparam vcfp = $&lvl_cfp
+        alterparam vcfn = $&lvl_cfn
+        alterparam nsoutp = $&last_outp
+        alterparam nsoutn = $&last_outn
+        alterparam nsvcmfb = $&last_vcmfb
+        alterparam nssump = $&last_sump
+        alterparam nssumn = $&last_sumn
+        reset
+        op
+        set opplot = $curplot
+        echo "gain_retry = $level"
+      end
+      setplot $opplot
+      let point_loop = (i(vc1p) - i(vc1n)) / 2 * 1e6
+      set loop_now = $&point_loop
       let point_vod = v(outp) - v(outn)
       let point_vid = v(otainp) - v(otainn)
       let point_cm = (v(outp) + v(outn)) / 2
-      set loop_now = $&point_loop
+      let node_outp = v(outp)
+      let node_outn = v(outn)
+      let node_vcmfb = v(vcmfb)
+      let node_sump = v(sump)
+      let node_sumn = v(sumn)
+      set outp_now = $&node_outp
+      set outn_now = $&node_outn
+      set vcmfb_now = $&node_vcmfb
+      set sump_now = $&node_sump
+      set sumn_now = $&node_sumn
       set vod_now = $&point_vod
       set vid_now = $&point_vid
       set cm_now = $&point_cm
@@ -95,6 +144,11 @@ foreach level -0.8 -0.4 0.05 0.1 0.15 0.2 0.25 0.3 0.35 0.4 0.45 0.5 0.55 0.6 0.
     setplot const
     if converged > 0.5
       echo "gain_point = $vod_now $vid_now $loop_now $cm_now"
+      let last_outp = $outp_now
+      let last_outn = $outn_now
+      let last_vcmfb = $vcmfb_now
+      let last_sump = $sump_now
+      let last_sumn = $sumn_now
       if half > 0
         let trim_guess = trim_now
       end
@@ -134,10 +188,10 @@ alterparam restore = 0
 alterparam clkdelay = 1
 alterparam slewstep = 0.8
 alterparam slewat = 3n
-alterparam slewwidth = 40n
+alterparam slewwidth = 25n
 reset
 save v(outp) v(outn) v(p2e) v(vdd)
-tran 10p 80n
+tran 10p 45n
 let vod = v(outp) - v(outn)
 let cm = (v(outp) + v(outn)) / 2
 let p2 = v(p2e)

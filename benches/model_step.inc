@@ -1,8 +1,8 @@
-* Tusvin stage step at 50 MS/s for the model bench, after step_stage.inc, two more cycles than the settle bench
+* Tusvin stage step at 50 MS/s for the model bench, after step_stage.inc, as in the settle bench
 .control
 alterparam per = 20n
 reset
-tran 10p 101n
+tran 10p 81n
 let vind = v(inp_src) - v(inn_src)
 let p1 = v(xdut.p1e)
 let p2 = v(xdut.p2e)

@@ -11,10 +11,9 @@ module tusvin_stage #(
     parameter real CS_OVER_CF = 1.0,
     parameter real CP_OVER_CF = 0.1,
     parameter real GAIN_DB = 64.0,
-    parameter real GAIN_K2 = 0.0,
-    parameter real GAIN_K4 = 0.0,
-    parameter real GAIN_K6 = 0.0,
     parameter real SWING_V = 1.0,
+    parameter string GAIN_TABLE = "",
+    parameter real GAIN_GRID_V = 0.05,
     parameter real TAU_NS = 1.0,
     parameter real SLEW_V_PER_US = 300.0,
     parameter real SLOW_SHARE = 0.0,
@@ -33,6 +32,7 @@ module tusvin_stage #(
 );
 
     localparam real A0 = 10.0 ** (GAIN_DB / 20.0);
+    localparam int TABLE_SIZE = 64;
     localparam real BETA = 1.0 / (1.0 + CS_OVER_CF + CP_OVER_CF);
     localparam real SLEW_V_PER_NS = SLEW_V_PER_US * 1.0e-3;
     localparam real V_LIN = SLEW_V_PER_US * 1.0e6 * TAU_NS * 1.0e-9;
@@ -50,13 +50,35 @@ module tusvin_stage #(
     reg integrating = 1'b0;
     reg clk_level = 1'bx;
 
+    // gain curve: the OTA input that holds each output level GAIN_GRID_V apart, from the
+    // table where one is given, else a flat gain of GAIN_DB up to SWING_V
+    real table_vid [1:TABLE_SIZE];
+    int table_points = 0;
+    real swing = SWING_V;
+
     function automatic bit finite(input real x);
         return x - x == 0.0;
     endfunction
 
     // OTA input that holds the differential output v
+    // Between table points vid / v is interpolated in its logarithm, because the gain falls
+    // about exponentially toward the end of the swing.
     function automatic real vid(input real v);
-        return (v / A0) * (1.0 + GAIN_K2 * v**2 + GAIN_K4 * v**4 + GAIN_K6 * v**6);
+        real magnitude;
+        real position;
+        int k;
+
+        if (table_points == 0)
+            return v / A0;
+        magnitude = v < 0.0 ? -v : v;
+        position = magnitude / GAIN_GRID_V;
+        if (position <= 1.0)
+            return v * table_vid[1] / GAIN_GRID_V;
+        k = int'($floor(position));
+        if (k >= table_points)
+            return v * table_vid[table_points] / (table_points * GAIN_GRID_V);
+        return v * $exp($ln(table_vid[k] / (k * GAIN_GRID_V)) * (k + 1.0 - position)
+                        + $ln(table_vid[k + 1] / ((k + 1) * GAIN_GRID_V)) * (position - k));
     endfunction
 
     function automatic real left_side(input real v);
@@ -75,13 +97,13 @@ module tusvin_stage #(
             $warning("%m: charge target is not finite at %0.4f ns, output held", $realtime);
             return v0;
         end
-        if (right_side >= left_side(SWING_V))
-            return SWING_V;
-        if (right_side <= left_side(-SWING_V))
-            return -SWING_V;
+        if (right_side >= left_side(swing))
+            return swing;
+        if (right_side <= left_side(-swing))
+            return -swing;
 
-        low = -SWING_V;
-        high = SWING_V;
+        low = -swing;
+        high = swing;
         repeat (100) begin
             middle = 0.5 * (low + high);
             if (left_side(middle) < right_side)
@@ -157,17 +179,51 @@ module tusvin_stage #(
             $fatal(1, "%m: the sampling instant must come before the integration start");
     end
 
-    // The bisection needs a rising vid(v), so we check the gain curve on a fine grid over the
-    // swing before time advances. The comparison is written so that a NaN also fails it.
-    initial begin : gain_curve_check
+    // The table is read and the curve checked before time advances, because the bisection
+    // needs a rising vid(v). The comparisons are written so that a NaN also fails them.
+    initial begin : gain_curve
+        string text;
+        int first;
+        int last;
+        real value;
         real previous;
         real present;
 
-        previous = vid(-SWING_V);
+        text = GAIN_TABLE;
+        first = 0;
+        while (first < text.len()) begin
+            while (first < text.len() && text[first] == " ")
+                first++;
+            if (first >= text.len())
+                break;
+            last = first;
+            while (last < text.len() && text[last] != " ")
+                last++;
+            if ($sscanf(text.substr(first, last - 1), "%f", value) != 1)
+                $fatal(1, "%m: GAIN_TABLE entry '%s' is not a number", text.substr(first, last - 1));
+            if (table_points == TABLE_SIZE)
+                $fatal(1, "%m: GAIN_TABLE has more than %0d entries", TABLE_SIZE);
+            table_points++;
+            table_vid[table_points] = value;
+            first = last;
+        end
+        if (table_points > 0) begin
+            if (!(GAIN_GRID_V > 0.0))
+                $fatal(1, "%m: GAIN_GRID_V must be positive");
+            swing = table_points * GAIN_GRID_V;
+            previous = 0.0;
+            for (int k = 1; k <= table_points; k++) begin
+                if (!(table_vid[k] > previous) || !finite(table_vid[k]))
+                    $fatal(1, "%m: GAIN_TABLE must rise from zero, entry %0d is %g", k, table_vid[k]);
+                previous = table_vid[k];
+            end
+        end
+
+        previous = vid(-swing);
         for (int i = 1; i <= 2000; i++) begin
-            present = vid(-SWING_V + 2.0 * SWING_V * i / 2000.0);
+            present = vid(-swing + 2.0 * swing * i / 2000.0);
             if (!(present > previous) || !finite(present))
-                $fatal(1, "%m: vid(v) is not rising over the swing, check GAIN_K2, GAIN_K4 and GAIN_K6");
+                $fatal(1, "%m: vid(v) is not rising over the swing");
             previous = present;
         end
     end

@@ -1,15 +1,19 @@
 // Step response of one model stage, printed for the model bench
 `timescale 1ns / 1fs
 
+// Icarus cannot hand a string parameter down to an instance, so the gain table comes in as a
+// macro (iverilog -DSTAGE_GAIN_TABLE='"..."'). Empty, the stage has a flat gain of GAIN_DB.
+`ifndef STAGE_GAIN_TABLE
+`define STAGE_GAIN_TABLE ""
+`endif
+
 module tusvin_stage_step #(
     parameter real VCM_V = 0.6,
     parameter real CS_OVER_CF = 1.0,
     parameter real CP_OVER_CF = 0.1,
     parameter real GAIN_DB = 64.0,
-    parameter real GAIN_K2 = 0.0,
-    parameter real GAIN_K4 = 0.0,
-    parameter real GAIN_K6 = 0.0,
     parameter real SWING_V = 1.0,
+    parameter real GAIN_GRID_V = 0.05,
     parameter real TAU_NS = 1.0,
     parameter real SLEW_V_PER_US = 300.0,
     parameter real SLOW_SHARE = 0.0,
@@ -38,8 +42,8 @@ module tusvin_stage_step #(
 
     tusvin_stage #(
         .VCM_V(VCM_V), .CS_OVER_CF(CS_OVER_CF), .CP_OVER_CF(CP_OVER_CF),
-        .GAIN_DB(GAIN_DB), .GAIN_K2(GAIN_K2), .GAIN_K4(GAIN_K4), .GAIN_K6(GAIN_K6),
-        .SWING_V(SWING_V), .TAU_NS(TAU_NS), .SLEW_V_PER_US(SLEW_V_PER_US),
+        .GAIN_DB(GAIN_DB), .SWING_V(SWING_V), .GAIN_TABLE(`STAGE_GAIN_TABLE), .GAIN_GRID_V(GAIN_GRID_V),
+        .TAU_NS(TAU_NS), .SLEW_V_PER_US(SLEW_V_PER_US),
         .SLOW_SHARE(SLOW_SHARE), .SLOW_TAU_NS(SLOW_TAU_NS), .KICK(KICK),
         .T_SAMPLE_NS(T_SAMPLE_NS), .T_INT_START_NS(T_INT_START_NS),
         .T_INT_END_NS(T_INT_END_NS), .STEP_PS(STEP_PS)

@@ -49,6 +49,8 @@ module tusvin_stage_tb;
     int failures = 0;
 
     // instances
+    // The gain tables give the OTA input at 0.25, 0.5, 0.75 and 1.0 V of output (curve and
+    // zero, as curve_point below) and at 0.3, 0.6 and 0.9 V (ramp).
     tusvin_stage #(.GAIN_DB(200.0), .TAU_NS(0.001), .SLEW_V_PER_US(1.0e9)) ideal (
         .clk(clk_short), .vinp(VCM_V + ideal_in / 2.0), .vinn(VCM_V - ideal_in / 2.0),
         .outp(ideal_p), .outn(ideal_n));
@@ -61,7 +63,7 @@ module tusvin_stage_tb;
         .clk(clk_short), .vinp(VCM_V + twin_in / 2.0), .vinn(VCM_V - twin_in / 2.0),
         .outp(twin_p), .outn(twin_n));
 
-    tusvin_stage #(.GAIN_K2(2.0), .GAIN_K4(1.0), .SLOW_SHARE(0.2), .KICK(-0.05)) zero (
+    tusvin_stage #(.GAIN_TABLE("2.5e-3 6.0e-3 1.5e-2 4.0e-2"), .GAIN_GRID_V(0.25), .SLOW_SHARE(0.2), .KICK(-0.05)) zero (
         .clk(clk), .vinp(VCM_V), .vinn(VCM_V), .outp(zero_p), .outn(zero_n));
 
     tusvin_stage #(.SLEW_V_PER_US(100.0)) slew (
@@ -69,8 +71,8 @@ module tusvin_stage_tb;
         .outp(slew_p), .outn(slew_n));
 
     tusvin_stage #(
-        .CS_OVER_CF(0.5), .CP_OVER_CF(0.2), .GAIN_DB(40.0),
-        .GAIN_K2(2.0), .GAIN_K4(1.0), .GAIN_K6(0.5), .TAU_NS(0.01), .SLEW_V_PER_US(1.0e6)
+        .CS_OVER_CF(0.5), .CP_OVER_CF(0.2), .GAIN_TABLE("2.5e-3 6.0e-3 1.5e-2 4.0e-2"), .GAIN_GRID_V(0.25),
+        .TAU_NS(0.01), .SLEW_V_PER_US(1.0e6)
     ) curve (
         .clk(clk_short), .vinp(VCM_V + curve_in / 2.0), .vinn(VCM_V - curve_in / 2.0),
         .outp(curve_p), .outn(curve_n));
@@ -82,7 +84,7 @@ module tusvin_stage_tb;
         .clk(clk_short), .vinp(0.55 + doublet_in / 2.0), .vinn(0.55 - doublet_in / 2.0),
         .outp(doublet_p), .outn(doublet_n));
 
-    tusvin_stage #(.GAIN_K2(2.0), .SWING_V(0.9)) ramp (
+    tusvin_stage #(.GAIN_TABLE("3.0e-3 8.0e-3 3.0e-2"), .GAIN_GRID_V(0.3)) ramp (
         .clk(clk), .vinp(VCM_V + ramp_in / 2.0), .vinn(VCM_V - ramp_in / 2.0),
         .outp(ramp_p), .outn(ramp_n));
 
@@ -126,12 +128,31 @@ module tusvin_stage_tb;
         return vt - (vt - v0) * $exp(-T_INT_NS / tau);
     endfunction
 
+    // the table's vid / v, interpolated in its logarithm between the 0.25 V points
+    function automatic real curve_point(input int k);
+        case (k)
+            1: return 2.5e-3;
+            2: return 6.0e-3;
+            3: return 1.5e-2;
+            default: return 4.0e-2;
+        endcase
+    endfunction
+
+    function automatic real curve_vid(input real v);
+        real magnitude;
+        real position;
+        int k;
+        magnitude = v < 0.0 ? -v : v;
+        position = magnitude / 0.25;
+        if (position <= 1.0)
+            return v * curve_point(1) / 0.25;
+        k = int'($floor(position));
+        return v * $exp($ln(curve_point(k) / (k * 0.25)) * (k + 1.0 - position)
+                        + $ln(curve_point(k + 1) / ((k + 1) * 0.25)) * (position - k));
+    endfunction
+
     function automatic real curve_residual(input real v0, input real v1, input real s);
-        real vid0;
-        real vid1;
-        vid0 = v0 / 100.0 * (1.0 + 2.0 * v0**2 + 1.0 * v0**4 + 0.5 * v0**6);
-        vid1 = v1 / 100.0 * (1.0 + 2.0 * v1**2 + 1.0 * v1**4 + 0.5 * v1**6);
-        return v1 + vid1 * (1.0 + 0.5 + 0.2) - (v0 + vid0 * (1.0 + 0.2) + 0.5 * s);
+        return v1 + curve_vid(v1) * (1.0 + 0.5 + 0.2) - (v0 + curve_vid(v0) * (1.0 + 0.2) + 0.5 * s);
     endfunction
 
     // clocks

@@ -262,3 +262,27 @@ def test_capacitor_ratio():
     assert model.capacitor_ratio(netlist, "xcsp", "xcfp") == pytest.approx(14.1 ** 2 / 200)
     with pytest.raises(ModelError, match="0 instances"):
         model.capacitor_ratio(netlist, "xcsn", "xcfp")
+
+
+# ngspice logs
+
+RETRIED = """gain_point = 0.65 0.001 0.0 0.55
+Error: Transient op failed, timestep too small
+Error: The operating point could not be simulated successfully.
+Error: RHS "(i(vc1p) - i(vc1n)) / 2 * 1e6" invalid
+gain_retry = 0.7
+gain_point = 0.7 0.002 0.01 0.55
+"""
+
+
+def test_sweep_errors_accepts_a_retried_point():
+    assert model.sweep_errors(RETRIED) == []
+
+
+def test_sweep_errors_without_retry_fails():
+    assert len(model.sweep_errors(RETRIED.replace("gain_retry = 0.7\n", ""))) == 3
+
+
+def test_sweep_errors_other_error_fails():
+    log = RETRIED + "Error: no such vector hi_vod\n"
+    assert model.sweep_errors(log) == ["Error: no such vector hi_vod"]

@@ -1,0 +1,124 @@
+Stage model
+===========
+
+model/tusvin_stage.sv is a real-number model of one stage for Icarus. A
+second-order modulator will close its loop around two instances, so the model
+has only the ports clk, vinp, vinn, outp and outn and keeps all of its state
+in the instance. The clock is high in the sampling phase and low in the
+integration phase, as the bench clock of the transistor stage.
+
+How it works
+------------
+
+The differential input is taken T_SAMPLE_NS after clk falls. At the start of
+the integration phase, T_INT_START_NS after that edge, the output v heads for
+the charge-conservation target vt of the phase:
+
+.. code-block:: text
+
+   vt + vid(vt) / beta = v0 + vid(v0) (1 + Cp/Cf) + (Cs/Cf) s,   beta = 1 / (1 + Cs/Cf + Cp/Cf)
+
+where v0 is the output at the start, s the sampled input and vid(v) the OTA
+input that holds the output at v. vid comes from the gain table, so the static
+error grows toward the ends of the swing. The output first moves at the slew
+rate until the error is within SR tau, then settles as
+
+.. code-block:: text
+
+   v(t) = vt - e1 ((1 - a) exp(-(t - t1) / tau) + a exp(-(t - t1) / tau_slow))
+
+from the end of slewing t1 and its error e1, and it freezes T_INT_END_NS after
+clk rises. The outputs are VCM_V plus and minus v/2, and they sit at VCM_V
+until the first integration.
+
+Parameters and where they come from
+-----------------------------------
+
+The model bench (benches/model.py, a command bench in signoff/tusvin.toml)
+takes every parameter from block runs at the corner that signoff gives it, on
+the netlist that signoff supplies (the extracted OTA and CMFB). One ngspice run
+of the stage's blocks with the integration phase held (benches/held_phase.inc
+followed by benches/model_blocks.inc) gives all of them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 78
+
+   * - parameter
+     - block run
+   * - T_SAMPLE_NS, T_INT_START_NS, T_INT_END_NS
+     - the running clock of the held-phase transient: p1e falling through half
+       the supply, p2e rising through half the supply, and p2e falling through
+       90% of the supply, where the measurements take a phase end
+   * - CS_OVER_CF, CP_OVER_CF
+     - Cs over Cf from the plate areas in spice/stage.spice, and Cp from the
+       feedback factor, the OTA input over the output at 10 MHz with the loop
+       driven at the OTA outputs
+   * - GAIN_TABLE
+     - a DC sweep with the CMFB active. The CMFB's C1 sources move the outputs
+       in 0.05 V steps from 0.05 V to 0.9 V differential, and secant steps on
+       the Cf sources trim the input until the C1 loop carries no differential
+       current, so the OTA alone holds each level. A level that does not
+       converge ends the table there. Levels of -0.4 V and -0.8 V are printed
+       against their twins as gain_asymmetry.
+   * - TAU_NS
+     - the Tian loop gain with the outputs held at 0.8 V differential, where
+       the last part of settling happens, turned into the closed loop
+       T/(1+T), whose -3 dB frequency gives tau
+   * - SLEW_V_PER_US
+     - a held-phase step: the clock stays in the integration phase and the S2
+       references step by 0.8 V and back. The slope between 20% and 50% of each
+       transition, after the switch-edge kick, averaged over both directions.
+   * - SLOW_SHARE, SLOW_TAU_NS
+     - the same held-phase step, one and two integration phases after its
+       edge. The slow term decays between the two with tau_slow, and its share
+       makes the model's output one phase after the edge equal that of the
+       held step.
+
+The bench then runs the whole stage's step as the settle bench does (0.8 V
+differential at 50 MS/s, benches/step_stage.inc and benches/model_step.inc),
+runs the model with the same clock and input in Icarus through
+model/tusvin_stage_step.sv, and prints the difference of the differential
+output at every integration-phase end after the step as model.error_mv.
+Nothing is taken from that stage step.
+
+Why the model has a slow term
+-----------------------------
+
+Slewing and one time constant alone put the model 3.6 mV above the
+transistors at the end of the phase at tt on the schematic (0.7960 V against
+0.7924 V), although the closed loop at full output settles with tau = 1.2 ns
+and leaves only 0.45 mV after 8 ns. The stage's own final value, from the
+settle bench's stretched reference, is 0.7961 V. The missing millivolts are the
+output common mode. During slewing it falls by 14 mV (0.607 V to 0.592 V at
+tt, extracted, run on 118ec22), and the CMFB restores it over the next 10 to
+20 ns. Near the end of the swing the gain depends steeply on the common mode,
+because the low output sits at about 0.19 V, where the NMOS cascode stack is
+close to triode. As the common mode comes back the differential output rises
+by another 4 mV, long after a 50 MS/s phase has ended. The held-phase step
+shows the same dip and the same slow rise, so the slow term is taken from it.
+This also says where settling time goes at every corner: in the common-mode
+dip of the step, not in the differential loop.
+
+Known limits
+------------
+
+The target comes from the DC sweep, in which the CMFB holds the common mode
+near its reference. In clocked operation the stage holds a lower value one
+cycle after the step (0.1 mV lower at tt and 1.4 mV lower at ss_hot on the
+schematic, run on the model bench's work), because the common mode settles in
+a different place. The bench compares the phase ends within the settle
+bench's window, which holds one integration phase after the step.
+
+Failures on the way
+-------------------
+
+- An odd polynomial of the output up to the seventh power could not follow the
+  gain curve's knee (vid grows 4 times from 0.8 V to 0.9 V at tt, and 10 times
+  from 0.6 V to 0.8 V at ss_hot), and the least-squares fit came out with a
+  negative slope at zero output. The model now takes the sweep as a table and
+  interpolates vid / v in its logarithm.
+- One secant step per level, as the ota bench uses at 0.8 V, left 0.43 uA in
+  the C1 loop at 0.9 V at ss_hot. The sweep now iterates up to eight times.
+- Icarus cannot hand a string parameter down to an instance, so the step top
+  takes the gain table as a macro (STAGE_GAIN_TABLE).
