@@ -5,7 +5,7 @@ VIEW ?=
 CROSSINGS := ff_low_hot,ss_high_cold,ss_bcs,ff_wcs
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all settle test unit signoff tables layout layout-png rules devices mc crossings clean
+.PHONY: all settle test unit signoff tables layout layout-png plots rules devices mc crossings clean
 
 all: settle
 
@@ -41,6 +41,23 @@ layout:
 layout-png: layout
 	$${PYTHON_EXE:-python3} layout/plot.py build/gds/tusvin_ota.gds doc/layout_tusvin_ota.png
 	$${PYTHON_EXE:-python3} layout/plot.py build/gds/tusvin_cmfb.gds doc/layout_tusvin_cmfb.png
+
+# datasheet plots on the extracted core, each run in its own folder
+PLOTS := build/signoff/plots
+PLOT_SETTLE = signoff sim signoff/tusvin.toml settle --corner tt,ss_cold,ss_hot,ff_cold --samples 0 -j $(JOBS) --out $(PLOTS)/settle
+PLOT_LOOP = signoff sim signoff/tusvin.toml loop --corner tt,ss_hot --samples 0 -j $(JOBS) --out $(PLOTS)/loop
+PLOT_NOISE = signoff sim signoff/tusvin.toml noise --corner tt --samples 0 -j $(JOBS) --out $(PLOTS)/noise
+PLOT_STARTUP = signoff sim signoff/tusvin.toml startup --corner tt --samples 0 -j $(JOBS) --out $(PLOTS)/startup
+
+# signoff sim exits 1 when a row misses its limit (noise always does), so status 1 goes on
+# and doc/plots.py stops on any run that gave no figures
+plots: layout layout-png
+	$(PLOT_SETTLE) || [ $$? -eq 1 ]
+	$(PLOT_LOOP) || [ $$? -eq 1 ]
+	$(PLOT_NOISE) || [ $$? -eq 1 ]
+	$(PLOT_STARTUP) || [ $$? -eq 1 ]
+	$(PYTHON) doc/plots.py --settle '$(PLOT_SETTLE)' --loop '$(PLOT_LOOP)' \
+		--noise '$(PLOT_NOISE)' --startup '$(PLOT_STARTUP)'
 
 # the project's own LU.b and wide-metal spacing measurement on the drawn core
 rules: layout

@@ -84,6 +84,20 @@ echo "vn_1mhz_nv = $&vn_1mhz_nv"
 echo "noise_gain = $&noise_gain"
 set vn_first = $&vn_1mhz_nv
 
+* spectrum referred to the stage input, for the datasheet
+alterparam sig = 1
+reset
+ac dec 10 1k 100meg
+set spectrum_gain = $curplot
+let gain = abs(v(outp) - v(outn))
+alterparam sig = 0
+reset
+noise v(outp,outn) vsigp dec 10 1k 100meg
+* noise leaves the integrated noise as the current plot, and the spectrum is the one before it
+setplot previous
+let vn = onoise_spectrum / {$spectrum_gain}.gain
+wrdata noise.txt vn
+
 * known case, 10 kOhm in series with the vinp side's S2 reference
 alterparam rknown = 10k
 alterparam knownnoisy = 1

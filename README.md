@@ -116,9 +116,10 @@ cascode itself, about 24 nV/rtHz at the stage input at tt.
 | command | what it does |
 |---|---|
 | `make` | the main job: the step response of the whole stage at the typical corner, through `signoff sim`, printing its figures |
-| `make test` | the measurement and layout tests (pytest), the own layout rules, then `signoff run` on every configuration in signoff/ (the stage and the drawn core), then the open items in signoff/pending |
+| `make test` | the measurement, plot and layout tests (pytest), the own layout rules, then `signoff run` on every configuration in signoff/ (the stage and the drawn core), then the open items in signoff/pending |
 | `make layout` | draws the OTA and CMFB core with layout/core.py into build/gds/tusvin_ota.gds and build/gds/tusvin_cmfb.gds |
 | `make layout-png` | redraws doc/layout_tusvin_ota.png and doc/layout_tusvin_cmfb.png from those files |
+| `make plots` | outside CI: runs the settle (four corners), loop (tt, ss_hot), noise and startup (tt) benches on the extracted core into build/signoff/plots, then redraws the datasheet plots doc/plot_step.png, doc/plot_loop.png, doc/plot_noise.png and doc/plot_startup.png with doc/plots.py |
 | `make rules` | measures LU.b and the wide-metal spacing rules on the drawn core with layout/rules.py (see the design document Layout rules of our own) |
 | `make devices` | the ota and noise benches on the schematic at the four corners with every device's operating point and noise printed |
 | `make mc` | outside CI: the settle bench over 200 fixed seeds at tt (extracted core; `VIEW=--schematic` for the schematic) |
@@ -137,4 +138,5 @@ cascode itself, about 24 nV/rtHz at the stage input at tt.
 | gdstk (PyPI) | layout/core.py, which draws the core |
 | KLayout Python module (klayout.db, PyPI) | layout/rules.py, layout/plot.py and their tests |
 | Python 3 with numpy, pytest | the measurement module benches/measure.py, the probe bench, the tests, the sizing scripts |
+| matplotlib (PyPI) | doc/plots.py and its tests |
 | GNU make | the targets above |
