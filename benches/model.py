@@ -279,23 +279,26 @@ def step_start(vt, slew, tau):
 
 
 def slow_term(table, vt, slew, tau, length):
-    """Share and time constant of the slow term, from the held-phase step of the slew run.
+    """Share and time constant of the slow term, from the held-phase step of the slow run.
 
-    The output's error against vt in that step is taken one and two integration phases
-    (length) after the reference step. The slow term decays between the two with SLOW_TAU,
-    and SLOW_SHARE makes the model's output at the first equal that of the held step.
+    The output's error against vt in that step is taken one integration phase (length) after
+    the reference step, and again 1 ns before the step ends. SLOW_SHARE makes the model's output
+    at the first equal that of the held step, and the slow term decays from the first to the
+    second with SLOW_TAU. The error may rise for a while between the two, as the common mode
+    overshoots, so only the two ends are used.
     """
     time, vod = table["time"], table["vod"]
     start = SLEW_AT + SLEW_EDGE / 2
-    before = float(np.interp(start - 0.1e-9, time, vod))
-    if start + 2 * length > SLEW_AT + SLEW_WIDTH:
+    late = SLEW_AT + SLEW_WIDTH - 1e-9
+    if late < start + 2 * length:
         raise ModelError("held step is shorter than two integration phases")
-    moved = float(np.interp(start + 2 * length, time, vod)) - before
+    before = float(np.interp(start - 0.1e-9, time, vod))
+    moved = float(np.interp(late, time, vod)) - before
     if abs(moved) < 0.1:
         raise ModelError(f"held step moves the output by only {moved:.3g} V")
     sign = math.copysign(1.0, moved)
     first = vt - sign * (float(np.interp(start + length, time, vod)) - before)
-    second = vt - sign * (float(np.interp(start + 2 * length, time, vod)) - before)
+    second = vt - sign * (float(np.interp(late, time, vod)) - before)
 
     slewing, error = step_start(vt, slew, tau)
     if length <= slewing:
@@ -303,8 +306,9 @@ def slow_term(table, vt, slew, tau, length):
     fast = error * math.exp(-(length - slewing) / tau)
     slow_first = first - fast
     if slow_first * second <= 0 or abs(second) >= abs(slow_first):
-        raise ModelError(f"held step leaves no decaying slow error ({1e3 * slow_first:.3g} mV, then {1e3 * second:.3g} mV)")
-    slow_tau = length / math.log(slow_first / second)
+        raise ModelError(f"held step leaves no decaying slow error ({1e3 * slow_first:.3g} mV, "
+                         f"then {1e3 * second:.3g} mV at its end)")
+    slow_tau = (late - start - length) / math.log(slow_first / second)
     decay = math.exp(-(length - slewing) / slow_tau)
     share = (first / error - math.exp(-(length - slewing) / tau)) / (decay - math.exp(-(length - slewing) / tau))
     return share, slow_tau, first, second

@@ -1,0 +1,156 @@
+# Tusvin integrator stage, datasheet
+
+Tusvin is the first integrator stage of a wideband discrete-time sigma-delta
+modulator on IHP SG13G2, built from sg13_lv devices only and running from
+1.2 V. It samples the differential input on Cs in phase 1 and moves that charge
+into Cf in phase 2, at a unity integrator gain (Cs = Cf = 300 fF, MIM). The
+amplifier is a fully differential NMOS-input folded-cascode OTA with
+regulated cascodes and a switched-capacitor CMFB. A cascode bias generator
+runs from a 10 uA reference, and a non-overlapping clock generator makes
+every switch phase from one bench clock. The IP comes as hand-written SPICE,
+a drawn OTA and CMFB core, and a real-number SystemVerilog model of the stage.
+
+## Block diagram
+
+```
+             p1         p2e                          Cf
+  vinp --100R--[S1]--+--||Cs||--+--[S4]--+----------||-----------+--- outp --[next stage: TG + Cs]
+                     |          |        |  +---------------+    |
+        vcm --[S2]---+   vcm--[S3]       +--| tusvin_ota    |----+
+                     p2         p1e         | FC, regulated |
+  (mirror image for vinn, outn)             +---------------+
+                                               |  vcmfb   | vbp vbpc vbnc vbn vrp vrn
+  clk -> tusvin_clkgen -> p1 p1e p2 p2e      tusvin_cmfb   tusvin_bias <- iref (10 uA)
+         (and complements)                   (C1, C2, vcm, vbc)
+```
+
+| block | cell | view |
+|---|---|---|
+| OTA | tusvin_ota | spice/ota.spice, drawn by layout/core.py |
+| SC CMFB | tusvin_cmfb | spice/cmfb.spice, drawn by layout/core.py |
+| cascode bias generator | tusvin_bias | spice/bias.spice |
+| transmission gate | tusvin_tgate | spice/tgate.spice |
+| clock generator | tusvin_clkgen | spice/clkgen.spice |
+| stage top | tusvin_stage | spice/stage.spice |
+| stage model | tusvin_stage | model/tusvin_stage.sv |
+
+## Pins of tusvin_stage
+
+| pin | direction | description |
+|---|---|---|
+| vinp, vinn | input | differential input, sampled at the end of phase 1 (clk high) |
+| outp, outn | output | differential output, valid at the end of phase 2; loaded by the next stage's switch and Cs |
+| vcm | input | common-mode reference, VDD/2, also the S2 and S3 reference |
+| clk | input | bench clock, 50 MHz; high is phase 1 (sampling), low is phase 2 (integration) |
+| iref | input | bias reference, 10 uA into the pin |
+| vdd, vss | supply | 1.08 to 1.32 V |
+
+The model has only clk, vinp, vinn, outp and outn, as reals.
+
+## Operating conditions
+
+| condition | min | typ | max | unit |
+|---|---|---|---|---|
+| supply vdd | 1.08 | 1.2 | 1.32 | V |
+| temperature | -20 | 27 | 85 | C |
+| clock frequency | | 50 | 70 (stretch) | MHz |
+| reference current iref | | 10 | | uA |
+| vcm | | VDD/2 | | V |
+| differential input step, unity gain | | | 0.8 | V |
+
+The corners are those of the specification: tt (1.2 V, 27 C), ss_cold (1.08 V,
+-20 C), ss_hot (1.08 V, 85 C) and ff_cold (1.32 V, -20 C), with the kit's
+resistor, capacitor and bipolar corners worst-case at ss and best-case at ff.
+
+## Electrical characteristics
+
+Every figure below is at the four corners, with min and max taken over them and
+typ at tt. The source column names the run:
+
+- **R1** is `signoff run signoff/tusvin.toml -j 6` on commit 118ec22, with the
+  OTA and the CMFB extracted from their drawn layouts (Magic, wiring
+  capacitance) and the other cells from their schematics. The circuit has not
+  changed since.
+- **R2** is `signoff sim signoff/tusvin.toml model --corner tt,ss_cold,ss_hot,ff_cold --samples 0 -j 4`
+  on commit MODELRUN, the model bench on the same extracted core.
+- **R3** is `make plots JOBS=2` on commit cebb135, extracted core, for the plots.
+
+| characteristic | condition | min | typ | max | limit | state | source |
+|---|---|---|---|---|---|---|---|
+| integrator gain (settle.gain) | 0.8 V step, stretched period | 0.976 | 0.995 | 0.998 | 0.95 to 1.05 | met | R1, extracted |
+| settling error at 50 MS/s (%) | end of phase 2 | 0.125 | 0.493 | 1.27 | at most 0.2 | **unmet** | R1, extracted |
+| settling error, last 1 ns (%) | 50 MS/s | 0.251 | 0.533 | 1.51 | at most 0.2 (own row) | **unmet** | R1, extracted |
+| settling error at 70 MS/s (%) | stretch row | 0.276 | 0.804 | 3.28 | at most 0.2 | printed | R1, extracted |
+| settling with mismatch (%) | 10 seeds at tt | 0.350 | | 0.604 | at most 0.2 | **unmet** | R1, extracted |
+| slewing to 10% error (ns) | after p2 starts | 2.78 | 3.58 | 4.65 | | | R1, extracted |
+| OTA DC gain (dB) | held phase 2, zero output | 61.2 | 64.4 | 67.1 | at least 60 | met | R1, extracted |
+| loop phase margin (deg) | phase 2, next stage as load | 80.6 | 84.7 | 91.2 | at least 55 | met | R1, extracted |
+| loop crossover (MHz) | zero output | 108 | 131 | 162 | | | R1, extracted |
+| loop phase margin at full output (deg) | 0.8 V differential | 80.6 | 88.2 | 110.5 | at least 55 (own row) | met | R1, extracted |
+| output common mode error (mV) | every phase end | 9.0 | 11.3 | 17.7 | at most 20 | met | R1, extracted |
+| output common mode with mismatch (mV) | 10 seeds at tt | 11.9 | | 18.1 | at most 20 | met | R1, extracted |
+| common-mode start-up (cycles) | supply ramp, capacitors discharged | 9.0 | 10.5 | 16.0 | at most 20 | met | R1, extracted |
+| input-referred noise at 1 MHz (nV/rtHz) | .noise estimate, phase 2 held | 32.2 | 36.3 | 43.4 | at most 20 | **unmet, out of reach** | R1, extracted |
+| supply power (mW) | 50 MS/s, bias and clock included | | 1.140 | | at most 1.3 at tt | met | R1, extracted |
+| switch on-resistance at mid-supply (Ohm) | one gate | 164 | 303 | 812 | at most 1000 (own row) | met | R1, schematic switch |
+| clock non-overlap (ps) | | 184 | 269 | 417 | 150 to 500 (own row) | met | R1, schematic clock generator |
+| model agreement (mV) | end of phase 2 after the step | MODELMIN | MODELTT | MODELMAX | at most 2 | MODELSTATE | R2, extracted |
+| slew rate, phase 2 held (V/us) | model bench | SLEWMIN | SLEWTT | SLEWMAX | at least 170 (own row) | met | R2, extracted |
+
+The noise row is out of reach at 1.3 mW. The thermal noise of the pair, the top
+sources and the sinks of the folded cascode alone comes to about 24 nV/rtHz at
+the stage input, because the 1.08 V supply leaves the sources in weak
+inversion and the noise gain from the OTA pins to the input is about 2.6. Its
+best figure is 32.2 nV/rtHz (ss_cold), and the three attempts at it are in
+the design note Attempts at unmet rows. The settling rows are open: the common mode dips during the
+step and the gain near the end of the swing depends on it (see the design
+note Stage model), and the next step is a change of the architecture. The
+open rows with their reasons are listed in signoff/pending.
+
+## Plots
+
+The plots below are generated files, redrawn by `make plots` with doc/plots.py
+from the runs named in each caption (R3).
+
+![step response](plot_step.png)
+
+![loop gain](plot_loop.png)
+
+![noise](plot_noise.png)
+
+![start-up](plot_startup.png)
+
+The drawn core (`make layout-png`):
+
+![OTA layout](layout_tusvin_ota.png)
+
+![CMFB layout](layout_tusvin_cmfb.png)
+
+## Porting note
+
+The stage ports the SC CMFB folded-cascode OTA of H. Daoud, S. Bennour,
+S. BenSalem and M. Loulou, "Low Power SC CMFB Folded Cascode OTA
+Optimization" (IEEE, 2008), a 0.35 um design at 1.8 V with 82.9 dB of DC
+gain, 526 MHz unity-gain frequency into 0.1 pF, 560 V/us and 1.19 mW (its
+Tables II to IV), and its SC integrator with Cs = 0.5 pF and Cf = 1 pF
+(Section III).
+
+Headroom is what the port costs most. At 1.08 V, with each output 0.4 V from
+a 0.54 V common mode, every stack of the folded cascode has about 0.14 V left
+per device. The top sources and sinks must stay saturated with about 0.1 V
+across them, so they run at high gm/ID, in weak inversion, where a small
+overdrive is enough. A plain cascode would then lose its gain as soon as the
+output moves. We regulate every cascode with a single-transistor
+amplifier instead, which holds the DC gain above 60 dB at ss_hot. The price is
+that the regulating loops are slower than the main loop (0.44 to 0.67 of its
+crossover), which leaves slow settling components.
+
+Every device was sized from gm/ID tables that sizing/gmid.py makes from the
+kit's own models at each corner (see the sizing tables' README), not from
+square-law hand formulas. The tables also showed that the sg13_lv NMOS threshold moves
+with finger width, so every NMOS on one bias line has the same finger width.
+
+The capacitors are smaller. Cs = Cf = 300 fF of MIM (14.1 x 14.1 um) against
+the reference's 0.5 and 1 pF, with a unity integrator gain instead of 0.5. Smaller capacitors
+make the OTA's own input capacitance count: the summing node carries about
+1.7 times Cf, so the feedback factor is only 0.25 to 0.27 (R2).
