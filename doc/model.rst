@@ -82,6 +82,70 @@ model/tusvin_stage_step.sv, and prints the difference of the differential
 output at every integration-phase end after the step as model.error_mv.
 Nothing is taken from that stage step.
 
+Agreement with the transistors
+------------------------------
+
+The model bench at the four corners, ``signoff sim signoff/tusvin.toml model
+--corner tt,ss_cold,ss_hot,ff_cold --samples 0 -j 4`` on commit 5041bd7, with
+the OTA and CMFB extracted from their layouts, gave:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 15 15 15 15
+
+   * - figure
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_cold
+   * - model.error_mv (limit 2 mV)
+     - 0.98
+     - 0.55
+     - 0.80
+     - 0.36
+   * - transistor output at the phase end (V)
+     - 0.79211
+     - 0.78687
+     - 0.77052
+     - 0.79712
+   * - model output at the phase end (V)
+     - 0.79113
+     - 0.78742
+     - 0.76972
+     - 0.79676
+   * - gain at zero output (dB)
+     - 64.6
+     - 65.2
+     - 61.7
+     - 67.1
+   * - OTA input that holds 0.8 V (mV)
+     - 0.96
+     - 2.54
+     - 7.63
+     - 0.43
+   * - feedback factor
+     - 0.268
+     - 0.286
+     - 0.287
+     - 0.246
+   * - tau at full output (ns)
+     - 1.27
+     - 1.25
+     - 1.60
+     - 0.83
+   * - slew rate (V/us)
+     - 278
+     - 217
+     - 215
+     - 345
+   * - slow share, slow tau (ns)
+     - 0.034, 8.6
+     - 0.015, 76
+     - 0.021, 159
+     - 0.012, 9.9
+
+The bench took 8.4 minutes on four cores, most of it at the slow corners.
+
 Why the model has a slow term
 -----------------------------
 
@@ -91,14 +155,24 @@ transistors at the end of the phase at tt on the schematic (0.7960 V against
 and leaves only 0.45 mV after 8 ns. The stage's own final value, from the
 settle bench's stretched reference, is 0.7961 V. The missing millivolts are the
 output common mode. During slewing it falls by 14 mV (0.607 V to 0.592 V at
-tt, extracted, run on 118ec22), and the CMFB restores it over the next 10 to
-20 ns. Near the end of the swing the gain depends steeply on the common mode,
-because the low output sits at about 0.19 V, where the NMOS cascode stack is
-close to triode. As the common mode comes back the differential output rises
-by another 4 mV, long after a 50 MS/s phase has ended. The held-phase step
-shows the same dip and the same slow rise, so the slow term is taken from it.
-This also says where settling time goes at every corner: in the common-mode
-dip of the step, not in the differential loop.
+tt in the settle bench's reference run, extracted, run of 118ec22), and the
+CMFB restores it over the next 10 to 20 ns. Near the end of the swing the gain
+depends steeply on the common mode, because the low output sits at about
+0.19 V, where the NMOS cascode stack is close to triode. As the common mode
+comes back the differential output rises by another 4 mV, long after a
+50 MS/s phase has ended. The held-phase step shows a common-mode dip below its
+final value and the same slow rise of the differential output, so the slow
+term is taken from it. At the slow corners the error of the held step even
+grows for a while after the first phase, as the common mode overshoots, which
+is why the slow time constants there are long.
+
+This also says where the settling error goes. By the model's parameters, the
+differential loop leaves about 0.08% of the step at the phase end at tt and
+0.4% at ss_hot, while the slow term leaves about 0.6% and 0.85%, against the
+DC target. Most of the settling error is therefore the common-mode dip of the
+step acting on the gain near the end of the swing (design review finding V4),
+and a faster or better-balanced common-mode loop is the lever that this points
+to.
 
 Known limits
 ------------
@@ -106,8 +180,8 @@ Known limits
 The target comes from the DC sweep, in which the CMFB holds the common mode
 near its reference. In clocked operation the stage holds a lower value one
 cycle after the step (0.1 mV lower at tt and 1.4 mV lower at ss_hot on the
-schematic, run on the model bench's work), because the common mode settles in
-a different place. The bench compares the phase ends within the settle
+schematic, in the model bench's transistor step run to 101 ns during its
+development), because the common mode settles in a different place. The bench compares the phase ends within the settle
 bench's window, which holds one integration phase after the step.
 
 Failures on the way

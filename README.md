@@ -34,7 +34,7 @@ generator makes every switch phase from the bench clock.
 
 ## Results
 
-All figures below come from one run, `signoff run signoff/tusvin.toml -j 6`
+All figures below but the model's come from one run, `signoff run signoff/tusvin.toml -j 6`
 on commit 118ec22 on 2026-12-25, with the OTA and the CMFB extracted from
 their drawn layouts (Magic, wiring capacitance) and the bias generator,
 clock generator and switches from their schematics. It took 22 minutes on
@@ -43,7 +43,11 @@ Its circuit is the one committed here. Note that signoff's own table labels
 each row "on the schematic" although the cells it simulated hold Magic's
 netlists of tusvin_ota and tusvin_cmfb. Mismatch rows give the range over the
 10 fixed seeds at tt. Noise is an estimate from .noise with the integration
-phase held. Open rows are listed in signoff/pending.
+phase held. The two model rows come from the model bench alone, `signoff sim
+signoff/tusvin.toml model --corner tt,ss_cold,ss_hot,ff_cold --samples 0 -j 4`
+on commit 5041bd7, on the same extracted core (design document Stage model).
+The datasheet gives the same figures as minimum, typical and
+maximum. Open rows are listed in signoff/pending.
 
 | row | limit | tt | ss_cold | ss_hot | ff_cold | state |
 |---|---|---|---|---|---|---|
@@ -58,7 +62,7 @@ phase held. Open rows are listed in signoff/pending.
 | cm_startup (cycles) | at most 20 | 10.5 | 16.0 | 11.0 | 9.0 | met |
 | noise at 1 MHz (nV/rtHz) | at most 20 | 36.3 | 32.2 | 43.4 | 33.0 | open, out of reach (see signoff/pending) |
 | power (mW) | at most 1.3 | 1.140 | | | | met |
-| model_agreement (mV) | at most 2 | | | | | open, no model yet |
+| model_agreement (mV), model bench on 5041bd7 | at most 2 | 0.98 | 0.55 | 0.80 | 0.36 | met |
 | settling_70, stretch (%) | at most 0.2 | 0.804 | 2.22 | 3.28 | 0.276 | printed |
 
 cm_startup from vcmfb at VDD takes 11.0, 17.5, 12.0 and 10.5 cycles.
@@ -86,6 +90,7 @@ every local loop:
 | regulating_bandwidth_n_integration (ratio) | at least 1.5 | 0.66 | 0.64 | 0.67 | 0.63 | open |
 | replica_margin_amplifier (deg) | at least 55 | 77.3 | 78.3 | 78.6 | 76.6 | met |
 | replica_margin_diode (deg) | at least 55 | 77.1 | 79.0 | 78.4 | 75.7 | met |
+| model_slew_rate (V/us), model bench on 5041bd7 | at least 170 | 278 | 217 | 215 | 345 | met |
 
 Figures printed beside the rows in the same run:
 

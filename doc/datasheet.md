@@ -72,7 +72,7 @@ typ at tt. The source column names the run:
   capacitance) and the other cells from their schematics. The circuit has not
   changed since.
 - **R2** is `signoff sim signoff/tusvin.toml model --corner tt,ss_cold,ss_hot,ff_cold --samples 0 -j 4`
-  on commit MODELRUN, the model bench on the same extracted core.
+  on commit 5041bd7, the model bench on the same extracted core.
 - **R3** is `make plots JOBS=2` on commit cebb135, extracted core, for the plots.
 
 | characteristic | condition | min | typ | max | limit | state | source |
@@ -94,8 +94,10 @@ typ at tt. The source column names the run:
 | supply power (mW) | 50 MS/s, bias and clock included | | 1.140 | | at most 1.3 at tt | met | R1, extracted |
 | switch on-resistance at mid-supply (Ohm) | one gate | 164 | 303 | 812 | at most 1000 (own row) | met | R1, schematic switch |
 | clock non-overlap (ps) | | 184 | 269 | 417 | 150 to 500 (own row) | met | R1, schematic clock generator |
-| model agreement (mV) | end of phase 2 after the step | MODELMIN | MODELTT | MODELMAX | at most 2 | MODELSTATE | R2, extracted |
-| slew rate, phase 2 held (V/us) | model bench | SLEWMIN | SLEWTT | SLEWMAX | at least 170 (own row) | met | R2, extracted |
+| model agreement (mV) | end of phase 2 after the step | 0.36 | 0.98 | 0.98 | at most 2 | met | R2, extracted |
+| slew rate, phase 2 held (V/us) | model bench | 215 | 278 | 345 | at least 170 (own row) | met | R2, extracted |
+| closed-loop time constant at full output (ns) | model bench | 0.83 | 1.27 | 1.60 | | | R2, extracted |
+| feedback factor in phase 2 | model bench | 0.246 | 0.268 | 0.287 | | | R2, extracted |
 
 The noise row is out of reach at 1.3 mW. The thermal noise of the pair, the top
 sources and the sinks of the folded cascode alone comes to about 24 nV/rtHz at
@@ -153,4 +155,4 @@ with finger width, so every NMOS on one bias line has the same finger width.
 The capacitors are smaller. Cs = Cf = 300 fF of MIM (14.1 x 14.1 um) against
 the reference's 0.5 and 1 pF, with a unity integrator gain instead of 0.5. Smaller capacitors
 make the OTA's own input capacitance count: the summing node carries about
-1.7 times Cf, so the feedback factor is only 0.25 to 0.27 (R2).
+1.5 to 2.1 times Cf, so the feedback factor is only 0.25 to 0.29 (R2).
