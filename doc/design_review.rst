@@ -45,7 +45,9 @@ Findings of the first review
        ``make crossings``.
      - integration met at every corner, worst 0.976 at ss_hot (run of
        118ec22). The crossings are in the design document Mismatch and
-       crossings.
+       crossings. The model's gain curve comes from a DC sweep with the CMFB
+       active (model bench): 0.8 V needs 7.6 mV at the OTA input at ss_hot
+       against 0.96 mV at tt (5041bd7, extracted).
    * - R3
      - CMFB start-up ignores the gate capacitance on vcmfb.
      - high
@@ -236,6 +238,10 @@ V13). The states below come from the run of 118ec22.
      - output_cm met at every corner, worst 17.7 mV at ss_cold. The CM
        loop crosses at 0.56, 0.39, 0.55 and 0.54 times the differential
        loop at tt, ss_cold, ss_hot and ff_cold, short of half at ss_cold.
+       The model bench (5041bd7, extracted) shows that this dip, acting on
+       the gain near the end of the swing, leaves most of the settling error:
+       about 0.6% at tt against 0.08% from the differential loop (design
+       document Stage model). Still open through the settling rows.
    * - V5
      - About 17 mV rms of static common-mode error over the seeds.
      - high
