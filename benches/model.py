@@ -1,12 +1,5 @@
 #!/usr/bin/env python3
-"""Model bench: the stage's real-number model, its parameters from block runs, against the transistor step.
-
-Run by signoff as a command bench, `python3 benches/model.py`, once for each corner. One ngspice
-run of the blocks (benches/model_blocks.inc after held_phase.inc) gives the clock timing, the
-feedback factor, the gain curve, the loop at the step's end and the slew rates. A second run
-steps the whole stage (benches/model_step.inc), Icarus runs model/tusvin_stage.sv with the same
-timing, and the figures are printed as `name = number`. Nothing is fitted to the stage step.
-"""
+"""Model bench: the stage model's parameters from block runs, then the model against the transistor step."""
 
 import math
 import os

@@ -116,8 +116,13 @@ Findings of the first review
        swapped, early phases swapped, missing via).
      - ``signoff run signoff/core.toml --only faults`` for the missing via;
        ``signoff run signoff/tusvin.toml --only faults`` for the others.
-     - The missing via is built and fails LVS as it must. The three circuit
-       faults come with the model and are listed in signoff/pending.
+     - The missing via is built and fails LVS as it must. In the whole run
+       on 4c54514 the tail bias halved fails output_cm (455 to 509 mV), the
+       swapped CMFB references fail output_cm (54 to 473 mV) and the swapped
+       early phases turn the integrator gain to -0.976 to -0.998. The tail
+       slip's second entry, on the model's slew rate, is a listed miss: the
+       slip halves the sinks too and the model bench stops at its held
+       operating point (design document Planted faults).
 
 Cases of the second review
 --------------------------
