@@ -1,8 +1,6 @@
 * Tusvin stage model parameters from block runs: clock timing, feedback factor, gain curve, loop and slew
 * Follows held_phase.inc with the integration phase held (held = 2).
 .control
-set numdgt = 10
-
 * clock timing, from the running clock of the held-phase transient
 setplot $endplot
 let p1 = v(p1e)
@@ -19,11 +17,7 @@ let beta = abs((v(otainp) - v(otainn)) / (v(outp) - v(outn)))
 echo "model_beta = $&beta"
 setplot const
 alterparam vac = 0
-set tian_file = model_loop_zero.txt
-.endc
-.include $ROOT/benches/tian_diff.inc
 
-.control
 * gain curve: the outputs moved to each level with the CMFB's C1 sources, the Cf sources
 * trimmed by secant steps until the C1 loop carries no differential current, so the OTA alone
 * holds the output there (as full_output.inc does at 0.8 V with one step)
