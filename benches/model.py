@@ -43,7 +43,7 @@ CS_INSTANCE = "xcsp"
 CF_INSTANCE = "xcfp"
 
 # output levels of the gain sweep, in model_blocks.inc
-GAIN_GRID = 0.05
+GAIN_GRID = 0.1
 # model and transistor phase ends must pair up within this
 END_MATCH = 0.2e-9
 

@@ -18,12 +18,13 @@ echo "model_beta = $&beta"
 setplot const
 alterparam vac = 0
 
-* gain curve: the outputs moved to each level with the CMFB's C1 sources, the Cf sources
-* trimmed by secant steps until the C1 loop carries no differential current, so the OTA alone
-* holds the output there (as full_output.inc does at 0.8 V with one step)
-* Each level starts from the last level's trim. A level that does not converge within eight
-* operating points ends the sweep there, which is the end of the swing. The sources are moved
-* with alter, since a reset would read the whole netlist again for every point.
+* gain curve: the outputs moved to each level with the CMFB's C1 sources, 0.1 V apart, the Cf
+* sources trimmed by secant steps until the C1 loop carries no differential current, so the OTA
+* alone holds the output there (as full_output.inc does at 0.8 V with one step)
+* Each level starts from the last level's trim, and -0.8 V from the opposite of the trim at 0.8 V.
+* A level that does not converge within eight operating points ends the sweep there, which is the
+* end of the swing. The sources are moved with alter, since a reset would read the whole netlist
+* again for every point.
 reset
 op
 let zero_vod = v(outp) - v(outn)
@@ -50,12 +51,12 @@ let trim_guess = 0
 let sweep_open = 1
 let full_found = 0
 let trim_full = 0
-foreach level -0.8 -0.4 0.05 0.1 0.15 0.2 0.25 0.3 0.35 0.4 0.45 0.5 0.55 0.6 0.65 0.7 0.75 0.8 0.85 0.9
+foreach level 0.1 0.2 0.3 0.4 0.5 0.6 0.7 0.8 0.9 -0.8
   setplot const
   if sweep_open > 0.5
     let half = $level / 2
     if half < 0
-      let trim_now = 0
+      let trim_now = -trim_full
     else
       let trim_now = trim_guess
     end

@@ -13,37 +13,37 @@ from model import ModelError  # noqa: E402
 
 # gain table
 
-def sweep(gain=2000.0, levels=18, knee=0.0):
+def sweep(gain=2000.0, levels=9, knee=0.0):
     """Sweep points of an OTA whose input is v / gain, plus knee * v^5, with a 0.2 mV offset."""
     points = [(0.0, 2e-4)]
     for k in range(1, levels + 1):
-        v = 0.05 * k
+        v = 0.1 * k
         points.append((v, 2e-4 + v / gain + knee * v ** 5))
-    points.append((-0.4, 2e-4 - 0.4 / gain - knee * 0.4 ** 5 * 1.01))
+    points.append((-0.8, 2e-4 - 0.8 / gain - knee * 0.8 ** 5 * 1.01))
     return points
 
 
 def test_gain_table_known_curve():
     table, figures = model.gain_table(sweep(gain=1000.0, knee=1e-3))
-    assert table.size == 18
-    assert table[0] == pytest.approx(0.05 / 1000.0 + 1e-3 * 0.05 ** 5)
+    assert table.size == 9
+    assert table[0] == pytest.approx(0.1 / 1000.0 + 1e-3 * 0.1 ** 5)
     assert figures["gain_db"] == pytest.approx(60.0, abs=0.01)
     assert figures["offset_mv"] == pytest.approx(0.2)
     assert figures["swing_v"] == pytest.approx(0.9)
     assert figures["gain_vid_full_mv"] == pytest.approx(1e3 * (0.8 / 1000.0 + 1e-3 * 0.8 ** 5))
     # the negative level needs 1% more knee than its twin
-    assert figures["gain_asymmetry_0p4_pct"] < 0
+    assert figures["gain_asymmetry_0p8_pct"] < 0
 
 
 def test_gain_table_stops_at_a_gap():
-    points = [p for p in sweep() if abs(p[0] - 0.85) > 1e-6]
+    points = [p for p in sweep() if abs(p[0] - 0.9) > 1e-6]
     table, figures = model.gain_table(points)
-    assert table.size == 16
+    assert table.size == 8
     assert figures["swing_v"] == pytest.approx(0.8)
 
 
 def test_gain_table_too_short_fails():
-    points = [p for p in sweep() if abs(p[0] - 0.75) > 1e-6]
+    points = [p for p in sweep() if abs(p[0] - 0.7) > 1e-6]
     with pytest.raises(ModelError, match="reaches only"):
         model.gain_table(points)
 
@@ -56,7 +56,7 @@ def test_gain_table_needs_zero_first():
 
 def test_gain_table_off_grid_fails():
     points = sweep()
-    points[3] = (0.152, points[3][1])
+    points[3] = (0.302, points[3][1])
     with pytest.raises(ModelError, match="off the"):
         model.gain_table(points)
 
@@ -90,8 +90,8 @@ def test_target_clips_at_the_swing():
 def test_input_for_follows_the_knee():
     table, _ = model.gain_table(sweep(gain=1000.0, knee=1e-2))
     assert model.input_for(0.8, table) == pytest.approx(0.8 / 1000.0 + 1e-2 * 0.8 ** 5, rel=1e-9)
-    between = model.input_for(0.775, table)
-    assert 0.75 / 1000.0 + 1e-2 * 0.75 ** 5 < between < 0.8 / 1000.0 + 1e-2 * 0.8 ** 5
+    between = model.input_for(0.75, table)
+    assert 0.7 / 1000.0 + 1e-2 * 0.7 ** 5 < between < 0.8 / 1000.0 + 1e-2 * 0.8 ** 5
 
 
 # clock timing
