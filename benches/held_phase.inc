@@ -124,7 +124,7 @@ save v(p1e) v(p2e) v(vdd) v(outp) v(outn) v(vcmfb) v(sump) v(sumn) v(heldphase)
 
 * four clocked cycles, sampled where the clock edge that ends the held phase begins
 * Even the early phase falls inside the kick of that edge, whose outputs move by several mV within 0.5 ns.
-tran 10p 82n
+tran 10p 82n 0 100p
 set endplot = $curplot
 let phase = v(heldphase)[0]
 let held_at = 70n + 10n * (phase - 1)

@@ -4,9 +4,11 @@ Tusvin stage step response at 50 and 70 MS/s against a stretched reference
 .control
 
 * reference: step period stretched five times
+* Steps up to 100 ps, since the stage rests for most of each stretched phase. Against 20 ps
+* steps the reference moves by about 10 uV and settle.error_50_pct by 0.001% at tt.
 alterparam per = 100n
 reset
-tran 20p 405n
+tran 20p 405n 0 100p
 let vind = v(inp_src) - v(inn_src)
 let p1 = v(xdut.p1e)
 let p2 = v(xdut.p2e)

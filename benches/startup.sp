@@ -33,7 +33,7 @@ set wr_singlescale
 set wr_vecnames
 
 * every capacitor discharged
-tran 20p 540n uic
+tran 20p 540n 0 100p uic
 let p1 = v(xdut.p1e)
 let p2 = v(xdut.p2e)
 let outp = v(outp)
@@ -48,7 +48,7 @@ let vfinal = vdd[length(vdd) - 1]
 alterparam vcmfbic = $&vfinal
 alterparam ramp = 1p
 reset
-tran 20p 540n
+tran 20p 540n 0 100p
 let p1 = v(xdut.p1e)
 let p2 = v(xdut.p2e)
 let outp = v(outp)

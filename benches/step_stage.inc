@@ -57,7 +57,7 @@ alterparam sumic = $&half
 alterparam amp = 0
 reset
 save v(vdd) v(outp) v(outn) v(xdut.sump) v(xdut.sumn) v(xdut.vcmfb) v(xdut.xcmfb.c2bp) v(xdut.xcmfb.c2bn) v(xdut.xcmfb.c2tp) v(xdut.xcmfb.c2tn)
-tran 20p 160n
+tran 20p 160n 0 100p
 meas tran vcmfb_ss find v(xdut.vcmfb) at=159.9n
 meas tran c2b_ss find v(xdut.xcmfb.c2bp) at=159.9n
 meas tran c2bn_ss find v(xdut.xcmfb.c2bn) at=159.9n
