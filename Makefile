@@ -56,7 +56,7 @@ layout-png: layout
 PLOTS := build/signoff/plots
 PLOT_SETTLE = signoff sim signoff/tusvin.toml settle --corner tt,ss_cold,ss_hot,ff_cold --samples 0 -j $(JOBS) --out $(PLOTS)/settle
 PLOT_LOOP = signoff sim signoff/tusvin.toml loop --corner tt,ss_hot --samples 0 -j $(JOBS) --out $(PLOTS)/loop
-PLOT_NOISE = signoff sim signoff/tusvin.toml noise --corner tt --samples 0 -j $(JOBS) --out $(PLOTS)/noise
+PLOT_NOISE = signoff sim signoff/tusvin.toml noise --corner tt --at spectrum=1 --samples 0 -j $(JOBS) --out $(PLOTS)/noise
 PLOT_STARTUP = signoff sim signoff/tusvin.toml startup --corner tt --samples 0 -j $(JOBS) --out $(PLOTS)/startup
 
 # signoff sim exits 1 when a row misses its limit (noise always does), so status 1 goes on

@@ -13,10 +13,16 @@ btemper celsius 0 v=temper
 .param devices=0
 bdevices devflag 0 v={devices}
 
+* the spectrum is only for the datasheet plot (make plots sets spectrum=1)
+.param spectrum=0
+bspectrum specflag 0 v={spectrum}
+
 .control
 let kelvin = v(celsius) + 273.15
 let flag = v(devflag)
 set devices_on = $&flag
+let flag = v(specflag)
+set spectrum_on = $&flag
 set kelvin = $&kelvin
 setplot const
 let boltzmann = 1.380649e-23
@@ -85,18 +91,20 @@ echo "noise_gain = $&noise_gain"
 set vn_first = $&vn_1mhz_nv
 
 * spectrum referred to the stage input, for the datasheet
-alterparam sig = 1
-reset
-ac dec 10 1k 100meg
-set spectrum_gain = $curplot
-let gain = abs(v(outp) - v(outn))
-alterparam sig = 0
-reset
-noise v(outp,outn) vsigp dec 10 1k 100meg
+if $spectrum_on > 0.5
+  alterparam sig = 1
+  reset
+  ac dec 10 1k 100meg
+  set spectrum_gain = $curplot
+  let gain = abs(v(outp) - v(outn))
+  alterparam sig = 0
+  reset
+  noise v(outp,outn) vsigp dec 10 1k 100meg
 * noise leaves the integrated noise as the current plot, and the spectrum is the one before it
-setplot previous
-let vn = onoise_spectrum / {$spectrum_gain}.gain
-wrdata noise.txt vn
+  setplot previous
+  let vn = onoise_spectrum / {$spectrum_gain}.gain
+  wrdata noise.txt vn
+end
 
 * known case, 10 kOhm in series with the vinp side's S2 reference
 alterparam rknown = 10k

@@ -45,7 +45,8 @@ def parse_command(text):
     """Bench, run folders by corner and the --schematic flag of one `signoff sim` command line.
 
     The folders are OUT/spec/BENCH/CORNER for each corner that the command names, so the
-    command must give both --out and --corner.
+    command must give both --out and --corner. One --at NAME=VALUE adds _NAME_VALUE to each,
+    with the value written as a decimal number (spectrum=1 gives tt_spectrum_1.0).
     """
     try:
         words = shlex.split(text)
@@ -83,7 +84,16 @@ def parse_command(text):
     if not out.is_absolute():
         out = ROOT / out
     corners = args.corner.split(",")
-    folders = {corner: out / "spec" / bench / corner for corner in corners}
+    suffix = ""
+    if args.at:
+        if len(args.at) > 1 or "," in args.at[0] or "=" not in args.at[0]:
+            raise PlotError(f"command {text!r}: one --at NAME=VALUE at most")
+        name, value = args.at[0].split("=", 1)
+        try:
+            suffix = f"_{name}_{float(value)!r}"
+        except ValueError:
+            raise PlotError(f"command {text!r}: --at value {value!r} is not a number") from None
+    folders = {corner: out / "spec" / bench / (corner + suffix) for corner in corners}
     for corner, folder in folders.items():
         if not folder.is_dir():
             raise PlotError(f"{bench} at {corner}: no run folder {folder}")

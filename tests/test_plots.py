@@ -100,6 +100,25 @@ def test_command_gives_bench_and_folders(tmp_path):
     assert run["text"] == text
 
 
+def test_command_with_a_deck_parameter(tmp_path):
+    (tmp_path / "spec/noise/tt_spectrum_1.0").mkdir(parents=True)
+    run = plots.parse_command(f"signoff sim signoff/tusvin.toml noise --corner tt --at spectrum=1 --out {tmp_path}")
+    assert run["folders"] == {"tt": tmp_path / "spec/noise/tt_spectrum_1.0"}
+
+
+@pytest.mark.parametrize("at, message", [
+    ("--at spectrum=1,2", "one --at"),
+    ("--at spectrum=1 --at devices=1", "one --at"),
+    ("--at spectrum", "one --at"),
+    ("--at spectrum=on", "not a number"),
+    ("--at spectrum=2", "no run folder"),
+])
+def test_command_with_a_wrong_deck_parameter(tmp_path, at, message):
+    (tmp_path / "spec/noise/tt_spectrum_1.0").mkdir(parents=True)
+    with pytest.raises(plots.PlotError, match=message):
+        plots.parse_command(f"signoff sim signoff/tusvin.toml noise --corner tt {at} --out {tmp_path}")
+
+
 @pytest.mark.parametrize("text, message", [
     ("signoff run signoff/tusvin.toml", "not a 'signoff sim' command"),
     ("signoff sim signoff/tusvin.toml settle --corner tt", "no --out folder"),
