@@ -56,11 +56,11 @@ followed by benches/model_blocks.inc) gives all of them.
        driven at the OTA outputs
    * - GAIN_TABLE
      - a DC sweep with the CMFB active. The CMFB's C1 sources move the outputs
-       in 0.05 V steps from 0.05 V to 0.9 V differential, and secant steps on
+       in 0.1 V steps from 0.1 V to 0.9 V differential, and secant steps on
        the Cf sources trim the input until the C1 loop carries no differential
        current, so the OTA alone holds each level. A level that does not
-       converge ends the table there. Levels of -0.4 V and -0.8 V are printed
-       against their twins as gain_asymmetry.
+       converge ends the table there. A level of -0.8 V is printed against its
+       twin as gain_asymmetry.
    * - TAU_NS
      - the Tian loop gain with the outputs held at 0.8 V differential, where
        the last part of settling happens, turned into the closed loop
@@ -145,6 +145,16 @@ the OTA and CMFB extracted from their layouts, gave:
      - 0.012, 9.9
 
 The bench took 8.4 minutes on four cores, most of it at the slow corners.
+
+For the CI time the gain sweep later moved to 0.1 V steps with one negative
+level, and its operating points now go straight to source stepping, since gmin
+stepping failed at every level. With the tree of commit 245bfd3 (``signoff sim
+signoff/tusvin.toml model --corner tt``, and again with ``--corner ss_hot``, on
+the same extracted core) the bench took 164 s at tt and 163 s at ss_hot on one
+core each, against 383 s and 579 s in the CI run on ba2db92. model.error_mv
+came out 0.98 mV at tt and 0.80 mV at ss_hot, as in the table above. The gain
+at zero output is now read at 0.1 V, which gives 61.4 dB at ss_hot against
+61.7 dB at 0.05 V.
 
 Why the model has a slow term
 -----------------------------
