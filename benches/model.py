@@ -12,6 +12,7 @@ from pathlib import Path
 import numpy as np
 
 import measure
+from command_bench import BenchError, error_lines, include, ngspice, signoff_netlist
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -48,12 +49,8 @@ GAIN_GRID = 0.1
 END_MATCH = 0.2e-9
 
 
-class ModelError(Exception):
+class ModelError(BenchError):
     pass
-
-
-def include(name):
-    return (ROOT / "benches" / name).read_text().replace("$ROOT", str(ROOT))
 
 
 # A gain-sweep point whose operating point fails is taken again from a fresh netlist
@@ -67,7 +64,7 @@ RETRY_ERRORS = (
 
 def sweep_errors(log):
     """Error lines of a log that the gain sweep's retries do not account for."""
-    errors = [line for line in log.splitlines() if re.match(r"\s*error", line, re.I)]
+    errors = error_lines(log)
     retries = len(re.findall(r"(?m)^\s*gain_retry\s*=", log))
     failed = sum("operating point could not be simulated" in line for line in errors)
     if failed > retries:
@@ -76,16 +73,9 @@ def sweep_errors(log):
 
 
 def run_ngspice(folder, name, text, retries=False):
-    path = folder / f"{name}.sp"
-    path.write_text(text)
-    result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)
-    log = result.stdout + result.stderr
-    (folder / f"{name}.log").write_text(log)
-    if retries:
-        errors = sweep_errors(log)
-    else:
-        errors = [line for line in log.splitlines() if re.match(r"\s*error", line, re.I)]
-    if result.returncode or errors:
+    code, log = ngspice(folder, name, text)
+    errors = sweep_errors(log) if retries else error_lines(log)
+    if code or errors:
         raise ModelError(f"ngspice failed on {name}.sp, see {name}.log:\n{log[-2000:]}")
     return log
 
@@ -462,14 +452,7 @@ def model_parameters(figures, curve, vdd):
 
 
 def run(folder):
-    header = os.environ.get("SIGNOFF_HEADER")
-    netlist = os.environ.get("SIGNOFF_NETLIST")
-    if not header or not netlist:
-        raise ModelError("SIGNOFF_HEADER and SIGNOFF_NETLIST must be set")
-    supplied = {m.lower() for m in re.findall(r"(?im)^\.subckt\s+(\S+)", Path(netlist).read_text())}
-    missing = [cell for cell in CELLS if cell not in supplied]
-    if missing:
-        raise ModelError(f"the netlist that signoff supplies lacks {' '.join(missing)}: list every cell in the bench's cell key")
+    header, netlist, _ = signoff_netlist(CELLS)
     try:
         vdd = float(os.environ["SIGNOFF_VDD"])
     except (KeyError, ValueError):
@@ -513,7 +496,7 @@ def main(argv):
         return 2
     try:
         figures = run(Path(folder))
-    except (ModelError, measure.MeasureError, OSError) as error:
+    except (BenchError, measure.MeasureError, OSError) as error:
         print(f"model.py: error: {error}", file=sys.stderr)
         return 2
     for name, value in figures.items():

@@ -10,13 +10,12 @@ the figures are printed as `name = number`.
 
 import os
 import re
-import subprocess
 import sys
 from pathlib import Path
 
 import measure
+from command_bench import BenchError, error_lines, include, ngspice, signoff_netlist
 
-ROOT = Path(__file__).resolve().parent.parent
 # probe name: (subcircuit, its instance in held_phase.inc, gate net of the cut device, the two
 # nets of its channel, that gate net seen from the top, where a port takes the outer name)
 # Extraction renumbers devices but keeps the schematic's net names, so a cut finds its device
@@ -40,7 +39,7 @@ REGULATING = ("rp", "rn")
 DIFFERENTIAL_PHASE = 2
 
 
-class ProbeError(Exception):
+class ProbeError(BenchError):
     pass
 
 
@@ -140,10 +139,6 @@ alterparam {iac} = 0
 """
 
 
-def include(name):
-    return (ROOT / "benches" / name).read_text().replace("$ROOT", str(ROOT))
-
-
 def deck(header, cells, phase, names, differential):
     parameters = " ".join(f"vac_{name}=0 iac_{name}=0" for name in CUTS)
     lines = [f"Tusvin regulating-amplifier, replica and CMFB loop probes, phase {phase} held",
@@ -158,15 +153,7 @@ def deck(header, cells, phase, names, differential):
 
 
 def run(folder, probes):
-    header = os.environ.get("SIGNOFF_HEADER")
-    netlist = os.environ.get("SIGNOFF_NETLIST")
-    if not header or not netlist:
-        raise ProbeError("SIGNOFF_HEADER and SIGNOFF_NETLIST must be set")
-    text = Path(netlist).read_text()
-    supplied = {match.lower() for match in re.findall(r"(?im)^\.subckt\s+(\S+)", text)}
-    missing = [cell for cell in CELLS if cell not in supplied]
-    if missing:
-        raise ProbeError(f"the netlist that signoff supplies lacks {' '.join(missing)}: list every cell in the bench's cell key")
+    header, _, text = signoff_netlist(CELLS)
     for name, (subckt, _, net, channel, _) in CUTS.items():
         text = cut_gate(text, subckt, net, channel, name)
     cells = folder / "cells_probed.spice"
@@ -179,12 +166,8 @@ def run(folder, probes):
         if not names:
             continue
         differential = bool(regulating) and phase == DIFFERENTIAL_PHASE
-        path = folder / f"probe{phase}.sp"
-        path.write_text(deck(header, cells, phase, names, differential))
-        result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)
-        log = result.stdout + result.stderr
-        (folder / f"probe{phase}.log").write_text(log)
-        if result.returncode or re.search(r"(?im)^\s*error", log):
+        code, log = ngspice(folder, f"probe{phase}", deck(header, cells, phase, names, differential))
+        if code or error_lines(log):
             raise ProbeError(f"ngspice failed with phase {phase} held, see probe{phase}.log:\n{log[-2000:]}")
         tables += [(f"{name}{phase}_", f"{name}{phase}.txt") for name in names]
         if differential:
@@ -217,7 +200,7 @@ def main(argv):
         return 2
     try:
         figures, notes = run(Path(folder), argv)
-    except (ProbeError, measure.MeasureError, OSError) as error:
+    except (BenchError, measure.MeasureError, OSError) as error:
         print(f"probe.py: error: {error}", file=sys.stderr)
         return 2
     for text in notes:

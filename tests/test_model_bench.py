@@ -286,3 +286,32 @@ def test_sweep_errors_without_retry_fails():
 def test_sweep_errors_other_error_fails():
     log = RETRIED + "Error: no such vector hi_vod\n"
     assert model.sweep_errors(log) == ["Error: no such vector hi_vod"]
+
+
+def test_retry_errors_match_the_sweep_deck():
+    # the retried point's only other error is the loop current's `let`, as written in the deck
+    deck = (Path(model.ROOT) / "benches" / "model_blocks.inc").read_text()
+    lets = [line.split("=", 1)[1].strip() for line in deck.splitlines()
+            if line.strip().startswith("let point_loop = (")]
+    assert lets
+    for expression in lets:
+        assert model.sweep_errors(f'Error: RHS "{expression}" invalid\ngain_retry = 0.7\n'
+                                  'Error: The operating point could not be simulated successfully.\n') == []
+
+
+# the Python target against the model's own
+
+@pytest.mark.parametrize("knee", [0.0, 2e-2])
+def test_stage_target_matches_the_model(tmp_path, knee):
+    # a fast, unslewed model settles on its own target, which the Python copy must give too
+    curve, _ = model.gain_table(sweep(gain=300.0, knee=knee), grid=0.1)
+    figures = {"cs_over_cf": 1.0, "cp_over_cf": 1.5, "tau_ns": 0.02, "slew_v_per_us": 1e6,
+               "slow_share": 0.0, "slow_tau_ns": 10.0,
+               "t_sample_ns": 0.6, "t_int_start_ns": 1.25, "t_int_end_ns": 0.64}
+    parameters = model.model_parameters(figures, curve, 1.2)
+    parameters["GAIN_GRID_V"] = 0.1
+    ends, _ = model.run_model(tmp_path, parameters)
+    reached = ends[np.argmax(np.abs(ends[:, 1])), 1]
+    target = model.stage_target(0.0, model.STEP_V, curve, 1.0, 1.5, grid=0.1)
+    assert target < 0.8 - 0.003
+    assert reached == pytest.approx(target, abs=2e-5)
