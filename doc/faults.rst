@@ -51,3 +51,18 @@ lies 0.04 V from the end of the phase) before it measures a slew rate, and
 signoff takes a bench that stops as no catch. We did not weaken that check or
 the bench to let a broken stage through. The slip is caught by its output_cm
 entry, and the slew entry stays in the configuration as a listed miss.
+
+We also tried a slip that halves the tail alone: the OTA's tail drawn with 13
+of its 26 fingers in spice/ota.spice, and the layout drawn again from it. With
+the model bench at tt and at ss_hot on that copy (``signoff sim
+signoff/tusvin.toml model --corner tt``, then ``--corner ss_hot``, tree of
+commit c46047e with the patch), the stage fails in the same way. The top
+sources then carry 72 uA a side more than the tail and sinks take, which is
+more than the vcmfb devices can give up, so the outputs sit 86 mV above VDD/2
+at tt and 107 mV above it at ss_hot. At tt the held step's error grows instead
+of decaying, and the bench stops at the slow-term fit. At ss_hot the held
+operating point lies 2.6 mV from the end of the phase, and the bench stops at
+that check. In this stage the tail current is tied to the common-mode balance,
+so no slip of the tail alone leaves a working stage with a lower slew rate. The
+trial was not added as an entry, because it misses for the same reason as the
+listed one.
