@@ -56,7 +56,7 @@ We also tried a slip that halves the tail alone: the OTA's tail drawn with 13
 of its 26 fingers in spice/ota.spice, and the layout drawn again from it. With
 the model bench at tt and at ss_hot on that copy (``signoff sim
 signoff/tusvin.toml model --corner tt``, then ``--corner ss_hot``, tree of
-commit c46047e with the patch), the stage fails in the same way. The top
+commit de9a6f3 with the patch), the stage fails in the same way. The top
 sources then carry 72 uA a side more than the tail and sinks take, which is
 more than the vcmfb devices can give up, so the outputs sit 86 mV above VDD/2
 at tt and 107 mV above it at ss_hot. At tt the held step's error grows instead
