@@ -12,9 +12,7 @@ from pathlib import Path
 import numpy as np
 
 import measure
-from command_bench import BenchError, error_lines, include, ngspice, signoff_netlist
-
-ROOT = Path(__file__).resolve().parent.parent
+from command_bench import ROOT, BenchError, error_lines, include, ngspice, signoff_netlist
 
 # every cell that the two decks instantiate
 CELLS = ("tusvin_ota", "tusvin_cmfb", "tusvin_bias", "tusvin_clkgen", "tusvin_tgate")

@@ -25,7 +25,8 @@ alterparam vac = 0
 * A level that does not converge within eight operating points ends the sweep there, which is the
 * end of the swing. The sources are moved with alter, since a reset would read the whole netlist
 * again for every point.
-* Gmin stepping fails at every level, and source stepping finds the point, so it goes first.
+* Gmin stepping fails at every level, and source stepping finds the point, so gmin stepping stays
+* off from here to the end of the deck.
 reset
 option gminsteps=0
 op

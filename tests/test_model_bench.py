@@ -304,14 +304,12 @@ def test_retry_errors_match_the_sweep_deck():
 @pytest.mark.parametrize("knee", [0.0, 2e-2])
 def test_stage_target_matches_the_model(tmp_path, knee):
     # a fast, unslewed model settles on its own target, which the Python copy must give too
-    curve, _ = model.gain_table(sweep(gain=300.0, knee=knee), grid=0.1)
+    curve, _ = model.gain_table(sweep(gain=300.0, knee=knee))
     figures = {"cs_over_cf": 1.0, "cp_over_cf": 1.5, "tau_ns": 0.02, "slew_v_per_us": 1e6,
                "slow_share": 0.0, "slow_tau_ns": 10.0,
                "t_sample_ns": 0.6, "t_int_start_ns": 1.25, "t_int_end_ns": 0.64}
-    parameters = model.model_parameters(figures, curve, 1.2)
-    parameters["GAIN_GRID_V"] = 0.1
-    ends, _ = model.run_model(tmp_path, parameters)
+    ends, _ = model.run_model(tmp_path, model.model_parameters(figures, curve, 1.2))
     reached = ends[np.argmax(np.abs(ends[:, 1])), 1]
-    target = model.stage_target(0.0, model.STEP_V, curve, 1.0, 1.5, grid=0.1)
+    target = model.stage_target(0.0, model.STEP_V, curve, figures["cs_over_cf"], figures["cp_over_cf"])
     assert target < 0.8 - 0.003
     assert reached == pytest.approx(target, abs=2e-5)
