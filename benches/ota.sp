@@ -22,7 +22,7 @@ echo "top_vsd_v = $&top_vsd_v"
 echo "sink_vds_v = $&sink_vds_v"
 
 * bias levels
-foreach net vrp vrn vbpc vbnc vbc vbn vbp
+foreach net vlp vln vbc vbn vbp
   let lvl = v({$net})
   echo "level_$net = $&lvl"
 end
@@ -42,7 +42,7 @@ foreach dev xmi
   let ids = abs(@n.xbias.{$dev}.nsg13_lv_nmos[ids]) * 1e6
   echo "bias_ua_$dev = $&ids"
 end
-foreach dev xrw xran xdv1 xrns
+foreach dev xrw xdv1
   let ids = abs(@n.xbias.{$dev}.nsg13_lv_pmos[ids]) * 1e6
   echo "bias_ua_$dev = $&ids"
 end
@@ -122,7 +122,7 @@ if $devices_on > 0.5
     let lvl = v(xota.{$net})
     echo "hi_level_$net = $&lvl"
   end
-  foreach net vrp vrn vbpc vbnc
+  foreach net vlp vln
     let lvl = v({$net})
     echo "hi_level_$net = $&lvl"
   end

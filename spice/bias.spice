@@ -1,5 +1,5 @@
 * Tusvin cascode bias generator, 10 uA reference from the bench
-.subckt tusvin_bias iref vbn vbnc vbpc vbp vbc vrp vrn vdd vss
+.subckt tusvin_bias iref vbn vbnc vbp vbc vlp vln vdd vss
 
 * reference diode and its copies
 * long devices, so the copies hold 10 uA whatever their drain voltage
@@ -20,20 +20,19 @@ xmnd vbn vbn vss vss sg13_lv_nmos w=6u l=0.5u
 * so every amplifier runs at its replica's density whatever the mirror errors
 * Smaller replicas put a slow pole on vbpc and vbnc, inside every regulating loop (an eighth left 49 to 54 deg).
 xmbpc vbpc vbpc vdd vdd sg13_lv_pmos w=9.6u l=1u ng=2
-xmbnc vbnc vbnc vss vss sg13_lv_nmos w=3.2u l=2u
 
 * folding-node level, VDD minus the VSG difference of a dense and a sparse PMOS
 * xmpa sets the tops' drain at 0.11 to 0.14 V, which the OTA's DC gain at ss_hot needs
-xmpa nodea nodea vdd vdd sg13_lv_pmos w=0.45u l=0.3u
+xmpa nodea nodea vdd vdd sg13_lv_pmos w=1.3u l=0.3u
 xmpas nodea vbn vss vss sg13_lv_nmos w=1.25u l=0.5u
-xr0s xr0 vbp vdd vdd sg13_lv_pmos w=4.88u l=0.3u
-xrw xr0 nodea vss vdd sg13_lv_pmos w=9u l=0.3u
+xr0s vlp vbp vdd vdd sg13_lv_pmos w=4.88u l=0.3u
+xrw vlp nodea vss vdd sg13_lv_pmos w=9u l=0.3u
 
 * vrp, shared source of every PMOS-side regulating amplifier
-* xrap sets it so that each amplifier holds its folding node at xr0
+* xrap sets it so that each amplifier holds its folding node at vlp
 * A sixth-size replica puts vrp lower than a quarter-size one, which leaves the amplifiers room at full output.
-xrap vbpc xr0 vrp vss sg13_lv_nmos w=0.55u l=0.13u
-xrps vrp vbn vss vss sg13_lv_nmos w=48u l=0.5u ng=8
+xrap vbpc vlp vrp vss sg13_lv_nmos w=0.55u l=0.13u
+xrps vrp vbn vss vss sg13_lv_nmos w=6u l=0.5u ng=1
 
 * replica of one OTA side, top at 1/14.3 scale, sink and tail parts one finger each
 * the pair replica draws from the folding-node replica, the sink replica through the cascode
@@ -60,13 +59,13 @@ xdv2 vss vss vmid vmid sg13_lv_pmos w=1u l=4u
 
 * sink level, VGS difference of a dense and a sparse NMOS, 0.07 to 0.09 V
 * A higher sink level gains DC gain but leaves the NMOS cascode no room at full output.
-xmnb nodeb nodeb vss vss sg13_lv_nmos w=2.8u l=0.5u
+xmnb nodeb nodeb vss vss sg13_lv_nmos w=4u l=0.5u
 xmnbs nodeb vbp vdd vdd sg13_lv_pmos w=2.25u l=0.3u
 * follower at half its first width on a 1 um sink, 8.6 uA at tt
-xrwn vdd nodeb xnr vss sg13_lv_nmos w=20u l=0.5u ng=2
-xrsn xnr vbn vss vss sg13_lv_nmos w=6u l=1u
+xrwn vdd nodeb vln vss sg13_lv_nmos w=20u l=0.5u ng=2
+xrsn vln vbn vss vss sg13_lv_nmos w=6u l=1u
 
-* vrn, shared source of every NMOS-side regulating amplifier
-xran vbnc xnr vrn vdd sg13_lv_pmos w=8.5u l=0.8u
-xrns vrn vbp vdd vdd sg13_lv_pmos w=45u l=0.3u ng=5
+* load bias of the NMOS-side regulating amplifiers, one iref copy into a long diode
+xmpbn vbnc vpl vdd vdd sg13_lv_pmos w=8u l=2u
+xmbnc vbnc vbnc vss vss sg13_lv_nmos w=3.2u l=2u
 .ends tusvin_bias
