@@ -1,5 +1,5 @@
 * Tusvin cascode bias generator, 10 uA reference from the bench
-.subckt tusvin_bias iref vbn vbnc vbp vbc vlp vln vdd vss
+.subckt tusvin_bias iref vbn vbnc vbpg vbp vbc vlp vln vdd vss
 
 * reference diode and its copies
 * long devices, so the copies hold 10 uA whatever their drain voltage
@@ -23,7 +23,7 @@ xmbpc vbpc vbpc vdd vdd sg13_lv_pmos w=9.6u l=1u ng=2
 
 * folding-node level, VDD minus the VSG difference of a dense and a sparse PMOS
 * xmpa sets the tops' drain at 0.11 to 0.14 V, which the OTA's DC gain at ss_hot needs
-xmpa nodea nodea vdd vdd sg13_lv_pmos w=1.3u l=0.3u
+xmpa nodea nodea vdd vdd sg13_lv_pmos w=0.45u l=0.3u
 xmpas nodea vbn vss vss sg13_lv_nmos w=1.25u l=0.5u
 xr0s vlp vbp vdd vdd sg13_lv_pmos w=4.88u l=0.3u
 xrw vlp nodea vss vdd sg13_lv_pmos w=9u l=0.3u
@@ -40,7 +40,7 @@ xrps vrp vbn vss vss sg13_lv_nmos w=6u l=0.5u ng=1
 * vbc is the vcmfb gate voltage that carries the branch current at balance
 * xr75 is 2% under scale, which raises the output common mode by 2 to 3 mV and centres it,
 * since the phase ends sit 11 to 20 mV below vcm after the step and only 3 to 13 mV above it before
-xr75 xr1 vbp vdd vdd sg13_lv_pmos w=13.15u l=0.3u ng=2
+xr75 xr1 vbp vdd vdd sg13_lv_pmos w=12.4u l=0.3u ng=2
 xrc xr1 vbc vdd vdd sg13_lv_pmos w=7u l=0.2u
 * gate capacitance on vbc, the dominant pole of the replica's diode loop
 xcvbc vdd vbc vdd vdd sg13_lv_pmos w=4u l=2u
@@ -59,7 +59,7 @@ xdv2 vss vss vmid vmid sg13_lv_pmos w=1u l=4u
 
 * sink level, VGS difference of a dense and a sparse NMOS, 0.07 to 0.09 V
 * A higher sink level gains DC gain but leaves the NMOS cascode no room at full output.
-xmnb nodeb nodeb vss vss sg13_lv_nmos w=4u l=0.5u
+xmnb nodeb nodeb vss vss sg13_lv_nmos w=2.8u l=0.5u
 xmnbs nodeb vbp vdd vdd sg13_lv_pmos w=2.25u l=0.3u
 * follower at half its first width on a 1 um sink, 8.6 uA at tt
 xrwn vdd nodeb vln vss sg13_lv_nmos w=20u l=0.5u ng=2
@@ -68,4 +68,6 @@ xrsn vln vbn vss vss sg13_lv_nmos w=6u l=1u
 * load bias of the NMOS-side regulating amplifiers, one iref copy into a long diode
 xmpbn vbnc vpl vdd vdd sg13_lv_pmos w=8u l=2u
 xmbnc vbnc vbnc vss vss sg13_lv_nmos w=3.2u l=2u
+xmi4 vbpg iref vss vss sg13_lv_nmos w=4u l=2u
+xmpg vbpg vbpg vdd vdd sg13_lv_pmos w=1u l=1u
 .ends tusvin_bias

@@ -1,5 +1,5 @@
 * Tusvin folded-cascode OTA with regulated cascodes
-.subckt tusvin_ota inp inn outp outn vcmfb vbp vbn vbnc vlp vln vdd vss
+.subckt tusvin_ota inp inn outp outn vcmfb vbp vbpg vbn vbnc vlp vln vdd vss
 
 * input pair
 * L 0.4 keeps the tail above 120 mV at ss_cold with the input at VDD/2
@@ -38,13 +38,13 @@ xrapn foldcn foldn rsp vss sg13_lv_nmos w=8u l=0.3u ng=4
 * three top fingers each, so the input takes the source less the load, about 17 uA
 xsapp foldcp vbp vdd vdd sg13_lv_pmos w=36.4u l=0.3u ng=4
 xsapn foldcn vbp vdd vdd sg13_lv_pmos w=36.4u l=0.3u ng=4
-xgapp gcpp vbn foldcp vdd sg13_lv_pmos w=4u l=0.3u ng=2
-xgapn gcpn vbn foldcn vdd sg13_lv_pmos w=4u l=0.3u ng=2
-xlapp gcpp vbnc vss vss sg13_lv_nmos w=3.2u l=2u ng=1
-xlapn gcpn vbnc vss vss sg13_lv_nmos w=3.2u l=2u ng=1
+xgapp gcpp vbpg foldcp vdd sg13_lv_pmos w=4u l=0.13u ng=2
+xgapn gcpn vbpg foldcn vdd sg13_lv_pmos w=4u l=0.13u ng=2
+xlapp gcpp vbn vss vss sg13_lv_nmos w=6u l=0.5u ng=1
+xlapn gcpn vbn vss vss sg13_lv_nmos w=6u l=0.5u ng=1
 * shared source, level set by a device at the inputs' density with its gate on the folding-node reference
 xsrsp rsp vbn vss vss sg13_lv_nmos w=36u l=0.5u ng=6
-xlvrp vdd vlp rsp vss sg13_lv_nmos w=6.4u l=0.3u ng=4
+xlvrp vdd vlp rsp vss sg13_lv_nmos w=10.4u l=0.3u ng=4
 
 * NMOS-side regulating amplifiers, common source
 xranp gcnp xnp rsn vdd sg13_lv_pmos w=17u l=0.8u ng=2
