@@ -379,3 +379,40 @@ which lowers vbc and moves both levels up by 1.7 to 3.0 mV. The worst phase end
 became 11.3, 17.7, 13.5 and 9.0 mV at tt, ss_cold, ss_hot and ff_cold, and
 the ten seeds at tt stay within 18.1 mV (settle bench, extracted core).
 
+Non-overlap band across the corners
+-----------------------------------
+
+The non-overlap row now asks for 150 to 350 ps, because a wider gap shortens
+the integration window at ss_hot. The NOR latch gave 184 ps at ff_cold and
+417 ps at ss_hot, a spread of 2.27 against the 2.33 that the band allows, and
+every resize spreads alike. In trial netlists run in the clkgen bench's deck,
+larger latches and drivers gave 156 ps at ff_cold and 362 ps at ss_hot, and
+merging each latch into its phase gates, which takes one gate out of the loop,
+gave 126 and 307 ps. Each phase gate now combines its clock, its lag and the
+other phase's main gate output, which reaches it through a poly resistor
+(rppd, 2.5 and 3.7 kOhm) instead of coming from the other phase's driver. The
+resistor's own crossing takes 79 to 84 ps at every corner
+(sizing/tables/clkgen_delay.txt), and the gap now spreads by 1.7 from
+ff_cold to ss_cold. The price is that a phase no longer waits for the other
+phase's switch gates themselves, so the gap relies on the two phases' drivers
+keeping step. Figures from ``signoff sim signoff/tusvin.toml clkgen --corner
+tt,ss_cold,ss_hot,ff_cold --samples 0 -j 2`` on the schematic:
+
+=================  ======  =======  ======  =======
+figure (ps)        tt      ss_cold  ss_hot  ff_cold
+=================  ======  =======  ======  =======
+nonoverlap before  269.0   404.2    416.8   183.6
+nonoverlap after   214.8   290.4    274.9   169.4
+early before       146.4   233.1    232.0   102.3
+early after        155.2   243.0    247.3   105.2
+=================  ======  =======  ======  =======
+
+The first version kept the 0.5/1 um clock inverters, which now drive 16 and
+26 um of gate inputs, and phase 2 ended 228 ps later after its clock edge
+than phase 1 did (83 ps before). The next stage's generator runs on the
+inverted clock, so its p1 switches opened before our p2e fell and kicked the
+outputs by about 30 mV before the phase end, and the settle bench read a gain
+of 1.031 at tt. With 1.5/3 um clock inverters the difference is 66 ps, and
+``signoff sim signoff/tusvin.toml settle --corner tt --samples 0
+--schematic -j 1`` gives a gain of 0.9951, a settling error of 0.440% and a
+common-mode error of 5.21 mV, against 0.9953, 0.478% and 7.68 mV before.
