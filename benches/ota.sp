@@ -51,14 +51,15 @@ echo "bias_ua_xrps = $&xrps_ua"
 
 * OTA currents and device operating points
 if $devices_on > 0.5
-* supply current of the bias generator with the reference, the regulating amplifiers' share of xrns taken out
-  let ota_amp_n_ua = (abs(@n.xota.xranp.nsg13_lv_pmos[ids]) + abs(@n.xota.xrann.nsg13_lv_pmos[ids])) * 1e6
-  let ota_amp_p_ua = (abs(@n.xota.xrapp.nsg13_lv_nmos[ids]) + abs(@n.xota.xrapn.nsg13_lv_nmos[ids])) * 1e6
+* supply current of the bias generator with the reference
+* supply current of each polarity's regulating amplifiers, level devices included
+  let ota_amp_n_ua = abs(@n.xota.xsrsn.nsg13_lv_pmos[ids]) * 1e6
+  let ota_amp_p_ua = (abs(@n.xota.xsapp.nsg13_lv_pmos[ids]) + abs(@n.xota.xsapn.nsg13_lv_pmos[ids]) + abs(@n.xota.xlvrp.nsg13_lv_nmos[ids])) * 1e6
   let bias_vdd_ua = 0
-  foreach dev xmpl xmpd xmpn xmbpc xmpa xr0s xr75 xrc xrbl xdv1 xmnbs xrns
+  foreach dev xmpl xmpd xmpn xmbpc xmpa xr0s xr75 xrc xrbl xdv1 xmnbs xmpbn xmpg
     let bias_vdd_ua = bias_vdd_ua + abs(@n.xbias.{$dev}.nsg13_lv_pmos[ids]) * 1e6
   end
-  let bias_vdd_ua = bias_vdd_ua + abs(@n.xbias.xrwn.nsg13_lv_nmos[ids]) * 1e6 - ota_amp_n_ua + abs(@n.xbias.xmi.nsg13_lv_nmos[ids]) * 1e6
+  let bias_vdd_ua = bias_vdd_ua + abs(@n.xbias.xrwn.nsg13_lv_nmos[ids]) * 1e6 + abs(@n.xbias.xmi.nsg13_lv_nmos[ids]) * 1e6
   let ota_tail_ua = abs(@n.xota.xmt.nsg13_lv_nmos[ids]) * 1e6
   let ota_top_ua = (abs(@n.xota.xtpbp.nsg13_lv_pmos[ids]) + abs(@n.xota.xtpcp.nsg13_lv_pmos[ids])) * 1e6
   let ota_vcmfb_share_pct = abs(@n.xota.xtpcp.nsg13_lv_pmos[ids]) * 1e6 / ota_top_ua * 100
