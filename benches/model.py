@@ -36,6 +36,9 @@ SLEW_EDGE = 50e-12
 SLEW_FROM = 0.2
 SLEW_TO = 0.5
 
+# slow error below which the held step counts as settled, a twentieth of the model row's 2 mV
+SLOW_FLOOR = 0.1e-3
+
 # Cs and Cf in the stage
 STAGE = ROOT / "spice" / "stage.spice"
 CS_INSTANCE = "xcsp"
@@ -266,7 +269,8 @@ def slow_term(table, vt, slew, tau, length):
     the reference step, and again 1 ns before the step ends. SLOW_SHARE makes the model's output
     at the first equal that of the held step, and the slow term decays from the first to the
     second with SLOW_TAU. The error may rise for a while between the two, as the common mode
-    overshoots, so only the two ends are used.
+    overshoots, so only the two ends are used. Where both errors stay within SLOW_FLOOR the
+    stage has no slow term, and the share is zero.
     """
     time, vod = table["time"], table["vod"]
     start = SLEW_AT + SLEW_EDGE / 2
@@ -286,6 +290,8 @@ def slow_term(table, vt, slew, tau, length):
         raise ModelError(f"the model still slews {slewing * 1e9:.3g} ns into a {length * 1e9:.3g} ns phase")
     fast = error * math.exp(-(length - slewing) / tau)
     slow_first = first - fast
+    if abs(slow_first) < SLOW_FLOOR and abs(second) < SLOW_FLOOR:
+        return 0.0, tau, first, second
     if slow_first * second <= 0 or abs(second) >= abs(slow_first):
         raise ModelError(f"held step leaves no decaying slow error ({1e3 * slow_first:.3g} mV, "
                          f"then {1e3 * second:.3g} mV at its end)")

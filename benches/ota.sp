@@ -34,7 +34,7 @@ if $devices_on > 0.5
 end
 
 * bias generator branches, each at the device that carries it
-foreach dev xmi2 xmi3 xmnd xmpas xrap xrbp xrpr xrs xmnb xrsn
+foreach dev xmi2 xmi3 xmnd xmpas xrfin xrfsk xrpr xrs xmnb xrsn xmi4
   let ids = abs(@n.xbias.{$dev}.nsg13_lv_nmos[ids]) * 1e6
   echo "bias_ua_$dev = $&ids"
 end
@@ -42,12 +42,10 @@ foreach dev xmi
   let ids = abs(@n.xbias.{$dev}.nsg13_lv_nmos[ids]) * 1e6
   echo "bias_ua_$dev = $&ids"
 end
-foreach dev xrw xdv1
+foreach dev xrw xdv1 xrnin xrnsrc xrfsrc
   let ids = abs(@n.xbias.{$dev}.nsg13_lv_pmos[ids]) * 1e6
   echo "bias_ua_$dev = $&ids"
 end
-let xrps_ua = abs(@n.xbias.xrps.nsg13_lv_nmos[ids]) * 1e6
-echo "bias_ua_xrps = $&xrps_ua"
 
 * OTA currents and device operating points
 if $devices_on > 0.5
@@ -56,10 +54,10 @@ if $devices_on > 0.5
   let ota_amp_n_ua = abs(@n.xota.xsrsn.nsg13_lv_pmos[ids]) * 1e6
   let ota_amp_p_ua = (abs(@n.xota.xsapp.nsg13_lv_pmos[ids]) + abs(@n.xota.xsapn.nsg13_lv_pmos[ids]) + abs(@n.xota.xlvrp.nsg13_lv_nmos[ids])) * 1e6
   let bias_vdd_ua = 0
-  foreach dev xmpl xmpd xmpn xmbpc xmpa xr0s xr75 xrc xrbl xdv1 xmnbs xmpbn xmpg
+  foreach dev xmpl xmpd xmpn xmpa xr0s xr75 xrc xdv1 xmnbs xmpbn xmpg xrfsrc xrnsrc
     let bias_vdd_ua = bias_vdd_ua + abs(@n.xbias.{$dev}.nsg13_lv_pmos[ids]) * 1e6
   end
-  let bias_vdd_ua = bias_vdd_ua + abs(@n.xbias.xrwn.nsg13_lv_nmos[ids]) * 1e6 + abs(@n.xbias.xmi.nsg13_lv_nmos[ids]) * 1e6
+  let bias_vdd_ua = bias_vdd_ua + abs(@n.xbias.xrwn.nsg13_lv_nmos[ids]) * 1e6 + abs(@n.xbias.xrflv.nsg13_lv_nmos[ids]) * 1e6 + abs(@n.xbias.xmi.nsg13_lv_nmos[ids]) * 1e6
   let ota_tail_ua = abs(@n.xota.xmt.nsg13_lv_nmos[ids]) * 1e6
   let ota_top_ua = (abs(@n.xota.xtpbp.nsg13_lv_pmos[ids]) + abs(@n.xota.xtpcp.nsg13_lv_pmos[ids])) * 1e6
   let ota_vcmfb_share_pct = abs(@n.xota.xtpcp.nsg13_lv_pmos[ids]) * 1e6 / ota_top_ua * 100

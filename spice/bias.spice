@@ -16,21 +16,20 @@ xmpd vbp vbp vdd vdd sg13_lv_pmos w=9u l=0.3u
 xmpn vbn vpl vdd vdd sg13_lv_pmos w=9.6u l=2u
 xmnd vbn vbn vss vss sg13_lv_nmos w=6u l=0.5u
 
-* regulating-amplifier load diodes, fed by the amplifier replicas below (a sixth on the PMOS side, half on the NMOS side),
-* so every amplifier runs at its replica's density whatever the mirror errors
-* Smaller replicas put a slow pole on vbpc and vbnc, inside every regulating loop (an eighth left 49 to 54 deg).
+* load diode of the replica's regulating amplifier, fed by the vrp level device below,
+* so that amplifier runs at the level device's density whatever the mirror errors
 xmbpc vbpc vbpc vdd vdd sg13_lv_pmos w=9.6u l=1u ng=2
 
-* folding-node level, VDD minus the VSG difference of a dense and a sparse PMOS
-* xmpa sets the tops' drain at 0.11 to 0.14 V, which the OTA's DC gain at ss_hot needs
+* folding-node level vlp, VDD minus the VSG difference of a dense and a sparse PMOS
+* xmpa sets the tops' drain at 0.10 to 0.14 V, which the OTA's DC gain at ss_hot needs
+* Only gates of the OTA sit on vlp and vln.
 xmpa nodea nodea vdd vdd sg13_lv_pmos w=0.45u l=0.3u
 xmpas nodea vbn vss vss sg13_lv_nmos w=1.25u l=0.5u
 xr0s vlp vbp vdd vdd sg13_lv_pmos w=4.88u l=0.3u
 xrw vlp nodea vss vdd sg13_lv_pmos w=9u l=0.3u
 
-* vrp, shared source of every PMOS-side regulating amplifier
-* xrap sets it so that each amplifier holds its folding node at vlp
-* A sixth-size replica puts vrp lower than a quarter-size one, which leaves the amplifiers room at full output.
+* vrp, source of the replica's regulating amplifier alone
+* xrap sets it so that the replica amplifier holds the replica's top at vlp
 xrap vbpc vlp vrp vss sg13_lv_nmos w=0.55u l=0.13u
 xrps vrp vbn vss vss sg13_lv_nmos w=6u l=0.5u ng=1
 
@@ -38,8 +37,8 @@ xrps vrp vbn vss vss sg13_lv_nmos w=6u l=0.5u ng=1
 * the pair replica draws from the folding-node replica, the sink replica through the cascode
 * its top is regulated like a folding node and each NMOS sits at its OTA drain voltage
 * vbc is the vcmfb gate voltage that carries the branch current at balance
-* xr75 is 2% under scale, which raises the output common mode by 2 to 3 mV and centres it,
-* since the phase ends sit 11 to 20 mV below vcm after the step and only 3 to 13 mV above it before
+* xr75 is 7% under scale, which centres the output common mode between ff_cold, where it sits
+* 8 mV high, and ss_hot, where it sits 14 mV low with the full-scale replica
 xr75 xr1 vbp vdd vdd sg13_lv_pmos w=12.4u l=0.3u ng=2
 xrc xr1 vbc vdd vdd sg13_lv_pmos w=7u l=0.2u
 * gate capacitance on vbc, the dominant pole of the replica's diode loop
@@ -68,6 +67,10 @@ xrsn vln vbn vss vss sg13_lv_nmos w=6u l=1u
 * load bias of the NMOS-side regulating amplifiers, one iref copy into a long diode
 xmpbn vbnc vpl vdd vdd sg13_lv_pmos w=8u l=2u
 xmbnc vbnc vbnc vss vss sg13_lv_nmos w=3.2u l=2u
+
+* gate of the PMOS-side amplifiers' common-gate devices, one iref copy into a long PMOS diode
+* Its VSG exceeds the common-gate device's by about 0.25 V at every corner, which keeps the
+* amplifiers' PMOS sources out of triode at ss_cold, where vbn would leave them 0.1 V.
 xmi4 vbpg iref vss vss sg13_lv_nmos w=4u l=2u
 xmpg vbpg vbpg vdd vdd sg13_lv_pmos w=1u l=1u
 .ends tusvin_bias

@@ -198,8 +198,18 @@ def test_slow_term_recovers_its_parameters(sign):
     assert first > second > 0
 
 
-def test_slow_term_without_slow_error_fails():
+def test_slow_term_without_slow_error_is_zero():
     table = held_step(slew=250e6, tau=1.0e-9, final=0.79, share=0.0, fall=False)
+    share, slow_tau, first, second = model.slow_term(table, 0.79, 250e6, 1.0e-9, 9.6e-9)
+    assert share == 0.0
+    assert slow_tau == 1.0e-9
+    assert abs(second) < model.SLOW_FLOOR
+
+
+def test_slow_term_growing_error_fails():
+    table = held_step(slew=250e6, tau=1.0e-9, final=0.79, share=0.0, fall=False)
+    late = table["time"] > 10e-9
+    table["vod"][late] -= 2e-3 * (table["time"][late] - 10e-9) / 15e-9
     with pytest.raises(ModelError, match="no decaying slow error"):
         model.slow_term(table, 0.79, 250e6, 1.0e-9, 9.6e-9)
 
