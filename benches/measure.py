@@ -23,6 +23,7 @@ VCMFB_CYCLES = 25
 GM_NOT_REACHED = 99.0
 
 SETTLE_COLUMNS = ("vind", "outp", "outn", "p1", "p2", "ivdd", "vdd")
+STEP_NODES = ("vbc", "source_p", "source_n")
 STARTUP_COLUMNS = ("outp", "outn", "p1", "p2", "vdd", "vcm", "vcmfb")
 LOOP_COLUMNS = ("a_re", "a_im", "b_re", "b_im", "c_re", "c_im", "d_re", "d_im")
 
@@ -219,14 +220,56 @@ def slew_time(table, response, reference, share=SLEW_ERROR):
     return float(times[last] + fraction * (times[last + 1] - times[last]) - start), None
 
 
+def common_mode_at(table, times):
+    return (value_at(table, "outp", times) + value_at(table, "outn", times)) / 2
+
+
 def cm_error(table):
     """Worst output common mode against vdd/2 over every p1 end and p2 end, signed, in V."""
     ends = np.concatenate([phase_ends(table, "p1"), phase_ends(table, "p2")])
     if ends.size == 0:
         raise MeasureError(f"{table['name']}: no phase ends")
-    common = (value_at(table, "outp", ends) + value_at(table, "outn", ends)) / 2
-    error = common - value_at(table, "vdd", ends) / 2
+    error = common_mode_at(table, ends) - value_at(table, "vdd", ends) / 2
     return float(error[np.argmax(np.abs(error))])
+
+
+def cm_step(table, response, reference, response_ref):
+    """Common mode at the step's phase end against the reference's at its own step's phase end, in V.
+
+    The stretched reference ends the same phase at the same output, so the offset that the CMFB
+    keeps at full output cancels and the figure keeps what the step left unsettled.
+    """
+    return float(common_mode_at(table, response["end"]) - common_mode_at(reference, response_ref["end"]))
+
+
+def sampling_ends_around_step(table, response):
+    """The p1 end one cycle before the step's, and the first p1 end after the step's integration phase."""
+    ends = phase_ends(table, "p1")
+    before = ends[ends < response["step"]]
+    after = ends[ends > response["end"]]
+    if before.size == 0:
+        raise MeasureError(f"{table['name']}: no p1 end before the step's at {response['step'] * 1e9:.4g} ns")
+    if after.size == 0:
+        raise MeasureError(f"{table['name']}: no p1 end after the step's p2 end at {response['end'] * 1e9:.4g} ns, "
+                           "the run must reach the end of the next sampling phase")
+    return float(before[-1]), float(after[0])
+
+
+def node_steps(table, response):
+    """Each of STEP_NODES at the two p1 ends around the step, and its change between them.
+
+    vbc is read where C2 samples it, at p1 ends. From the step's p1 end to its phase end C2
+    sits on vcmfb, so a vbc moved by the step reaches the common mode from the next phase 1 on.
+    """
+    before, after = sampling_ends_around_step(table, response)
+    figures = {}
+    for name in STEP_NODES:
+        first, second = value_at(table, name, [before, after])
+        figures[f"{name}_step_mv"] = 1000 * abs(float(second - first))
+        figures[f"{name}_step_signed_mv"] = 1000 * float(second - first)
+        figures[f"{name}_before_v"] = float(first)
+        figures[f"{name}_after_v"] = float(second)
+    return figures
 
 
 def mean_power(table, step):
@@ -250,7 +293,7 @@ def mean_power(table, step):
 def settle_figures(folder):
     folder = Path(folder)
     reference = read_table(folder / "settle_ref.txt", "time", SETTLE_COLUMNS)
-    fast = read_table(folder / "settle_50.txt", "time", SETTLE_COLUMNS)
+    fast = read_table(folder / "settle_50.txt", "time", SETTLE_COLUMNS + STEP_NODES)
     faster = read_table(folder / "settle_70.txt", "time", SETTLE_COLUMNS)
 
     response_ref = step_response(reference)
@@ -258,6 +301,8 @@ def settle_figures(folder):
     response_70 = step_response(faster)
     gain = (response_ref["end_vod"] - response_ref["start_vod"]) / response_ref["vind"]
     cm_worst = cm_error(fast)
+    cm_moved = cm_step(fast, response_50, reference, response_ref)
+    nodes = node_steps(fast, response_50)
     power, cycles = mean_power(fast, response_50["step"])
     window_worst = window_error_pct(fast, response_50, response_ref)
     slew, slew_note = slew_time(fast, response_50, response_ref)
@@ -271,6 +316,9 @@ def settle_figures(folder):
         "error_70_pct": settling_error_pct(response_70, response_ref),
         "cm_error_mv": 1000 * abs(cm_worst),
         "cm_worst_signed_mv": 1000 * cm_worst,
+        "cm_step_mv": 1000 * abs(cm_moved),
+        "cm_step_signed_mv": 1000 * cm_moved,
+        **nodes,
         "power_mw": 1000 * power,
         "vind_step": response_ref["vind"],
         "vod_ref_start": response_ref["start_vod"],

@@ -18,10 +18,15 @@ let outn = v(outn)
 let vdd = v(vdd)
 wrdata settle_ref.txt vind outp outn p1 p2 ivdd vdd
 
-* 50 MS/s
+* regulating amplifiers' source nodes
+set source_p_node = xdut.vrp
+set source_n_node = xdut.vrn
+
+* 50 MS/s, on to the end of the phase 1 after the step
+save v(xdut.vbc) v($source_p_node) v($source_n_node)
 alterparam per = 20n
 reset
-tran 10p 81n
+tran 10p 92n
 let vind = v(inp_src) - v(inn_src)
 let p1 = v(xdut.p1e)
 let p2 = v(xdut.p2e)
@@ -29,7 +34,10 @@ let ivdd = -i(vdd)
 let outp = v(outp)
 let outn = v(outn)
 let vdd = v(vdd)
-wrdata settle_50.txt vind outp outn p1 p2 ivdd vdd
+let vbc = v(xdut.vbc)
+let source_p = v($source_p_node)
+let source_n = v($source_n_node)
+wrdata settle_50.txt vind outp outn p1 p2 ivdd vdd vbc source_p source_n
 
 * 70 MS/s
 alterparam per = 14.2857n

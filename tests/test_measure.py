@@ -66,8 +66,27 @@ def window(position, centre, half=0.01):
     return np.abs(position - centre) <= half + 1e-12
 
 
+def at_phase_ends(values, levels, cycle, position):
+    """values with the levels set near the phase ends that levels names as (cycle, "p1" or "p2")."""
+    values = np.array(values, dtype=float)
+    for (number, phase), value in levels.items():
+        centre = P1_END if phase == "p1" else P2_END
+        values[(cycle == number) & window(position, centre)] = value
+    return values
+
+
+# vbc and the regulating amplifiers' source nodes, a different level at every phase end near the step
+NODE_BASE = {"vbc": 0.742, "source_p": 0.412, "source_n": 0.682}
+NODE_LEVELS = {
+    "vbc": {(3, "p1"): 0.7440, (4, "p1"): 0.7431, (5, "p1"): 0.7350, (5, "p2"): 0.7330, (6, "p1"): 0.7409,
+            (7, "p1"): 0.7460},
+    "source_p": {(4, "p1"): 0.4120, (5, "p1"): 0.3950, (5, "p2"): 0.3890, (6, "p1"): 0.4135, (7, "p1"): 0.4100},
+    "source_n": {(4, "p1"): 0.6820, (5, "p1"): 0.7010, (5, "p2"): 0.7030, (6, "p1"): 0.6808, (7, "p1"): 0.6850},
+}
+
+
 def settle_columns(period, cycles=8, step_cycles=(5,), vind_step=0.8, vod_start=0.1, vod_end=0.876,
-                   vdd=1.2, cm_offsets=None, base_current=0.9e-3):
+                   vdd=1.2, cm_offsets=None, base_current=0.9e-3, node_levels=None):
     time, cycle, position = grid(cycles, period)
     step = step_cycles[0]
 
@@ -85,9 +104,7 @@ def settle_columns(period, cycles=8, step_cycles=(5,), vind_step=0.8, vod_start=
     # common mode: 1 mV at phase ends, 30 mV spikes at the rising edges
     offset = np.full_like(time, 0.001)
     offset[window(position, P1_RISE, 0.006) | window(position, P2_RISE, 0.006)] = 0.030
-    for (number, phase), value in (cm_offsets or {}).items():
-        centre = P1_END if phase == "p1" else P2_END
-        offset[(cycle == number) & window(position, centre)] = value
+    offset = at_phase_ends(offset, cm_offsets or {}, cycle, position)
     common = vdd / 2 + offset
 
     # supply current: zero-mean ripple, start-up and post-step surplus outside the window
@@ -95,7 +112,7 @@ def settle_columns(period, cycles=8, step_cycles=(5,), vind_step=0.8, vod_start=
     ivdd[cycle == 0] += 4e-3
     ivdd[(cycle > step) | ((cycle == step) & (position >= 0.02))] += 3e-3
 
-    return {
+    columns = {
         "time": time,
         "vind": vind,
         "outp": common + vod / 2,
@@ -105,10 +122,14 @@ def settle_columns(period, cycles=8, step_cycles=(5,), vind_step=0.8, vod_start=
         "ivdd": ivdd,
         "vdd": np.full_like(time, vdd),
     }
+    if node_levels is not None:
+        for name, base in NODE_BASE.items():
+            columns[name] = at_phase_ends(np.full_like(time, base), node_levels.get(name, {}), cycle, position)
+    return columns
 
 
 SETTLE_REF = dict(period=40e-9, vod_start=0.1, vod_end=0.1 + 0.97 * 0.8)
-SETTLE_50 = dict(period=20e-9, vod_start=0.1, vod_end=0.1 + 0.97 * 0.8 - 0.0016)
+SETTLE_50 = dict(period=20e-9, vod_start=0.1, vod_end=0.1 + 0.97 * 0.8 - 0.0016, node_levels=NODE_LEVELS)
 SETTLE_70 = dict(period=1e-6 / 70, vod_start=0.1, vod_end=0.1 + 0.97 * 0.8 + 0.004)
 
 
@@ -323,6 +344,58 @@ def test_settle_cm_error_takes_signed_worst(tmp_path, offsets, worst):
     result, _ = measure.settle_figures(settle_folder(tmp_path, fast=dict(cm_offsets=offsets, vdd=1.08)))
     assert result["cm_error_mv"] == pytest.approx(abs(worst), rel=1e-5)
     assert result["cm_worst_signed_mv"] == pytest.approx(worst, rel=1e-5)
+
+
+@pytest.mark.parametrize("fast_end, reference_end, expected", [(0.0042, 0.0015, 2.7), (0.0015, 0.0042, -2.7)])
+def test_settle_cm_step_against_the_reference_phase_end(tmp_path, fast_end, reference_end, expected):
+    # other phase ends of both runs sit elsewhere, and the reference's period is twice the fast one's
+    fast = {(5, "p2"): fast_end, (5, "p1"): 0.006, (6, "p1"): -0.004}
+    reference = {(5, "p2"): reference_end, (5, "p1"): -0.003, (4, "p2"): 0.009, (6, "p1"): 0.011}
+    result, _ = measure.settle_figures(settle_folder(tmp_path, ref=dict(cm_offsets=reference),
+                                                     fast=dict(cm_offsets=fast)))
+    assert result["cm_step_signed_mv"] == pytest.approx(expected, rel=1e-6)
+    assert result["cm_step_mv"] == pytest.approx(abs(expected), rel=1e-6)
+
+
+def test_settle_node_steps_between_the_sampling_phase_ends(tmp_path):
+    result, _ = measure.settle_figures(settle_folder(tmp_path))
+    assert result["vbc_before_v"] == pytest.approx(0.7431, rel=1e-9)
+    assert result["vbc_after_v"] == pytest.approx(0.7409, rel=1e-9)
+    assert result["vbc_step_signed_mv"] == pytest.approx(-2.2, rel=1e-6)
+    assert result["vbc_step_mv"] == pytest.approx(2.2, rel=1e-6)
+    assert result["source_p_step_signed_mv"] == pytest.approx(1.5, rel=1e-6)
+    assert result["source_p_step_mv"] == pytest.approx(1.5, rel=1e-6)
+    assert result["source_p_before_v"] == pytest.approx(0.412, rel=1e-9)
+    assert result["source_n_step_signed_mv"] == pytest.approx(-1.2, rel=1e-6)
+    assert result["source_n_after_v"] == pytest.approx(0.6808, rel=1e-9)
+
+
+def test_settle_vbc_step_rising(tmp_path):
+    levels = {**NODE_LEVELS, "vbc": {**NODE_LEVELS["vbc"], (4, "p1"): 0.7409, (6, "p1"): 0.7431}}
+    result, _ = measure.settle_figures(settle_folder(tmp_path, fast=dict(node_levels=levels)))
+    assert result["vbc_step_signed_mv"] == pytest.approx(2.2, rel=1e-6)
+    assert result["vbc_step_mv"] == pytest.approx(2.2, rel=1e-6)
+
+
+@pytest.mark.parametrize("column", measure.STEP_NODES)
+def test_settle_cli_without_a_node_column(tmp_path, column):
+    settle_folder(tmp_path)
+    columns = settle_columns(**SETTLE_50)
+    del columns[column]
+    write_table(tmp_path / "settle_50.txt", columns)
+    result = run_cli("settle", "--dir", tmp_path)
+    assert result.returncode == 2 and result.stdout == ""
+    assert f"settle_50.txt: no column '{column}'" in result.stderr
+
+
+def test_settle_cli_run_ends_before_the_next_sampling_phase_end(tmp_path):
+    settle_folder(tmp_path)
+    columns = settle_columns(**SETTLE_50)
+    keep = columns["time"] < 6.3 * 20e-9
+    write_table(tmp_path / "settle_50.txt", {name: value[keep] for name, value in columns.items()})
+    result = run_cli("settle", "--dir", tmp_path)
+    assert result.returncode == 2 and result.stdout == ""
+    assert "settle_50.txt: no p1 end after the step's p2 end at 119 ns" in result.stderr
 
 
 def test_settle_power_with_one_whole_cycle(tmp_path):
