@@ -5,13 +5,17 @@ Run by signoff as a command bench that lists every cell of the stage: `python3 b
 PROBE...`. These loops close inside the cells, so Tian probes go into a copy of the netlist
 that signoff supplies (extracted where a cell is drawn), each cutting one gate off the net that
 drives it. Each held phase is one ngspice run of benches/held_phase.inc in $SIGNOFF_DIR, and
-the figures are printed as `name = number`.
+the figures are printed as `name = number`. The run of the integration phase also takes the
+regulating loops on both outputs and the differential loop with the outputs at the step's end
+(benches/full_output.inc), as figures named rp_hi_, rn_hi_ and dm_hi_.
 """
 
 import os
 import re
 import sys
 from pathlib import Path
+
+import numpy as np
 
 import measure
 from command_bench import BenchError, error_lines, include, ngspice, signoff_netlist
@@ -23,6 +27,8 @@ from command_bench import BenchError, error_lines, include, ngspice, signoff_net
 CUTS = {
     "rp": ("tusvin_ota", "xota", "gcpp", ("outp", "foldp"), "xota.gcpp"),
     "rn": ("tusvin_ota", "xota", "gcnp", ("outp", "xnp"), "xota.gcnp"),
+    "rp_outn": ("tusvin_ota", "xota", "gcpn", ("outn", "foldn"), "xota.gcpn"),
+    "rn_outn": ("tusvin_ota", "xota", "gcnn", ("outn", "xnn"), "xota.gcnn"),
     "rb": ("tusvin_bias", "xbias", "gcr", ("vbc", "xr1"), "xbias.gcr"),
     "rd": ("tusvin_bias", "xbias", "vbc", ("xr1", "vdd"), "vbc"),
 }
@@ -34,9 +40,13 @@ PHASES = {"rp": (1, 2), "rn": (1, 2), "cm": (1,), "rb": (2,), "rd": (2,)}
 CELLS = ("tusvin_ota", "tusvin_cmfb", "tusvin_bias", "tusvin_clkgen", "tusvin_tgate")
 
 # regulating loops whose crossover is compared with the differential loop's, taken in the
-# integration phase, where the stage settles
+# integration phase, where the stage settles, at zero and at full output
 REGULATING = ("rp", "rn")
 DIFFERENTIAL_PHASE = 2
+
+# At full output outp is high, which squeezes the PMOS stack on outp and the NMOS stack on outn,
+# so each regulating loop is probed on both outputs there and the worse one makes the figure.
+FULL_OUTPUT_CUTS = {"rp": {"outp": "rp", "outn": "rp_outn"}, "rn": {"outp": "rn", "outn": "rn_outn"}}
 
 
 class ProbeError(BenchError):
@@ -100,15 +110,15 @@ def cut_gate(netlist, subckt, net, channel, name):
     return "\n".join(lines[:end] + probe + lines[end:]) + "\n"
 
 
-def probe_control(name, phase):
-    """Two AC runs of one probe, written to NAME + phase + .txt for measure.table_margins."""
+def probe_control(name, label):
+    """Two AC runs of one probe, written to LABEL.txt for measure.table_margins."""
     if name == "cm":
         vac, iac, current, node = "vaccm", "iaccm", "i(vprobe_cm)", "v(vcmfb)"
     else:
         _, instance, _, _, top = CUTS[name]
         vac, iac, current, node = f"vac_{name}", f"iac_{name}", f"i(v.{instance}.vprobe_{name})", f"v({top})"
     return f"""
-* {name}, voltage injected
+* {label}, voltage injected
 alterparam {vac} = 1
 alterparam {iac} = 0
 reset
@@ -117,7 +127,7 @@ set first = $curplot
 let b = {current}
 let d = {node}
 
-* {name}, current injected
+* {label}, current injected
 alterparam {vac} = 0
 alterparam {iac} = 1
 reset
@@ -134,22 +144,42 @@ let c_re = real(c)
 let c_im = imag(c)
 let d_re = real(d)
 let d_im = imag(d)
-wrdata {name}{phase}.txt a_re a_im b_re b_im c_re c_im d_re d_im
+wrdata {label}.txt a_re a_im b_re b_im c_re c_im d_re d_im
 alterparam {iac} = 0
 """
 
 
-def deck(header, cells, phase, names, differential):
+def differential_loop(table):
+    return [".control", f"set tian_file = {table}", ".endc", include("tian_diff.inc")]
+
+
+def deck(header, cells, phase, names, regulating):
+    """One held phase's probes, then with regulating loops named the differential loop and both again at full output."""
     parameters = " ".join(f"vac_{name}=0 iac_{name}=0" for name in CUTS)
     lines = [f"Tusvin regulating-amplifier, replica and CMFB loop probes, phase {phase} held",
              f".include {header}", f".include {cells}"]
     lines += [f".param {parameters}", f".param held={phase}", include("held_phase.inc"), ".control"]
-    lines += [probe_control(name, phase) for name in names]
+    lines += [probe_control(name, f"{name}{phase}") for name in names]
     lines += [".endc"]
-    if differential:
-        lines += [".control", f"set tian_file = dm{phase}.txt", ".endc", include("tian_diff.inc")]
+    if regulating:
+        lines += differential_loop(f"dm{phase}.txt")
+        lines += [include("full_output.inc"), ".control"]
+        lines += [probe_control(cut, f"{name}_hi_{side}") for name in regulating
+                  for side, cut in FULL_OUTPUT_CUTS[name].items()]
+        lines += [".endc"] + differential_loop("dm_hi.txt")
     lines += [".end"]
     return "\n".join(lines) + "\n"
+
+
+def phase_tables(phase, names, regulating):
+    """(prefix, file) of every loop table that the deck of one held phase writes."""
+    tables = [(f"{name}{phase}_", f"{name}{phase}.txt") for name in names]
+    if regulating:
+        tables.append((f"dm{phase}_", f"dm{phase}.txt"))
+        tables += [(f"{name}_hi_{side}_", f"{name}_hi_{side}.txt") for name in regulating
+                   for side in FULL_OUTPUT_CUTS[name]]
+        tables.append(("dm_hi_", "dm_hi.txt"))
+    return tables
 
 
 def run(folder, probes):
@@ -165,29 +195,91 @@ def run(folder, probes):
         names = [name for name in probes if phase in PHASES[name]]
         if not names:
             continue
-        differential = bool(regulating) and phase == DIFFERENTIAL_PHASE
-        code, log = ngspice(folder, f"probe{phase}", deck(header, cells, phase, names, differential))
+        compared = regulating if phase == DIFFERENTIAL_PHASE else []
+        code, log = ngspice(folder, f"probe{phase}", deck(header, cells, phase, names, compared))
         if code or error_lines(log):
             raise ProbeError(f"ngspice failed with phase {phase} held, see probe{phase}.log:\n{log[-2000:]}")
-        tables += [(f"{name}{phase}_", f"{name}{phase}.txt") for name in names]
-        if differential:
-            tables.append((f"dm{phase}_", f"dm{phase}.txt"))
-    figures, notes = measure.table_margins(folder, tables)
-    figures.update(crossover_ratios(figures, regulating))
+        tables += phase_tables(phase, names, compared)
+    return loop_figures(folder, tables, regulating)
+
+
+def loop_figures(folder, tables, regulating):
+    """Margins of every table, then the crossover ratios and the worse output at full output.
+
+    A regulating loop at full output can lose its gain where the step squeezes its stack, so one
+    whose |T| stays below 1 gets its low-frequency gain and a note in place of margins, and the
+    rows that need its figures find none. Every other table must cross.
+    """
+    full_output = {f"{name}_hi_{side}_" for name in regulating for side in FULL_OUTPUT_CUTS[name]}
+    figures, notes = measure.table_margins(folder, [table for table in tables if table[0] not in full_output])
+    uncrossed = set()
+    for prefix, file in tables:
+        if prefix not in full_output:
+            continue
+        low_db, peak_db = gain_range(folder, file)
+        if peak_db < 0:
+            loop = prefix.rstrip("_")
+            name = loop.split("_hi_")[0]
+            uncrossed.add(loop)
+            figures[f"{prefix}t0_db"] = low_db
+            notes.append(f"{file}: |T| stays below 1 (at most {peak_db:.3g} dB), so the loop has no crossover, and "
+                         f"{loop}_pm_deg, {loop}_fc_ratio, {name}_hi_pm_deg and {name}_hi_fc_ratio are not printed")
+            continue
+        more, more_notes = measure.table_margins(folder, [(prefix, file)])
+        figures.update(more)
+        notes += more_notes
+    figures.update(crossover_ratios(figures, regulating, uncrossed))
+    figures.update(full_output_worst(figures, regulating, uncrossed))
     return figures, notes
 
 
-def crossover_ratios(figures, names):
-    """Each regulating loop's crossover over the differential loop's, both phases against the integration phase's."""
+def gain_range(folder, file):
+    """|T| of one loop table at its lowest frequency and at its peak, in dB."""
+    table = measure.read_table(Path(folder) / file, "frequency", measure.LOOP_COLUMNS)
+    gain = np.abs(measure.loop_gain(*(table[f"{x}_re"] + 1j * table[f"{x}_im"] for x in "abcd")))
+    if np.any(gain == 0) or not np.all(np.isfinite(gain)):
+        raise measure.MeasureError(f"{file}: loop gain is zero or not finite at some frequency")
+    return float(20 * np.log10(gain[0])), float(20 * np.log10(gain.max()))
+
+
+def crossover_ratios(figures, names, uncrossed=()):
+    """Each regulating loop's crossover over the differential loop's at the same output.
+
+    At zero output both held phases go against the integration phase's differential loop, and
+    at full output each output's loop goes against the differential loop at full output. Loops
+    in uncrossed have no crossover and get no ratio.
+    """
+    pairs = [(f"{name}{phase}", f"dm{DIFFERENTIAL_PHASE}") for name in names for phase in PHASES[name]]
+    pairs += [(f"{name}_hi_{side}", "dm_hi") for name in names for side in FULL_OUTPUT_CUTS[name]]
     ratios = {}
-    for name in names:
-        for phase in PHASES[name]:
-            wanted = (f"{name}{phase}_fc_mhz", f"dm{DIFFERENTIAL_PHASE}_fc_mhz")
-            missing = [figure for figure in wanted if figure not in figures]
-            if missing:
-                raise ProbeError(f"no {' or '.join(missing)} for the crossover ratio of {name}{phase}")
-            ratios[f"{name}{phase}_fc_ratio"] = figures[wanted[0]] / figures[wanted[1]]
+    for loop, differential in pairs:
+        if loop in uncrossed:
+            continue
+        wanted = (f"{loop}_fc_mhz", f"{differential}_fc_mhz")
+        missing = [figure for figure in wanted if figure not in figures]
+        if missing:
+            raise ProbeError(f"no {' or '.join(missing)} for the crossover ratio of {loop}")
+        ratios[f"{loop}_fc_ratio"] = figures[wanted[0]] / figures[wanted[1]]
     return ratios
+
+
+def full_output_worst(figures, names, uncrossed=()):
+    """The lower crossover ratio and the lower phase margin of each loop over the two outputs at full output.
+
+    A loop with an output in uncrossed gets neither, since the output without a crossover has no figure.
+    """
+    worst = {}
+    for name in names:
+        sides = [f"{name}_hi_{side}" for side in FULL_OUTPUT_CUTS[name]]
+        if any(side in uncrossed for side in sides):
+            continue
+        for figure in ("fc_ratio", "pm_deg"):
+            wanted = [f"{side}_{figure}" for side in sides]
+            missing = [item for item in wanted if item not in figures]
+            if missing:
+                raise ProbeError(f"no {' or '.join(missing)} for {name}_hi_{figure}")
+            worst[f"{name}_hi_{figure}"] = min(figures[item] for item in wanted)
+    return worst
 
 
 def main(argv):
