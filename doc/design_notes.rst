@@ -98,6 +98,17 @@ probes ran under tusvin_ota. The probes are now split into three benches
 (probe, probe_cmfb, probe_bias), each run as a command of the cell that
 holds its loops, with the other cells taken from their schematics.
 
+With the integration phase held, the probe bench then moves the outputs to the
+step's end (benches/full_output.inc) and probes each regulating loop again on
+both outputs. The high output squeezes the PMOS stack and the low output the
+NMOS stack, and the two sides differ: on the extracted core at ss_hot the
+NMOS-side loop crosses at 24.9 MHz on the low output and at 78.4 MHz on the
+high one. The full-output rows therefore take the worse output. The PMOS-side
+loop on the high output has a loop gain below 1 at every frequency at ss_cold
+and ss_hot, so it has no crossover. The bench then prints its low-frequency
+gain with a note and leaves out that loop's ratio and margin, so their rows
+find no value while every other probe row is still judged.
+
 Transmission gate and clock generator
 -------------------------------------
 

@@ -46,6 +46,9 @@ netlists of tusvin_ota and tusvin_cmfb. Mismatch rows give the range over the
 phase held. The two model rows come from the model bench alone, `signoff sim
 signoff/tusvin.toml model --corner tt,ss_cold,ss_hot,ff_cold --samples 0 -j 4`
 on commit 5041bd7, on the same extracted core (design document Stage model).
+The six rows at full output and across the step come from `signoff sim
+signoff/tusvin.toml settle --corner tt,ss_cold,ss_hot,ff_cold --samples 0 -j 2` and the
+same command for the probe bench, on commit 8a71d6d and the same extracted core.
 The datasheet gives the same figures as minimum, typical and
 maximum. Open rows are listed in signoff/pending.
 
@@ -90,7 +93,17 @@ every local loop:
 | regulating_bandwidth_n_integration (ratio) | at least 1.5 | 0.66 | 0.64 | 0.67 | 0.63 | open |
 | replica_margin_amplifier (deg) | at least 55 | 77.3 | 78.3 | 78.6 | 76.6 | met |
 | replica_margin_diode (deg) | at least 55 | 77.1 | 79.0 | 78.4 | 75.7 | met |
+| settling_cm_step (mV), settle bench on 8a71d6d | at most 2 | 7.83 | 18.9 | 8.24 | 1.97 | open |
+| settling_vbc_step (mV), settle bench on 8a71d6d | at most 1 | 0.77 | 1.16 | 0.36 | 0.84 | open |
+| regulating_margin_p_full_output (deg), probe bench on 8a71d6d | at least 55 | 89.1 | none | none | 63.1 | open |
+| regulating_margin_n_full_output (deg), probe bench on 8a71d6d | at least 55 | 64.5 | 65.5 | 70.5 | 63.6 | met |
+| regulating_bandwidth_p_full_output (ratio), probe bench on 8a71d6d | at least 1.5 | 0.34 | none | none | 0.48 | open |
+| regulating_bandwidth_n_full_output (ratio), probe bench on 8a71d6d | at least 1.5 | 0.70 | 0.74 | 0.33 | 0.61 | open |
 | model_slew_rate (V/us), model bench on 5041bd7 | at least 170 | 278 | 217 | 215 | 345 | met |
+
+The full-output rows take the worse of the two outputs. At ss_cold and ss_hot the PMOS-side
+loop on the high output has a loop gain below 1 at every frequency, so it has no crossover and
+no figure ("none" above), and the row is open.
 
 Figures printed beside the rows in the same run:
 
