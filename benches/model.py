@@ -269,8 +269,10 @@ def slow_term(table, vt, slew, tau, length):
     the reference step, and again 1 ns before the step ends. SLOW_SHARE makes the model's output
     at the first equal that of the held step, and the slow term decays from the first to the
     second with SLOW_TAU. The error may rise for a while between the two, as the common mode
-    overshoots, so only the two ends are used. Where both errors stay within SLOW_FLOOR the
-    stage has no slow term, and the share is zero.
+    overshoots, so only the two ends are used. An error that changes sign between the two
+    (the output overshoots, then returns) is taken as a slow term that decays to the size of the
+    second. Where both errors stay within SLOW_FLOOR the stage has no slow term, and the share
+    is zero.
     """
     time, vod = table["time"], table["vod"]
     start = SLEW_AT + SLEW_EDGE / 2
@@ -292,10 +294,10 @@ def slow_term(table, vt, slew, tau, length):
     slow_first = first - fast
     if abs(slow_first) < SLOW_FLOOR and abs(second) < SLOW_FLOOR:
         return 0.0, tau, first, second
-    if slow_first * second <= 0 or abs(second) >= abs(slow_first):
+    if second == 0 or abs(second) >= abs(slow_first):
         raise ModelError(f"held step leaves no decaying slow error ({1e3 * slow_first:.3g} mV, "
                          f"then {1e3 * second:.3g} mV at its end)")
-    slow_tau = (late - start - length) / math.log(slow_first / second)
+    slow_tau = (late - start - length) / math.log(abs(slow_first / second))
     decay = math.exp(-(length - slewing) / slow_tau)
     share = (first / error - math.exp(-(length - slewing) / tau)) / (decay - math.exp(-(length - slewing) / tau))
     return share, slow_tau, first, second

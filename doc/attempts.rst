@@ -435,6 +435,129 @@ figures of 3 and the figures of 6, on the extracted core. settling_mismatch
 follows the settling row at tt (0.50% without mismatch), so the attempts at
 that row are those of the settling table.
 
+Settling with the OTA's own regulating amplifiers
+-------------------------------------------------
+
+The 18 attempts above trimmed single-transistor regulating amplifiers whose
+sources were shared with the bias generator's replicas (vrp, vrn). Their
+loops crossed at 0.44 to 0.67 of the differential loop, and the step moved
+vbc through vrp. The attempts below follow the revised plan: each
+regulating amplifier has a source node of the OTA's own (rsp, rsn) with its
+own current device and a level device whose gate sits on the bias
+generator's reference (vlp, vln), the PMOS-side amplifier is folded so that
+gcpp can fall at full output, and the cascodes are smaller. Every attempt
+ran in a copy of the project with ``signoff sim signoff/tusvin.toml BENCH
+--schematic --corner CORNERS --samples 0`` on 2026-12-26, so every figure
+below is from the schematic. The bound is the same copy with the four
+amplifiers replaced by ideal ones of gain 30 at the same drain levels (the
+patch that ``make bound`` applies), run with the settle bench.
+
+.. list-table:: Settling at 50 MS/s (%), end of phase (worst over the last nanosecond)
+   :header-rows: 1
+   :widths: 4 36 10 10 10 10 30
+
+   * - #
+     - change
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_cold
+     - other figures, bound, and why it was or was not kept
+   * - 0
+     - Circuit of 606bf45 (the 18 attempts' committed circuit).
+     - 0.478 (0.528)
+     - \-
+     - 1.153 (1.272)
+     - \-
+     - dc_gain 64.4 and 61.2 dB at tt and ss_hot. Bound 0.029 and 0.89%
+       (diagnostic copies of 606bf45, gain 10).
+   * - 1
+     - OTA-own sources rsp and rsn with level devices on vlp and vln;
+       PMOS-side amplifier folded (NMOS input on foldp, PMOS source on vbp,
+       PMOS common gate on vbn, NMOS load on vbn); NMOS-side amplifier
+       common source (8/0.3 um on a vbn load); cascodes 60/0.2 um and
+       48/0.3 um; the replica amplifiers alone on vrp.
+     - 0.090 (0.150)
+     - \-
+     - 1.072 (1.437)
+     - \-
+     - Loops at 306 and 195 MHz at tt (1.82 and 1.16 fc), but dc_gain 60.7
+       and 56.0 dB at tt and ss_hot. Not kept (dc_gain).
+   * - 1a
+     - 1 with cascodes 90/0.3 um and 56/0.4 um, amplifier inputs at
+       L 0.3 um, NMOS-side amplifier 17/0.8 um on 6.4/2 um loads from a new
+       long diode (vbnc).
+     - 0.077 (0.127)
+     - 0.788 (\-)
+     - 1.476 (1.775)
+     - \-
+     - dc_gain 61.9 dB at ss_hot, output_cm 7.8 and 12.5 mV at tt and
+       ss_hot. Bound 0.031 (0.220) and 0.870 (1.445). Best figure at tt
+       from here on, but ss_hot is no better than 0.
+   * - 2
+     - 1a with the levels from the full-output case: the tops' drain at
+       0.07 V and the sinks' at 0.08 V (xmpa 1 um, xmnb 4 um).
+     - 0.102 (0.134)
+     - \-
+     - 0.331 (0.331)
+     - \-
+     - Bound 0.025 (0.090) and 0.330 (0.668), so at these levels the real
+       amplifiers reach the bound at ss_hot. But dc_gain 57.7 dB at
+       ss_hot, output_cm 19.9 mV. Not kept (dc_gain).
+   * - 2a
+     - 2 with more gain in the PMOS-side amplifier (load 3.2/2 um on vbnc,
+       common gate at L 0.3 um), tops at 0.072 V (xmpa 1.3 um).
+     - 0.200 (0.240)
+     - 1.35 (1.40)
+     - 0.668 (0.668)
+     - 0.036 (0.179)
+     - dc_gain 61.1 dB at ss_hot, but output_cm 57 mV at ss_cold: the
+       common-gate devices on vbn left the PMOS sources 0.1 V at ss_cold,
+       and the folding nodes moved 25 mV off vlp. Not kept.
+   * - 3
+     - 2a with the sinks at 20 fingers and the tops 10% wider, so that the
+       sink current less half the tail grows.
+     - 0.102 (0.139)
+     - \-
+     - 1.241 (1.435)
+     - \-
+     - Slewing slower (5.2 ns at ss_hot) and dc_gain 58.4 dB at ss_hot.
+       Not kept.
+   * - 4
+     - Common-gate devices on their own PMOS diode (vbpg, one iref copy),
+       the replica of one OTA side with its own copies of both regulating
+       amplifiers at half scale, levels of 2 (tops 0.068 V at ss_hot).
+     - 0.021 (0.029)
+     - 0.447
+     - 0.601 (0.601)
+     - 0.001
+     - dc_gain 62.4 dB at ss_hot and output_cm within 14.4 mV, but noise
+       41, 54, 83 and 32 nV/rtHz at the four corners, cm_startup 20.03
+       cycles at ss_cold, and the model bench's gain sweep found a second
+       operating point at tt. Not kept.
+   * - 5
+     - 1a with the common-gate devices on vbpg and the levels of 0
+       (committed).
+     - 0.106 (0.136)
+     - 0.440 (0.601)
+     - 1.141 (1.389)
+     - 0.001 (0.066)
+     - dc_gain 67.1, 63.5, 61.0 and 71.8 dB, output_cm within 14.4 mV,
+       every other row that 0 met still met. Kept.
+
+What stops ss_hot is headroom, not the amplifiers. With the committed
+levels the ideal amplifiers leave 0.87% at ss_hot (bound of 1a), and the
+real ones 1.14%. Moving the tops to 0.07 V and the sinks to 0.08 V takes the
+bound to 0.33% and the real stage with it (attempt 2), but the tops' output
+resistance then falls so far that dc_gain drops below its 60 dB row, and the
+regulating amplifiers' noise, which the folding node's conductance turns
+into output current, nearly doubles at ss_hot (attempt 4). Even the ideal
+amplifiers at those levels leave 0.33%, against 0.2%, and the spare power
+at tt is about 60 uA (1.229 mW of 1.3 mW, attempt 5), which the sinks'
+rule (V20) turns into about 30 uA of tail. We therefore take settling at
+ss_cold and ss_hot as out of reach for this architecture at 1.3 mW and ask
+for its out_of_reach, with attempts 1, 2 and 4 as its records.
+
 Common-mode start-up and the replica's diode loop
 -------------------------------------------------
 

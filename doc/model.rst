@@ -70,10 +70,13 @@ followed by benches/model_blocks.inc) gives all of them.
        references step by 0.8 V and back. The slope between 20% and 50% of each
        transition, after the switch-edge kick, averaged over both directions.
    * - SLOW_SHARE, SLOW_TAU_NS
-     - the same held-phase step, one and two integration phases after its
-       edge. The slow term decays between the two with tau_slow, and its share
-       makes the model's output one phase after the edge equal that of the
-       held step.
+     - the same held-phase step, one integration phase after its edge and
+       1 ns before it ends. The slow term decays between the two with
+       tau_slow, and its share makes the model's output one phase after the
+       edge equal that of the held step. The share is negative where the
+       output overshoots and then returns (ss_hot with the OTA's own
+       regulating amplifiers), and zero where both errors stay within
+       0.1 mV.
 
 The bench then runs the whole stage's step as the settle bench does (0.8 V
 differential at 50 MS/s, benches/step_stage.inc and benches/model_step.inc),

@@ -173,8 +173,8 @@ module tusvin_stage #(
             $fatal(1, "%m: TAU_NS, SLOW_TAU_NS, SLEW_V_PER_US and STEP_PS must be positive");
         if (!(SWING_V > 0.0 && CS_OVER_CF >= 0.0 && CP_OVER_CF >= 0.0 && finite(A0)))
             $fatal(1, "%m: SWING_V must be positive, CS_OVER_CF and CP_OVER_CF not negative and GAIN_DB finite");
-        if (!(SLOW_SHARE >= 0.0 && SLOW_SHARE <= 1.0))
-            $fatal(1, "%m: SLOW_SHARE must lie in 0 to 1");
+        if (!(SLOW_SHARE >= -1.0 && SLOW_SHARE <= 1.0))
+            $fatal(1, "%m: SLOW_SHARE must lie in -1 to 1");
         if (!(T_SAMPLE_NS >= 0.0 && T_SAMPLE_NS <= T_INT_START_NS && T_INT_END_NS >= 0.0))
             $fatal(1, "%m: the sampling instant must come before the integration start");
     end

@@ -30,3 +30,9 @@ def test_patch_keeps_the_cascodes(tmp_path):
     text = patched_ota(tmp_path)
     for device in ("xcpp", "xcpn", "xcnp", "xcnn", "xtpbp", "xsnp", "xm1a"):
         assert re.search(rf"(?m)^{device} ", text)
+
+
+def test_patch_is_up_to_date():
+    result = subprocess.run(["python3", str(ROOT / "analysis" / "ideal_amplifiers.py"), "--check"],
+                            capture_output=True, text=True)
+    assert result.returncode == 0, result.stderr

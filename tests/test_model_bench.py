@@ -206,6 +206,16 @@ def test_slow_term_without_slow_error_is_zero():
     assert abs(second) < model.SLOW_FLOOR
 
 
+def test_slow_term_overshoot_that_returns():
+    table = held_step(slew=250e6, tau=1.0e-9, final=0.79, share=-0.05, slow_tau=4e-9, fall=False)
+    late = table["time"] > 12e-9
+    table["vod"][late] += 0.5e-3 * (1 - np.exp(-(table["time"][late] - 12e-9) / 3e-9))
+    share, slow_tau, first, second = model.slow_term(table, 0.79, 250e6, 1.0e-9, 9.6e-9)
+    assert first < 0 < second
+    assert share < 0
+    assert 1e-9 < slow_tau < 20e-9
+
+
 def test_slow_term_growing_error_fails():
     table = held_step(slew=250e6, tau=1.0e-9, final=0.79, share=0.0, fall=False)
     late = table["time"] > 10e-9
