@@ -34,7 +34,7 @@ if $devices_on > 0.5
 end
 
 * bias generator branches, each at the device that carries it
-foreach dev xmi2 xmi3 xmnd xmpas xrfin xrfsk xrpr xrs xmnb xrsn xmi4
+foreach dev xmi2 xmi3 xmnd xmpas xrap xrbp xrps xrpr xrs xmnb xrsn xmi4
   let ids = abs(@n.xbias.{$dev}.nsg13_lv_nmos[ids]) * 1e6
   echo "bias_ua_$dev = $&ids"
 end
@@ -42,22 +42,22 @@ foreach dev xmi
   let ids = abs(@n.xbias.{$dev}.nsg13_lv_nmos[ids]) * 1e6
   echo "bias_ua_$dev = $&ids"
 end
-foreach dev xrw xdv1 xrnin xrnsrc xrfsrc
+foreach dev xrw xdv1
   let ids = abs(@n.xbias.{$dev}.nsg13_lv_pmos[ids]) * 1e6
   echo "bias_ua_$dev = $&ids"
 end
 
 * OTA currents and device operating points
 if $devices_on > 0.5
-* supply current of the bias generator with the reference
 * supply current of each polarity's regulating amplifiers, level devices included
   let ota_amp_n_ua = abs(@n.xota.xsrsn.nsg13_lv_pmos[ids]) * 1e6
   let ota_amp_p_ua = (abs(@n.xota.xsapp.nsg13_lv_pmos[ids]) + abs(@n.xota.xsapn.nsg13_lv_pmos[ids]) + abs(@n.xota.xlvrp.nsg13_lv_nmos[ids])) * 1e6
+* supply current of the bias generator with the reference
   let bias_vdd_ua = 0
-  foreach dev xmpl xmpd xmpn xmpa xr0s xr75 xrc xdv1 xmnbs xmpbn xmpg xrfsrc xrnsrc
+  foreach dev xmpl xmpd xmpn xmbpc xmpa xr0s xr75 xrc xrbl xdv1 xmnbs xmpbn xmpg
     let bias_vdd_ua = bias_vdd_ua + abs(@n.xbias.{$dev}.nsg13_lv_pmos[ids]) * 1e6
   end
-  let bias_vdd_ua = bias_vdd_ua + abs(@n.xbias.xrwn.nsg13_lv_nmos[ids]) * 1e6 + abs(@n.xbias.xrflv.nsg13_lv_nmos[ids]) * 1e6 + abs(@n.xbias.xmi.nsg13_lv_nmos[ids]) * 1e6
+  let bias_vdd_ua = bias_vdd_ua + abs(@n.xbias.xrwn.nsg13_lv_nmos[ids]) * 1e6 + abs(@n.xbias.xmi.nsg13_lv_nmos[ids]) * 1e6
   let ota_tail_ua = abs(@n.xota.xmt.nsg13_lv_nmos[ids]) * 1e6
   let ota_top_ua = (abs(@n.xota.xtpbp.nsg13_lv_pmos[ids]) + abs(@n.xota.xtpcp.nsg13_lv_pmos[ids])) * 1e6
   let ota_vcmfb_share_pct = abs(@n.xota.xtpcp.nsg13_lv_pmos[ids]) * 1e6 / ota_top_ua * 100

@@ -427,3 +427,58 @@ of 1.031 at tt. With 1.5/3 um clock inverters the difference is 66 ps, and
 ``signoff sim signoff/tusvin.toml settle --corner tt --samples 0
 --schematic -j 1`` gives a gain of 0.9951, a settling error of 0.440% and a
 common-mode error of 5.21 mV, against 0.9953, 0.478% and 7.68 mV before.
+
+Regulating amplifiers of the OTA's own
+--------------------------------------
+
+The regulating amplifiers now have source nodes of their own inside the OTA
+(rsp, rsn), each with a current device and a level device whose gate sits
+on the bias generator's reference (vlp for the folding nodes, vln for the
+sinks). Only gates of the OTA reach the bias generator, and vrp is left to
+the replica's amplifier alone. The PMOS-side amplifier is folded: its NMOS
+input sees foldp, a PMOS source on vbp feeds its drain (foldcp), and a PMOS
+common-gate device carries the difference into gcpp against an NMOS load.
+gcpp can then fall to about 0.3 V at full output with no amplifier device in
+triode, which the single common-source NMOS on vrp could not do. The
+figures below come from ``signoff sim signoff/tusvin.toml BENCH --schematic``
+on 2026-12-26, and the attempts note keeps every trial.
+
+The first folded amplifier had its common-gate devices on vbn, which sits
+near 0.33 V at every corner. At ss_cold the common-gate VSG rose to
+0.58 V, foldcp reached 0.974 V against a 1.08 V supply, and the PMOS
+sources were left 0.106 V. The input current fell, the folding nodes
+settled 25 mV below vlp, and the output common mode moved 33 mV. The
+common-gate gates now sit on vbpg, a long PMOS diode on one iref copy
+(1/1 um at 10 uA), so the sources keep 0.22 to 0.29 V at every corner.
+
+A level device only sets its node exactly while it runs at the inputs'
+density and drain voltage. The PMOS-side level device has its drain on VDD,
+about 0.3 V above the inputs' drains, and its current is the sink less two
+input currents that come from other mirrors, so the folding nodes sit -14 to
++40 mV off vlp depending on the corner (ff_cold and ss_hot). The replica in the bias generator
+holds its top at vlp with its own amplifier and does not see that offset,
+and at the tops' lower levels (attempts 2 to 4) the static common mode
+spread over 43 mV across the corners. A replica that copies both
+regulating amplifiers at half scale (attempt 4) narrowed the spread to
+16 mV, but its PMOS-side copy closed a loop through the replica's small top
+node with 1.6 deg of margin at ff_cold, fixed by a 10/4 um NMOS gate on gcr
+(76 to 85 deg), and it came with other costs that the attempts note lists.
+At the committed levels the spread is 22 mV and output_cm stays within
+14.4 mV, with the replica top xr75 at 12.4 um.
+
+The regulating amplifiers' own noise grew with the rework. At ss_hot the
+folded PMOS-side amplifier gives 19 nV/rtHz at the OTA pins (its PMOS
+sources 9.8 and its inputs 7.3 nV/rtHz each, mostly flicker), because the
+folding node's conductance turns the amplifier's noise voltage into output
+current, and the lower the tops' drain level, the larger that conductance.
+Sources on a long-channel PMOS mirror (32/2 um on vpl) took the noise at
+ss_hot from 83 to 56 nV/rtHz in attempt 4, but slowed the amplifier and
+loaded vpl, which also biases vbn, with 1.4 pF of gate. The committed
+circuit keeps the short sources.
+
+The model bench expected a slow error that decays with one sign. With the
+faster amplifiers the held step settles within 0.07 mV at tt, and at ss_hot
+it overshoots by 11.7 mV one phase after the edge and ends 0.7 mV short.
+The bench now takes no slow term where both errors stay within 0.1 mV, and
+a slow term of negative share where the error changes sign, with its time
+constant from the two magnitudes. The model allows SLOW_SHARE from -1 to 1.
