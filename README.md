@@ -18,16 +18,16 @@ generator makes every switch phase from the bench clock.
         vcm --[S2]---+   vcm--[S3]       +--| tusvin_ota    |----+
                      p2         p1e         | FC, regulated |
   (mirror image for vinn, outn)             +---------------+
-                                               |  vcmfb   | vbp vbpc vbnc vbn vrp vrn
+                                               |  vcmfb   | vbp vbpg vbn vbnc vlp vln
   clk -> tusvin_clkgen -> p1 p1e p2 p2e      tusvin_cmfb   tusvin_bias <- iref (10 uA)
          (and complements)                   (C1, C2, vcm, vbc)
 ```
 
 | cell | file | contents |
 |---|---|---|
-| tusvin_ota | spice/ota.spice | NMOS pair (128/0.4 um), 330 uA tail, top sources of about the tail each (31 to 40% on vcmfb), PMOS and NMOS cascodes, four single-transistor regulating amplifiers |
+| tusvin_ota | spice/ota.spice | NMOS pair (128/0.4 um), 330 uA tail, top sources of about the tail each (31 to 40% on vcmfb), PMOS and NMOS cascodes, four regulating amplifiers on source nodes of their own (rsp, rsn), the PMOS-side ones folded |
 | tusvin_cmfb | spice/cmfb.spice | C1 and C2 (75 fF each per side) with their switches (NMOS 1/0.13 um, PMOS 2/0.13 um) |
-| tusvin_bias | spice/bias.spice | reference mirrors, drain-level references for the regulating amplifiers (vrp, vrn), replica of one OTA side for vbc |
+| tusvin_bias | spice/bias.spice | reference mirrors, drain-level references vlp and vln (gates only in the OTA), the amplifiers' load and common-gate biases (vbnc, vbpg), replica of one OTA side for vbc |
 | tusvin_tgate | spice/tgate.spice | one transmission gate (NMOS 10/0.3 um, PMOS 16/0.13 um) |
 | tusvin_clkgen | spice/clkgen.spice | phase gates coupled through RC tracking resistors, lag inverters, drivers with aligned complements |
 | tusvin_stage | spice/stage.spice | the top: eight gates, Cs, Cf and the four blocks above (not a listed cell) |
@@ -133,7 +133,8 @@ cascode itself, about 24 nV/rtHz at the stage input at tt.
 
 | command | what it does |
 |---|---|
-| `make` | the main job: the step response of the whole stage at the typical corner, through `signoff sim`, printing its figures |
+| `make` | the main job: installs the Python packages that it needs (gdstk, numpy) if they are missing, draws the core, then runs the step response of the whole stage at the typical corner on the extracted core through `signoff sim`, printing its figures (it exits 0 when the run finished, with the missed rows printed) |
+| `make bound` | outside CI: the settle bench at tt and ss_hot on a copy whose regulating amplifiers are ideal (gain 30), from analysis/ideal_amplifiers.patch, which analysis/ideal_amplifiers.py writes from spice/ota.spice |
 | `make test` | the measurement, plot and layout tests (pytest), the model's testbench, the own layout rules, then `signoff run` on every configuration in signoff/ (the stage and the drawn core), then the open items in signoff/pending |
 | `make model` | compiles the stage model (model/tusvin_stage.sv) with its self-checking testbench in Icarus and runs it, failing on any failed check |
 | `make layout` | draws the OTA and CMFB core with layout/core.py into build/gds/tusvin_ota.gds and build/gds/tusvin_cmfb.gds |
