@@ -81,12 +81,19 @@ foreach level 0.1 0.2 0.3 0.4 0.5 0.6 0.7 0.8 0.9 -0.8
       op
       set opplot = $curplot
       let point_loop = (i(vc1p) - i(vc1n)) / 2 * 1e6
+      let point_off = 0
+      if abs(point_loop) < 1e8
+        let point_off = abs(v(outp) - v(outn) - ($level))
+      end
       set loop_now = $&point_loop
+      set off_now = $&point_off
       setplot const
       let loop_now = $loop_now
-      if abs(loop_now) > 1e8
-* A failed operating point leaves the const plot current and point_loop at its mark. The point
-* is then taken again from a fresh netlist with nodesets at the last converged level.
+      let off_now = $off_now
+      if abs(loop_now) > 1e8 or off_now > 0.02
+* A failed operating point leaves the const plot current and point_loop at its mark, and at
+* ss_cold one level found a second state 0.7 V off its level (output common mode 0.32 V). The
+* point is then taken again from a fresh netlist with nodesets at the last converged level.
         alterparam vc1p = $&lvl_c1p
         alterparam vc1n = $&lvl_c1n
         alterparam vcfp = $&lvl_cfp

@@ -11,7 +11,7 @@ of the kit's own MOS and MIM generators. ``make layout`` writes
 .. image:: layout_tusvin_ota.png
 
 The picture shows the drawn OTA (the GDS that LVS matched in the Results
-section, not an extraction), redrawn by ``make layout-png`` on c50f4d0.
+section, not an extraction), redrawn by ``make layout-png`` on 69d6a32.
 
 Sizes and placement
 -------------------
@@ -137,30 +137,32 @@ between two of them.
 Results
 -------
 
-Run with ``signoff run signoff/core.toml -j 2`` on c50f4d0, with the GDS
-that ``make layout`` writes for the netlists of that commit. It ended SIGNOFF
+Run with ``signoff run signoff/core.toml -j 2`` on 69d6a32, with the GDS
+that ``make layout`` writes for the netlists of that commit (the PMOS-side
+amplifiers' common-gate devices on vbpg, cascodes 90/0.3 um and 56/0.4 um). It ended SIGNOFF
 PASS. Wiring is the total capacitance that Magic extracts between nets,
 figure CELL.wiring_fF of the pex check.
 
 ===========  ================  =====  =====  ===========
 Cell         Size (um)         DRC    LVS    Wiring (fF)
 ===========  ================  =====  =====  ===========
-tusvin_ota   49.08 x 107.06    clean  match  425
+tusvin_ota   49.08 x 105.26    clean  match  418
 tusvin_cmfb  35.80 x 37.22     clean  match  65
 ===========  ================  =====  =====  ===========
 
 The dc_gain row of the same run is simulated on the extracted OTA in the
 held-phase bench (benches/ota.sp). The schematic values come from ``signoff
-sim signoff/core.toml ota --schematic --corner tt,ss_cold,ss_hot,ff_cold
---samples 0 -j 2`` on the same commit.
+sim signoff/tusvin.toml settle ota loop probe startup noise tgate clkgen model
+--schematic --corner tt,ss_cold,ss_hot,ff_cold --samples 0 -j 6`` on the
+circuit of the same commit.
 
 =========  ===============  ===============
 Corner     Extracted (dB)   Schematic (dB)
 =========  ===============  ===============
-tt         65.35            65.36
-ss_cold    63.67            63.67
-ss_hot     61.13            61.14
-ff_cold    63.40            63.41
+tt         67.09            67.10
+ss_cold    63.45            63.46
+ss_hot     60.97            60.98
+ff_cold    71.78            71.79
 =========  ===============  ===============
 
 The row needs 60 dB, so ss_hot sets the margin. The planted fault
@@ -173,15 +175,15 @@ extracted netlist of the same run:
 =======  ===========
 Net      Wiring (fF)
 =======  ===========
-foldp    66.3
-foldn    69.1
-outp     18.9
-outn     19.3
+foldp    66.4
+foldn    68.4
+outp     19.0
+outn     18.9
 =======  ===========
 
-The regulating amplifiers' own nodes are lighter, 10.0 and 13.1 fF on foldcp
-and foldcn, 14.9 and 16.0 fF on gcpp and gcpn, and 13.9 and 13.8 fF on gcnp
-and gcnn.
+The regulating amplifiers' own nodes are lighter, 10.1 and 10.8 fF on foldcp
+and foldcn, 14.9 and 16.2 fF on gcpp and gcpn, 13.3 and 13.1 fF on gcnp and
+gcnn, and 11.0 and 13.1 fF on rsp and rsn.
 
 With the PMOS-side amplifier's sources placed before its common-gate devices
 in the pcasc row, the held operating point of benches/ota.sp did not

@@ -39,7 +39,7 @@ xrps vrp vbn vss vss sg13_lv_nmos w=6u l=0.5u ng=1
 * vbc is the vcmfb gate voltage that carries the branch current at balance
 * xr75 is 7% under scale, which centres the output common mode between ff_cold, where it sits
 * 8 mV high, and ss_hot, where it sits 14 mV low with the full-scale replica
-xr75 xr1 vbp vdd vdd sg13_lv_pmos w=12.4u l=0.3u ng=2
+xr75 xr1 vbp vdd vdd sg13_lv_pmos w=12.6u l=0.3u ng=2
 xrc xr1 vbc vdd vdd sg13_lv_pmos w=7u l=0.2u
 * gate capacitance on vbc, the dominant pole of the replica's diode loop
 xcvbc vdd vbc vdd vdd sg13_lv_pmos w=4u l=2u
