@@ -107,13 +107,6 @@ rinn vcm_src vinn 100 noisy=0
 * every node, a picoampere against nanoamperes of gate current) lets ngspice converge there.
 .param nsoutp={vdd/2} nsoutn={vdd/2} nsvcmfb=0.79 nssump={vdd/2} nssumn={vdd/2}
 .nodeset v(outp)={nsoutp} v(outn)={nsoutn} v(vcmfb)={nsvcmfb} v(sump)={nssump} v(sumn)={nssumn}
-* The clock generator's phase gates wait for each other through poly resistors, and the held
-* operating point of the extracted core (tt with phase 2, ss_hot with phase 1) did not converge
-* without a nodeset on the gates' outputs, the tracking resistors' far ends and the lag inverters.
-.nodeset v(xclk.on1)={held == 1 ? vdd : 0} v(xclk.on2)={held == 1 ? 0 : vdd}
-+ v(xclk.start1)={held == 1 ? vdd : 0} v(xclk.start2)={held == 1 ? 0 : vdd}
-+ v(xclk.track1)={held == 1 ? vdd : 0} v(xclk.track2)={held == 1 ? 0 : vdd}
-+ v(xclk.lag1)={held == 1 ? 0 : vdd} v(xclk.lag2)={held == 1 ? vdd : 0}
 
 .option method=gear reltol=1e-4 rshunt=1e12
 

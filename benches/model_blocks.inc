@@ -29,7 +29,25 @@ alterparam vac = 0
 * off from here to the end of the deck.
 reset
 option gminsteps=0
+setplot const
+let point_loop = 1e9
 op
+set opplot = $curplot
+let point_loop = (i(vc1p) - i(vc1n)) / 2 * 1e6
+set loop_now = $&point_loop
+setplot const
+let loop_now = $loop_now
+if abs(loop_now) > 1e8
+* Without gmin stepping the zero-output point failed at ss_cold on the extracted core, where the
+* held operating point before it had converged with it, so it is taken again with gmin stepping.
+  reset
+  option gminsteps=10
+  op
+  set opplot = $curplot
+  echo "gain_retry = 0"
+  option gminsteps=0
+end
+setplot $opplot
 let zero_vod = v(outp) - v(outn)
 let zero_vid = v(otainp) - v(otainn)
 let zero_cm = (v(outp) + v(outn)) / 2

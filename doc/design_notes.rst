@@ -393,13 +393,16 @@ the ten seeds at tt stay within 18.1 mV (settle bench, extracted core).
 Non-overlap band across the corners
 -----------------------------------
 
-The non-overlap row now asks for 150 to 350 ps, because a wider gap shortens
-the integration window at ss_hot. The NOR latch gave 184 ps at ff_cold and
+The non-overlap row asks for 150 to 350 ps, because a wider gap shortens the
+integration window at ss_hot. The committed clock generator is still the NOR
+latch (184 to 417 ps), and the row is listed in signoff/pending. The design
+below met the band on the clkgen bench but was not kept, for the reason at
+the end of this note. The NOR latch gave 184 ps at ff_cold and
 417 ps at ss_hot, a spread of 2.27 against the 2.33 that the band allows, and
 every resize spreads alike. In trial netlists run in the clkgen bench's deck,
 larger latches and drivers gave 156 ps at ff_cold and 362 ps at ss_hot, and
 merging each latch into its phase gates, which takes one gate out of the loop,
-gave 126 and 307 ps. Each phase gate now combines its clock, its lag and the
+gave 126 and 307 ps. Each phase gate then combined its clock, its lag and the
 other phase's main gate output, which reaches it through a poly resistor
 (rppd, 2.5 and 3.7 kOhm) instead of coming from the other phase's driver. The
 resistor's own crossing takes 79 to 84 ps at every corner
@@ -427,6 +430,18 @@ of 1.031 at tt. With 1.5/3 um clock inverters the difference is 66 ps, and
 ``signoff sim signoff/tusvin.toml settle --corner tt --samples 0
 --schematic -j 1`` gives a gain of 0.9951, a settling error of 0.440% and a
 common-mode error of 5.21 mV, against 0.9953, 0.478% and 7.68 mV before.
+
+The held-phase benches (ota, loop, noise, probe and the model bench) hold the
+clock at one level and take an operating point of the whole stage. With
+this clock generator that operating point failed to converge on the
+extracted core ("trouble with node xclk.on1"): the ota and loop benches at
+tt with phase 2 held, the probe bench at tt and ss_cold with phase 1 held
+and at ss_hot with phase 2 held, and the noise bench at ss_cold. Nodesets on the phase gates'
+outputs, the tracking resistors' far ends and the lag inverters fixed some
+of the cases but not all (whole ``signoff run signoff/tusvin.toml -j 7`` on
+d0ab4e0, stopped after its spec check). A row that gives no value fails, so
+the NOR latch stays until a tracked delay whose held operating point
+converges is found.
 
 Regulating amplifiers of the OTA's own
 --------------------------------------
@@ -463,8 +478,12 @@ regulating amplifiers at half scale (attempt 4) narrowed the spread to
 16 mV, but its PMOS-side copy closed a loop through the replica's small top
 node with 1.6 deg of margin at ff_cold, fixed by a 10/4 um NMOS gate on gcr
 (76 to 85 deg), and it came with other costs that the attempts note lists.
-At the committed levels the spread is 22 mV and output_cm stays within
-14.4 mV, with the replica top xr75 at 12.4 um.
+At the committed levels the output common mode before the step sits at
++2.7, -3.8, -12.3 and +5.4 mV at tt, ss_cold, ss_hot and ff_cold, and the ten
+seeds at tt spread from -9.9 to +21.1 mV. With the replica top xr75 at
+12.6 um the worst phase end is 19.0 mV at ss_hot and 18.7 mV for the highest
+seed, so output_cm and output_cm_mismatch keep about 1 mV each (extracted
+core, ``signoff sim signoff/tusvin.toml settle --samples 10`` on d0ab4e0).
 
 The regulating amplifiers' own noise grew with the rework. At ss_hot the
 folded PMOS-side amplifier gives 19 nV/rtHz at the OTA pins (its PMOS

@@ -13,23 +13,21 @@ TABLE = HERE / "tables" / "clkgen_delay.txt"
 
 LOADS = {"p1": 4, "p1e": 2, "p2": 8, "p2e": 4}
 
-# the tracking resistors are rppd, at the resistor corner that signoff pairs with each process
-RESISTORS = {"tt": "res_typ", "ss": "res_wcs", "ff": "res_bcs"}
-
 # stage: (from node, edge, to node, edge); clk falls at 31 ns (phase 1 ends, phase 2 starts)
 STAGES = [
     ("clock inverter", ("clk", "fall"), ("xdut.clkb", "rise")),
-    ("gate p1e, clock rises", ("xdut.clkb", "rise"), ("xdut.start1", "fall")),
-    ("lag inverter p1", ("xdut.start1", "fall"), ("xdut.lag1", "rise")),
-    ("gate p1, lag rises", ("xdut.lag1", "rise"), ("xdut.on1", "fall")),
-    ("inverter p1", ("xdut.on1", "fall"), ("xdut.xphase1.low", "rise")),
-    ("pass gate p1b", ("xdut.on1", "fall"), ("xdut.xphase1.high", "fall")),
+    ("latch nor, clkb rises", ("xdut.clkb", "rise"), ("xdut.n1", "fall")),
+    ("lag chain, 4 inverters", ("xdut.n1", "fall"), ("xdut.late1", "fall")),
+    ("phase nor p1, stop falls", ("xdut.late1", "fall"), ("xdut.xphase1.active", "rise")),
+    ("phase nor p1e, start falls", ("xdut.n1", "fall"), ("xdut.xphase1e.active", "rise")),
+    ("pass gate p1", ("xdut.xphase1.active", "rise"), ("xdut.xphase1.low", "rise")),
+    ("inverter p1b", ("xdut.xphase1.active", "rise"), ("xdut.xphase1.high", "fall")),
     ("driver p1, 4 gates", ("xdut.xphase1.low", "rise"), ("p1", "fall")),
     ("driver p1b, 4 gates", ("xdut.xphase1.high", "fall"), ("p1b", "rise")),
-    ("tracking resistor to p2", ("xdut.on1", "fall"), ("xdut.track1", "fall")),
-    ("gate p2, track falls", ("xdut.track1", "fall"), ("xdut.on2", "rise")),
-    ("inverter p2", ("xdut.on2", "rise"), ("xdut.xphase2.low", "fall")),
-    ("pass gate p2b", ("xdut.on2", "rise"), ("xdut.xphase2.high", "rise")),
+    ("latch nor, p1 falls", ("p1", "fall"), ("xdut.n2", "rise")),
+    ("phase nor p2, start rises", ("xdut.n2", "rise"), ("xdut.xphase2.active", "fall")),
+    ("pass gate p2", ("xdut.xphase2.active", "fall"), ("xdut.xphase2.low", "fall")),
+    ("inverter p2b", ("xdut.xphase2.active", "fall"), ("xdut.xphase2.high", "rise")),
     ("driver p2, 8 gates", ("xdut.xphase2.low", "fall"), ("p2", "rise")),
     ("driver p2b, 8 gates", ("xdut.xphase2.high", "rise"), ("p2b", "fall")),
     ("non-overlap p1 to p2", ("p1", "fall"), ("p2", "rise")),
@@ -42,7 +40,6 @@ def deck(process, vdd, temp):
     lines = [
         "* clock generator stage delays",
         f".lib {MODELS}/cornerMOSlv.lib mos_{process}",
-        f".lib {MODELS}/cornerRES.lib {RESISTORS[process]}",
         f".temp {temp}",
         f".include {ROOT}/spice/tgate.spice",
         f".include {ROOT}/spice/clkgen.spice",

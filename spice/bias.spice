@@ -37,8 +37,8 @@ xrps vrp vbn vss vss sg13_lv_nmos w=6u l=0.5u ng=1
 * the pair replica draws from the folding-node replica, the sink replica through the cascode
 * its top is regulated like a folding node and each NMOS sits at its OTA drain voltage
 * vbc is the vcmfb gate voltage that carries the branch current at balance
-* xr75 is 7% under scale, which centres the output common mode between ff_cold, where it sits
-* 8 mV high, and ss_hot, where it sits 14 mV low with the full-scale replica
+* xr75 is 6% under scale (12.6 um against 13.4 um), which puts the highest of the ten seeds at
+* tt and ss_hot, the lowest corner, equally far from vcm (about 19 mV each on the extracted core)
 xr75 xr1 vbp vdd vdd sg13_lv_pmos w=12.6u l=0.3u ng=2
 xrc xr1 vbc vdd vdd sg13_lv_pmos w=7u l=0.2u
 * gate capacitance on vbc, the dominant pole of the replica's diode loop

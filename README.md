@@ -29,7 +29,7 @@ generator makes every switch phase from the bench clock.
 | tusvin_cmfb | spice/cmfb.spice | C1 and C2 (75 fF each per side) with their switches (NMOS 1/0.13 um, PMOS 2/0.13 um) |
 | tusvin_bias | spice/bias.spice | reference mirrors, drain-level references vlp and vln (gates only in the OTA), the amplifiers' load and common-gate biases (vbnc, vbpg), replica of one OTA side for vbc |
 | tusvin_tgate | spice/tgate.spice | one transmission gate (NMOS 10/0.3 um, PMOS 16/0.13 um) |
-| tusvin_clkgen | spice/clkgen.spice | phase gates coupled through RC tracking resistors, lag inverters, drivers with aligned complements |
+| tusvin_clkgen | spice/clkgen.spice | cross-coupled NOR latch, delay chains, drivers with aligned complements |
 | tusvin_stage | spice/stage.spice | the top: eight gates, Cs, Cf and the four blocks above (not a listed cell) |
 
 ## Results
