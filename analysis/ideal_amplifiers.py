@@ -11,31 +11,29 @@ OTA = ROOT / "spice" / "ota.spice"
 PATCH = ROOT / "analysis" / "ideal_amplifiers.patch"
 
 HEADER = """\
-Analysis patch, not part of the IP. It replaces the four regulating amplifiers of tusvin_ota,
-with their sources and level devices, by ideal amplifiers of gain 30 behind 100 Ohm, clamped
-inside the supply, that hold the same drain levels (vlp, vln). make bound applies it to a copy
-of the project and runs the settle bench on the schematic at tt and ss_hot.
+Analysis patch, not part of the IP. It replaces the four regulating amplifiers of tusvin_ota
+and their loads by ideal amplifiers of gain 30 behind 100 Ohm, clamped inside the supply, that
+hold the drain levels of the committed circuit (tops at VDD - 0.14 V, sinks at 0.09 V, as the
+ota bench reads them at tt and ss_hot). make bound applies it to a copy of the project and runs
+the settle bench on the schematic at tt and ss_hot.
 Written by analysis/ideal_amplifiers.py from spice/ota.spice.
 
 """
 
-# every device of the four amplifiers, their shared sources and their level devices
-AMPLIFIER = re.compile(r"^x(rap|sap|gap|lap|srsp|lvrp|ran|lan|srsn|lvrn)\w*\s")
+# the four amplifiers and their loads
+AMPLIFIER = re.compile(r"^x(rap|lap|ran|lan)[pn]\s")
 
 # gate voltage near the quiescent point, then the drain level that the amplifier holds
 IDEAL = """\
 * ideal regulating amplifiers, gain 30 through 100 Ohm, clamped inside the supply
-bgcpp idealpp vss v = max(0.02, min(v(vdd) - 0.02, v(vdd) - 0.6 - 30 * (v(foldp) - v(vlp))))
+bgcpp idealpp vss v = max(0.02, min(v(vdd) - 0.02, v(vdd) - 0.6 - 30 * (v(foldp) - v(vdd) + 0.14)))
 rgcpp idealpp gcpp 100
-bgcpn idealpn vss v = max(0.02, min(v(vdd) - 0.02, v(vdd) - 0.6 - 30 * (v(foldn) - v(vlp))))
+bgcpn idealpn vss v = max(0.02, min(v(vdd) - 0.02, v(vdd) - 0.6 - 30 * (v(foldn) - v(vdd) + 0.14)))
 rgcpn idealpn gcpn 100
-bgcnp idealnp vss v = max(0.02, min(v(vdd) - 0.02, 0.45 - 30 * (v(xnp) - v(vln))))
+bgcnp idealnp vss v = max(0.02, min(v(vdd) - 0.02, 0.4 - 30 * (v(xnp) - 0.09)))
 rgcnp idealnp gcnp 100
-bgcnn idealnn vss v = max(0.02, min(v(vdd) - 0.02, 0.45 - 30 * (v(xnn) - v(vln))))
+bgcnn idealnn vss v = max(0.02, min(v(vdd) - 0.02, 0.4 - 30 * (v(xnn) - 0.09)))
 rgcnn idealnn gcnn 100
-* the removed amplifiers' source nodes, kept on a resistor because the settle bench prints them
-rrsp rsp vss 1meg
-rrsn rsn vss 1meg
 """
 
 
@@ -43,8 +41,8 @@ def patch_text(netlist):
     lines = netlist.splitlines(keepends=True)
     kept = [line for line in lines if not AMPLIFIER.match(line)]
     removed = len(lines) - len(kept)
-    if removed != 16:
-        raise SystemExit(f"ideal_amplifiers.py: {removed} amplifier devices in spice/ota.spice, expected 16")
+    if removed != 8:
+        raise SystemExit(f"ideal_amplifiers.py: {removed} amplifier devices in spice/ota.spice, expected 8")
     ends = [k for k, line in enumerate(kept) if line.startswith(".ends")]
     if len(ends) != 1:
         raise SystemExit("ideal_amplifiers.py: spice/ota.spice must hold one .ends")

@@ -7,8 +7,8 @@
 
 * blocks
 xclk clk p1 p1b p1e p1eb p2 p2b p2e p2eb vdd 0 tusvin_clkgen
-xbias iref vbn vbnc vbpg vbp vbc vlp vln vdd 0 tusvin_bias
-xota otainp otainn otaoutp otaoutn otavcmfb vbp vbpg vbn vbnc vlp vln vdd 0 tusvin_ota
+xbias iref vbn vbnc vbpc vbp vbc vrp vrn vdd 0 tusvin_bias
+xota otainp otainn otaoutp otaoutn otavcmfb vbp vbpc vbnc vbn vrp vrn vdd 0 tusvin_ota
 xcmfb outp outn vcmfb vcm vbc p1 p1b p2 p2b vdd 0 tusvin_cmfb
 
 * OTA input pins, series sources for the OTA's own noise gain

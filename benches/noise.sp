@@ -49,7 +49,7 @@ let total = onoise_spectrum
 set total = $&total
 if $devices_on > 0.5
   let ota_squared = 0
-  foreach dev xm1a xm1b xmt xcnp xcnn xsnp xsnn xrapp xrapn xlapp xlapn xsrsp xlvrp xlanp xlann
+  foreach dev xm1a xm1b xmt xcnp xcnn xsnp xsnn xrapp xrapn xlanp xlann
     let part = onoise_n.xota.{$dev}.nsg13_lv_nmos
     let flicker = onoise_n.xota.{$dev}.nsg13_lv_nmos_flicker
     let ota_squared = ota_squared + part^2
@@ -57,7 +57,7 @@ if $devices_on > 0.5
     let flicker_nv = flicker / $pin_gain * 1e9
     echo "pin_nv_$dev = $&part_nv (flicker $&flicker_nv)"
   end
-  foreach dev xtpbp xtpbn xtpcp xtpcn xcpp xcpn xsapp xsapn xgapp xgapn xranp xrann xsrsn xlvrn
+  foreach dev xtpbp xtpbn xtpcp xtpcn xcpp xcpn xlapp xlapn xranp xrann
     let part = onoise_n.xota.{$dev}.nsg13_lv_pmos
     let flicker = onoise_n.xota.{$dev}.nsg13_lv_pmos_flicker
     let ota_squared = ota_squared + part^2
@@ -72,11 +72,8 @@ if $devices_on > 0.5
   let group_sink = onoise_n.xota.xsnp.nsg13_lv_nmos^2 + onoise_n.xota.xsnn.nsg13_lv_nmos^2
   let group_cascode = onoise_n.xota.xcnp.nsg13_lv_nmos^2 + onoise_n.xota.xcnn.nsg13_lv_nmos^2 + onoise_n.xota.xcpp.nsg13_lv_pmos^2 + onoise_n.xota.xcpn.nsg13_lv_pmos^2
   let group_top = onoise_n.xota.xtpbp.nsg13_lv_pmos^2 + onoise_n.xota.xtpbn.nsg13_lv_pmos^2 + onoise_n.xota.xtpcp.nsg13_lv_pmos^2 + onoise_n.xota.xtpcn.nsg13_lv_pmos^2
-  let group_amp_p = onoise_n.xota.xrapp.nsg13_lv_nmos^2 + onoise_n.xota.xrapn.nsg13_lv_nmos^2 + onoise_n.xota.xlapp.nsg13_lv_nmos^2 + onoise_n.xota.xlapn.nsg13_lv_nmos^2
-  let group_amp_p = group_amp_p + onoise_n.xota.xsapp.nsg13_lv_pmos^2 + onoise_n.xota.xsapn.nsg13_lv_pmos^2 + onoise_n.xota.xgapp.nsg13_lv_pmos^2 + onoise_n.xota.xgapn.nsg13_lv_pmos^2
-  let group_amp_p = group_amp_p + onoise_n.xota.xsrsp.nsg13_lv_nmos^2 + onoise_n.xota.xlvrp.nsg13_lv_nmos^2
+  let group_amp_p = onoise_n.xota.xrapp.nsg13_lv_nmos^2 + onoise_n.xota.xrapn.nsg13_lv_nmos^2 + onoise_n.xota.xlapp.nsg13_lv_pmos^2 + onoise_n.xota.xlapn.nsg13_lv_pmos^2
   let group_amp_n = onoise_n.xota.xranp.nsg13_lv_pmos^2 + onoise_n.xota.xrann.nsg13_lv_pmos^2 + onoise_n.xota.xlanp.nsg13_lv_nmos^2 + onoise_n.xota.xlann.nsg13_lv_nmos^2
-  let group_amp_n = group_amp_n + onoise_n.xota.xsrsn.nsg13_lv_pmos^2 + onoise_n.xota.xlvrn.nsg13_lv_pmos^2
   foreach group pair tail top cascode sink amp_p amp_n
     let group_nv = sqrt(group_{$group}) / $pin_gain * 1e9
     echo "pin_nv_group_$group = $&group_nv"

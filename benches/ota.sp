@@ -22,7 +22,7 @@ echo "top_vsd_v = $&top_vsd_v"
 echo "sink_vds_v = $&sink_vds_v"
 
 * bias levels
-foreach net vlp vln vbc vbn vbp
+foreach net vrp vrn vbpc vbnc vbc vbn vbp
   let lvl = v({$net})
   echo "level_$net = $&lvl"
 end
@@ -34,7 +34,7 @@ if $devices_on > 0.5
 end
 
 * bias generator branches, each at the device that carries it
-foreach dev xmi2 xmi3 xmnd xmpas xrap xrbp xrps xrpr xrs xmnb xrsn xmi4
+foreach dev xmi2 xmi3 xmnd xmpas xrap xrbp xrpr xrs xmnb xrsn
   let ids = abs(@n.xbias.{$dev}.nsg13_lv_nmos[ids]) * 1e6
   echo "bias_ua_$dev = $&ids"
 end
@@ -42,22 +42,23 @@ foreach dev xmi
   let ids = abs(@n.xbias.{$dev}.nsg13_lv_nmos[ids]) * 1e6
   echo "bias_ua_$dev = $&ids"
 end
-foreach dev xrw xdv1
+foreach dev xrw xran xdv1 xrns
   let ids = abs(@n.xbias.{$dev}.nsg13_lv_pmos[ids]) * 1e6
   echo "bias_ua_$dev = $&ids"
 end
+let xrps_ua = abs(@n.xbias.xrps.nsg13_lv_nmos[ids]) * 1e6
+echo "bias_ua_xrps = $&xrps_ua"
 
 * OTA currents and device operating points
 if $devices_on > 0.5
-* supply current of each polarity's regulating amplifiers, level devices included
-  let ota_amp_n_ua = abs(@n.xota.xsrsn.nsg13_lv_pmos[ids]) * 1e6
-  let ota_amp_p_ua = (abs(@n.xota.xsapp.nsg13_lv_pmos[ids]) + abs(@n.xota.xsapn.nsg13_lv_pmos[ids]) + abs(@n.xota.xlvrp.nsg13_lv_nmos[ids])) * 1e6
-* supply current of the bias generator with the reference
+* supply current of the bias generator with the reference, the regulating amplifiers' share of xrns taken out
+  let ota_amp_n_ua = (abs(@n.xota.xranp.nsg13_lv_pmos[ids]) + abs(@n.xota.xrann.nsg13_lv_pmos[ids])) * 1e6
+  let ota_amp_p_ua = (abs(@n.xota.xrapp.nsg13_lv_nmos[ids]) + abs(@n.xota.xrapn.nsg13_lv_nmos[ids])) * 1e6
   let bias_vdd_ua = 0
-  foreach dev xmpl xmpd xmpn xmbpc xmpa xr0s xr75 xrc xrbl xdv1 xmnbs xmpbn xmpg
+  foreach dev xmpl xmpd xmpn xmbpc xmpa xr0s xr75 xrc xrbl xdv1 xmnbs xrns
     let bias_vdd_ua = bias_vdd_ua + abs(@n.xbias.{$dev}.nsg13_lv_pmos[ids]) * 1e6
   end
-  let bias_vdd_ua = bias_vdd_ua + abs(@n.xbias.xrwn.nsg13_lv_nmos[ids]) * 1e6 + abs(@n.xbias.xmi.nsg13_lv_nmos[ids]) * 1e6
+  let bias_vdd_ua = bias_vdd_ua + abs(@n.xbias.xrwn.nsg13_lv_nmos[ids]) * 1e6 - ota_amp_n_ua + abs(@n.xbias.xmi.nsg13_lv_nmos[ids]) * 1e6
   let ota_tail_ua = abs(@n.xota.xmt.nsg13_lv_nmos[ids]) * 1e6
   let ota_top_ua = (abs(@n.xota.xtpbp.nsg13_lv_pmos[ids]) + abs(@n.xota.xtpcp.nsg13_lv_pmos[ids])) * 1e6
   let ota_vcmfb_share_pct = abs(@n.xota.xtpcp.nsg13_lv_pmos[ids]) * 1e6 / ota_top_ua * 100
@@ -121,7 +122,7 @@ if $devices_on > 0.5
     let lvl = v(xota.{$net})
     echo "hi_level_$net = $&lvl"
   end
-  foreach net vlp vln
+  foreach net vrp vrn vbpc vbnc
     let lvl = v({$net})
     echo "hi_level_$net = $&lvl"
   end

@@ -19,8 +19,8 @@ let vdd = v(vdd)
 wrdata settle_ref.txt vind outp outn p1 p2 ivdd vdd
 
 * regulating amplifiers' source nodes
-set source_p_node = xdut.xota.rsp
-set source_n_node = xdut.xota.rsn
+set source_p_node = xdut.vrp
+set source_n_node = xdut.vrn
 
 * 50 MS/s, on to the end of the phase 1 after the step
 save v(xdut.vbc) v($source_p_node) v($source_n_node)

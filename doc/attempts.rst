@@ -448,7 +448,8 @@ generator's reference (vlp, vln), the PMOS-side amplifier is folded so that
 gcpp can fall at full output, and the cascodes are smaller. Every attempt
 ran in a copy of the project with ``signoff sim signoff/tusvin.toml BENCH
 --schematic --corner CORNERS --samples 0`` on 2026-12-26, so every figure
-below is from the schematic. The bound is the same copy with the four
+below is from the schematic unless it says extracted (the same command
+without ``--schematic``, on the drawn core of each attempt). The bound is the same copy with the four
 amplifiers replaced by ideal ones of gain 30 at the same drain levels (the
 patch that ``make bound`` applies), run with the settle bench.
 
@@ -536,18 +537,33 @@ patch that ``make bound`` applies), run with the settle bench.
        cycles at ss_cold, and the model bench's gain sweep found a second
        operating point at tt. Not kept.
    * - 5
-     - 1a with the common-gate devices on vbpg and the levels of 0
-       (committed).
+     - 1a with the common-gate devices on vbpg and the levels of 0, run
+       with the clock generator of 169 to 290 ps (design notes).
      - 0.106 (0.136)
      - 0.440 (0.601)
      - 1.141 (1.389)
      - 0.001 (0.066)
-     - dc_gain 67.1, 63.5, 61.0 and 71.8 dB, output_cm within 14.4 mV,
-       every other row that 0 met still met. Kept.
+     - dc_gain 67.1, 63.5, 61.0 and 71.8 dB, output_cm within 14.4 mV.
+       Extracted with xr75 at 12.6 um: 0.072, 0.426, 1.095 and 0.002%,
+       settling_mismatch 0.058 to 0.132%, output_cm 19.0 mV at ss_hot.
+       That clock generator's held operating points did not converge, and
+       with the NOR latch the extracted stage gave 0.092, 0.441, 1.132 and
+       0.007%, but output_cm 21.3 mV at ss_hot and cm_startup 20.5 cycles
+       at ss_cold. Bound 0.013 (0.055) and 0.905 (1.356). Not kept.
+   * - 6
+     - The circuit of 0 with the NOR latch (committed).
+     - 0.478 (0.528)
+     - \-
+     - 1.153 (1.272)
+     - \-
+     - Bound of ``make bound`` (gain 30 at VDD - 0.14 V and 0.09 V):
+       0.030 (0.180) and 1.465 (2.073). Kept, because it keeps every row
+       that it met.
 
-What stops ss_hot is headroom, not the amplifiers. With the committed
-levels the ideal amplifiers leave 0.87% at ss_hot (bound of 1a), and the
-real ones 1.14%. Moving the tops to 0.07 V and the sinks to 0.08 V takes the
+What stops ss_hot is headroom, not the amplifiers. With the levels of 0 the
+ideal amplifiers leave 0.87% at ss_hot (bound of 1a) and 1.47% in the
+committed circuit, where a stiff amplifier holds the high side's folding
+node at its level at full output, and the real ones 1.14%. Moving the tops to 0.07 V and the sinks to 0.08 V takes the
 bound to 0.33% and the real stage with it (attempt 2), but the tops' output
 resistance then falls so far that dc_gain drops below its 60 dB row, and the
 regulating amplifiers' noise, which the folding node's conductance turns
@@ -556,7 +572,10 @@ amplifiers at those levels leave 0.33%, against 0.2%, and the spare power
 at tt is about 60 uA (1.229 mW of 1.3 mW, attempt 5), which the sinks'
 rule (V20) turns into about 30 uA of tail. We therefore take settling at
 ss_cold and ss_hot as out of reach for this architecture at 1.3 mW and ask
-for its out_of_reach, with attempts 1, 2 and 4 as its records.
+for its out_of_reach, with attempts 1, 2 and 4 as its records. The
+committed circuit stays that of 606bf45 (attempt 6), which misses at tt as
+well, because attempt 5, which meets at tt, could not keep output_cm and
+cm_startup with the committed clock generator.
 
 Common-mode start-up and the replica's diode loop
 -------------------------------------------------

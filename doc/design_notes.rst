@@ -446,25 +446,27 @@ converges is found.
 Regulating amplifiers of the OTA's own
 --------------------------------------
 
-The regulating amplifiers now have source nodes of their own inside the OTA
-(rsp, rsn), each with a current device and a level device whose gate sits
-on the bias generator's reference (vlp for the folding nodes, vln for the
-sinks). Only gates of the OTA reach the bias generator, and vrp is left to
-the replica's amplifier alone. The PMOS-side amplifier is folded: its NMOS
-input sees foldp, a PMOS source on vbp feeds its drain (foldcp), and a PMOS
-common-gate device carries the difference into gcpp against an NMOS load.
-gcpp can then fall to about 0.3 V at full output with no amplifier device in
-triode, which the single common-source NMOS on vrp could not do. The
-figures below come from ``signoff sim signoff/tusvin.toml BENCH --schematic``
-on 2026-12-26, and the attempts note keeps every trial.
+In the attempts of the revised plan the regulating amplifiers had source
+nodes of their own inside the OTA (rsp, rsn), each with a current device and
+a level device whose gate sat on the bias generator's reference (vlp for the
+folding nodes, vln for the sinks). Only gates of the OTA reached the bias
+generator, and vrp was left to the replica's amplifier alone. The PMOS-side
+amplifier was folded: its NMOS input sees foldp, a PMOS source on vbp feeds
+its drain (foldcp), and a PMOS common-gate device carries the difference
+into gcpp against an NMOS load. gcpp can then fall to about 0.3 V at full
+output with no amplifier device in triode, which the single common-source
+NMOS on vrp cannot do. None of it is in the committed circuit, for the
+reasons below and in the attempts note, which keeps every trial. The
+figures come from ``signoff sim signoff/tusvin.toml BENCH --schematic`` on
+2026-12-26 unless a sentence names the extracted core.
 
 The first folded amplifier had its common-gate devices on vbn, which sits
 near 0.33 V at every corner. At ss_cold the common-gate VSG rose to
 0.58 V, foldcp reached 0.974 V against a 1.08 V supply, and the PMOS
 sources were left 0.106 V. The input current fell, the folding nodes
-settled 25 mV below vlp, and the output common mode moved 33 mV. The
-common-gate gates now sit on vbpg, a long PMOS diode on one iref copy
-(1/1 um at 10 uA), so the sources keep 0.22 to 0.29 V at every corner.
+settled 25 mV below vlp, and the output common mode moved 33 mV. With the
+common-gate gates on vbpg, a long PMOS diode on one iref copy (1/1 um at
+10 uA), the sources kept 0.22 to 0.29 V at every corner.
 
 A level device only sets its node exactly while it runs at the inputs'
 density and drain voltage. The PMOS-side level device has its drain on VDD,
@@ -478,22 +480,27 @@ regulating amplifiers at half scale (attempt 4) narrowed the spread to
 16 mV, but its PMOS-side copy closed a loop through the replica's small top
 node with 1.6 deg of margin at ff_cold, fixed by a 10/4 um NMOS gate on gcr
 (76 to 85 deg), and it came with other costs that the attempts note lists.
-At the committed levels the output common mode before the step sits at
-+2.7, -3.8, -12.3 and +5.4 mV at tt, ss_cold, ss_hot and ff_cold, and the ten
-seeds at tt spread from -9.9 to +21.1 mV. With the replica top xr75 at
-12.6 um the worst phase end is 19.0 mV at ss_hot and 18.7 mV for the highest
-seed, so output_cm and output_cm_mismatch keep about 1 mV each (extracted
-core, ``signoff sim signoff/tusvin.toml settle --samples 10`` on d0ab4e0).
+In attempt 5, at the drain levels of 606bf45, the output common mode before
+the step sat at +2.7, -3.8, -12.3 and +5.4 mV at tt, ss_cold, ss_hot and
+ff_cold, and the ten seeds at tt spread from -9.9 to +21.1 mV. With the
+replica top xr75 at 12.6 um the worst phase end was 19.0 mV at ss_hot and
+18.7 mV for the highest seed, about 1 mV inside both output_cm rows
+(extracted core, ``signoff sim signoff/tusvin.toml settle --corner
+tt,ss_cold,ss_hot,ff_cold --samples 10`` on d0ab4e0, with the clock
+generator of the previous note). With the NOR latch's longer gap at ss_hot the
+same circuit gave 21.3 mV there, and cm_startup took 20.5 cycles at ss_cold
+(``signoff sim signoff/tusvin.toml settle startup`` at the four corners on
+the extracted core). That is why attempt 5 is not in the committed circuit.
 
-The regulating amplifiers' own noise grew with the rework. At ss_hot the
+The regulating amplifiers' own noise grew with the rework (attempt 5). At ss_hot the
 folded PMOS-side amplifier gives 19 nV/rtHz at the OTA pins (its PMOS
 sources 9.8 and its inputs 7.3 nV/rtHz each, mostly flicker), because the
 folding node's conductance turns the amplifier's noise voltage into output
 current, and the lower the tops' drain level, the larger that conductance.
 Sources on a long-channel PMOS mirror (32/2 um on vpl) took the noise at
 ss_hot from 83 to 56 nV/rtHz in attempt 4, but slowed the amplifier and
-loaded vpl, which also biases vbn, with 1.4 pF of gate. The committed
-circuit keeps the short sources.
+loaded vpl, which also biases vbn, with 1.4 pF of gate. Attempt 5 kept the
+short sources.
 
 The model bench expected a slow error that decays with one sign. With the
 faster amplifiers the held step settles within 0.07 mV at tt, and at ss_hot
@@ -501,3 +508,4 @@ it overshoots by 11.7 mV one phase after the edge and ends 0.7 mV short.
 The bench now takes no slow term where both errors stay within 0.1 mV, and
 a slow term of negative share where the error changes sign, with its time
 constant from the two magnitudes. The model allows SLOW_SHARE from -1 to 1.
+These changes stay, since they only widen what the bench can fit.

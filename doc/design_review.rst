@@ -331,3 +331,205 @@ V13). The states below come from the run of 118ec22.
      - Sinks at 70 to 94 mV and tops at 113 to 143 mV at the held operating
        point; integration met, worst 0.976 at ss_hot;
        phase_margin_full_output met.
+
+Findings of the review of the second landing
+--------------------------------------------
+
+The extracted core of the second landing (the run of 118ec22) was read at tt
+and ss_hot with its internal nodes saved, and diagnostic copies replaced the
+four regulating amplifiers with ideal ones. Those copies were analysis only.
+The revised plan was then recomputed by hand by a reader with no part in it
+(V20 to V24). The committed circuit is still that of 606bf45, because the
+revised amplifiers (attempts 1 to 5 of the attempts note, section Settling
+with the OTA's own regulating amplifiers) were not kept. The states below
+give the committed circuit's figures from the run of 118ec22 and from
+``signoff sim`` of the settle and probe benches on 8a71d6d (extracted core),
+and attempt 5's figures from the attempts note.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 24 6 26 20 20
+
+   * - #
+     - failing case
+     - severity
+     - fix or reason for none
+     - test or run
+     - state
+   * - V14
+     - At tt the slow regulating loops, not the main loop, set the step's
+       tail (0.5% against 0.029% with ideal amplifiers).
+     - high
+     - Regulating amplifiers of the OTA's own, the PMOS-side one folded, and
+       cascodes of a third of the former gate area (90/0.3 um, 56/0.4 um).
+     - probe ratio rows at zero and at full output; settling at every
+       corner; ``make bound``.
+     - Open. Attempt 5 gave 0.072% at tt on the extracted core, with the PMOS-side loop at 1.3 to 1.7 and the NMOS-side loop at 0.8 to 0.95 times fc, but was not kept. The committed circuit gives 0.49% at tt (run of 118ec22) and its loops stay at 0.44 to 0.67 fc, listed.
+   * - V15
+     - The regulating amplifiers share vrp and vrn with the bias replicas,
+       so the step moves vbc.
+     - high
+     - rsp and rsn inside the OTA with their own current devices and level
+       devices on vlp and vln; vrp is left to the replica's amplifier.
+     - settling_vbc_step (settle.vbc_step_mv) at every corner; the bench
+       prints rsp and rsn beside it.
+     - Open and listed. 0.77, 1.16, 0.36 and 0.84 mV at tt, ss_cold, ss_hot and ff_cold (8a71d6d). Attempt 5 gave 0.04, 0.37, 1.26 and 0.001 mV.
+   * - V16
+     - The common mode at the step's end turns into differential error
+       through the unequal stacks.
+     - high
+     - Drain levels from the full-output case tried (attempts 2 to 4 of the
+       revised plan): they reach the bound at ss_hot but cost dc_gain,
+       the common mode's tracking and noise, so the levels stay.
+     - settling_cm_step (settle.cm_step_mv) at every corner; settling at
+       ss_hot.
+     - Open and listed. 7.8, 18.9, 8.2 and 2.0 mV (8a71d6d). Attempt 5 gave 0.12, 3.84, 1.19 and 0.41 mV, and at the levels of attempt 2 settling reached 0.33% at ss_hot.
+   * - V17
+     - A recycling folded cascode slews unequally on its two sides.
+     - medium
+     - Dropped.
+     - None, not built.
+     - Not built.
+   * - V18
+     - No slip of the tail bias leaves a working stage with a lower slew
+       rate.
+     - medium
+     - The tail fault keeps its output_cm entry, and its slew entry stays a
+       listed miss. The fault that moves a model parameter is not built yet.
+     - [[fault]] entries of signoff/tusvin.toml.
+     - tail_bias_halved keeps its output_cm entry and tail_bias_halved_slew stays a listed miss. The fault on a model parameter is not built yet.
+   * - V19
+     - The layout script is a small generator, and held_phase.inc copies the
+       stage netlist.
+     - medium
+     - Not taken up in this landing. The core was drawn again with
+       layout/core.py as it stands.
+     - signoff/core.toml (DRC, LVS, dc_gain on the extracted OTA).
+     - Open. The committed core is drawn as before. Attempt 5's core passed DRC and LVS with layout/core.py's placement tables extended (``signoff run signoff/core.toml`` on 69d6a32, SIGNOFF PASS).
+   * - V20
+     - A larger tail with the sinks unchanged turns off the slewing side's
+       cascode.
+     - high
+     - Tail kept at 26 fingers. Sinks at 20 fingers with wider tops
+       (attempt 3) slowed slewing to 5.2 ns at ss_hot and took dc_gain to
+       58.4 dB, so they stay at 16.
+     - settle.slew_ns and settling at ss_hot.
+     - Open. Tail and sinks unchanged.
+   * - V21
+     - The spare power cannot pay for the tail and separate amplifier
+       currents.
+     - high
+     - One source node per polarity for the OTA's two amplifiers, with a
+       level device, budgeted before any tail change; the tail is unchanged.
+     - power row; settling at ss_hot.
+     - Attempt 5 drew 1.229 mW at tt with the tail unchanged. The committed circuit draws 1.140 mW (run of 118ec22).
+   * - V22
+     - Lower drain levels cost the DC gain at ss_hot.
+     - high
+     - Checked first: tops at 0.07 V and sinks at 0.08 V gave 57.7 dB at
+       ss_hot (attempt 2), so the levels stay.
+     - dc_gain at every corner; ``make bound``.
+     - Confirmed by attempt 2 (57.7 dB at ss_hot). dc_gain of the committed circuit 61.2 dB at ss_hot.
+   * - V23
+     - A 150 to 300 ps non-overlap band is narrower than the clock
+       generator's spread.
+     - medium
+     - Band 150 to 350 ps, and the phase gates wait for each other through
+       a poly resistor, whose delay spreads less than a gate's.
+     - clkgen_nonoverlap (max 350 ps) at every corner.
+     - Open and listed (clkgen_nonoverlap, 150 to 350 ps). The NOR latch gives 184 to 417 ps. A generator that waits through poly resistors gave 169 to 290 ps, but its held operating points did not converge on the extracted core (design notes), so it was not kept.
+   * - V24
+     - Common-mode rows against the held value read an offset that the step
+       does not see.
+     - medium
+     - settle.cm_step_mv against the stretched reference's phase end,
+       settle.vbc_step_mv at the end of the phase 1 after the step.
+     - the two rows at every corner.
+     - Built as stated; states under V15 and V16.
+
+Findings of the review of the regulating-amplifier change
+---------------------------------------------------------
+
+The change (amplifiers of the OTA's own, the PMOS-side one folded, smaller
+cascodes) was given with the specification, the plan and the operating
+points of the circuit of 606bf45 to a reader with no part in it, who worked
+each case by hand and with single-device ngspice decks at the node voltages
+of the ota bench's logs. Nothing of the changed stage was simulated in that
+review. The change was then built as attempts 1 to 5 of the attempts note,
+which give the states below, and was not kept.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 24 6 26 20 20
+
+   * - #
+     - failing case
+     - severity
+     - fix or reason for none
+     - test or run
+     - state
+   * - A1
+     - The sinks already carry less than half the tail (152 against 166 uA
+       at tt, 143 against 147 uA at ss_hot), so meeting the 10% rule at a
+       375 uA tail needs about 1.34 mW.
+     - high
+     - The tail is not grown. Sinks at 20 fingers (attempt 3) slowed the
+       step, so the rule is not met.
+     - settle.slew_ns and settling at ss_hot; power row.
+     - Open. The tail is unchanged.
+   * - A2
+     - At ss_hot and full output the high side sits above vlp, so the
+       PMOS-side amplifier hits its floor.
+     - high
+     - The folded amplifier's output can fall to about 0.3 V, and the
+       levels from the full-output case were tried (attempt 2, dc_gain
+       57.7 dB).
+     - ota.gain_hi_db at every corner; probe rows at full output.
+     - Attempt 5 kept 29.1 dB of gain at full output at ss_hot on the extracted core, against 21.3 dB for the committed circuit (schematic).
+   * - A3
+     - The regulating loop cannot reach 1.5 fc at full output and stay
+       stable at zero output.
+     - high
+     - Rows at full output added as project rows and listed with their
+       figures.
+     - regulating_bandwidth_*_full_output and regulating_margin_*_full_output.
+     - Open and listed. The committed circuit's PMOS-side loop at full output has no crossover at ss_cold and ss_hot, and its NMOS-side ratio is 0.33 to 0.74 (8a71d6d).
+   * - A4
+     - A shorter NMOS cascode leaves the common-source NMOS-side amplifier
+       no drain room.
+     - high
+     - NMOS cascode at L 0.4 um, and the NMOS-side amplifier 17/0.8 um on
+       long loads from vbnc.
+     - dc_gain at every corner; regulating_margin_n rows.
+     - Attempt 5 met dc_gain at every corner (60.97 dB at ss_hot, extracted), with the NMOS-side loop at 90 deg or more.
+   * - A5
+     - The cascode shrink costs more DC gain than the amplifiers return.
+     - medium
+     - Cascodes chosen by dc_gain at ss_hot (60/0.2 and 48/0.3 um gave
+       56.0 dB in attempt 1, 90/0.3 and 56/0.4 um give the committed
+       figure).
+     - dc_gain at every corner.
+     - As A4. Not kept for other reasons.
+   * - A6
+     - One saturated amplifier can switch off the shared level device.
+     - medium
+     - rsp's sink carries 83 to 96 uA at ss_hot and tt, of which the level
+       device takes 29 to 42 uA, more than one input's 27 uA, so one input
+       taking its whole source current (about 42 uA) still leaves it on.
+       Held operating point of the ota bench, schematic (attempt 5).
+     - regulating margins and dc_gain at full output (ota.gain_hi_db).
+     - Holds at zero output in attempt 5. Not simulated with one side saturated.
+   * - A7
+     - The bias generator stays above its 80 uA budget.
+     - medium
+     - None in this landing. The vrp branch shrank to one finger, and vbnc
+       and vbpg added one iref copy each.
+     - bias branch currents printed by the ota bench with devices=1; power
+       row.
+     - Open. Attempt 5's bias generator drew 122 uA at tt, the committed one 115 uA (ota bench with devices=1 on 606bf45, schematic).
+   * - A8
+     - vbpc stays in the OTA's port list with no device on it.
+     - low
+     - Dropped. The OTA's ports are vbp, vbpg, vbn, vbnc, vlp and vln.
+     - LVS of tusvin_ota.
+     - Attempt 5 dropped vbpc and passed LVS. The committed OTA keeps vbpc, which its PMOS-side loads use.

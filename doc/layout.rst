@@ -10,9 +10,6 @@ of the kit's own MOS and MIM generators. ``make layout`` writes
 
 .. image:: layout_tusvin_ota.png
 
-The picture shows the drawn OTA (the GDS that LVS matched in the Results
-section, not an extraction), redrawn by ``make layout-png`` on 69d6a32.
-
 Sizes and placement
 -------------------
 
@@ -33,25 +30,17 @@ line in the row list, with its type: ``n``, ``p`` or ``c`` for MIM units.
 
 OTA rows, bottom up:
 
-=========  ====  ======================================================================
+=========  ====  =============================================
 Row        Type  Groups
-=========  ====  ======================================================================
-tail       n     xmt
-pair       n     xm1a/xm1b with dummies
+=========  ====  =============================================
+tail       n     xlanp/xlann, xmt
+pair       n     xm1a/xm1b with dummies, xrapp/xrapn
 sink       n     xsnp/xsnn
-ncasc      n     xcnp, xrapp/xrapn, xsrsp with xlvrp, xlapp/xlapn, xlanp/xlann, xcnn
-pcasc      p     xcpp, xgapp/xgapn, xsapp/xsapn, xranp/xrann, xsrsn with xlvrn, xcpn
+ncasc      n     xcnp, xcnn
+pcasc      p     xcpp, xcpn, xranp/xrann
 top        p     xtpbp/xtpbn, xtpcp/xtpcn
-=========  ====  ======================================================================
-
-Both regulating amplifiers sit in the two cascode rows, with their NMOS
-devices in ncasc and their PMOS devices in pcasc. Their inputs (foldp and
-foldn, xnp and xnn) and their outputs (gcpp, gcpn, gcnp and gcnn) therefore
-stay within the two rows next to the cascodes they drive. The cascodes of the
-p side are at the left end of both rows and those of the n side at the right
-end, and every amplifier group between them holds one device of each side.
-The shared-source devices (xsrsp with xlvrp, xsrsn with xlvrn) share their
-rsp or rsn column in one island.
+pload      p     xlapp/xlapn
+=========  ====  =============================================
 
 The CMFB has a row of NMOS switches, a row of PMOS switches and the four MIM
 units above them (xc1p, xc1n, xc2p, xc2n, side by side). Each switch pair of
@@ -67,12 +56,9 @@ pair this gives ``A B B A A B B A`` (eight fingers a side), common-centroid in
 one row, with one shorted dummy finger on vss at each end. The dummies have
 gate, source and drain on vss, so LVS drops them. The top sources (xtpbp/n
 with 21 fingers a side, so the last unit of each side is one finger), the
-vcmfb sources, the sinks, and the inputs (xrapp/xrapn) and sources
-(xsapp/xsapn) of the PMOS-side regulating amplifier are interdigitated the
-same way. With an odd number of units the centroids of the two sides differ
-by 1/n of a unit pitch. The amplifier pairs of two fingers a side or fewer
-(xgapp/xgapn, xranp/xrann, xlanp/xlann and xlapp/xlapn) form one unit a
-side, placed side by side in one group.
+vcmfb sources, the sinks and the regulating amplifiers' loads are
+interdigitated the same way. With an odd number of units the centroids of the
+two sides differ by 1/n of a unit pitch.
 
 Groups of unequal devices are placed one after the other, each turned so that
 it shares the column of its neighbour where the nets allow.
@@ -127,7 +113,7 @@ the second, so both halves come down equally far. The trunk of a net on a
 shared level must land inside the net's own track, because a longer track
 would run into its neighbour. When no such place is free, the net gets a
 level of its own in the channel where its track is shortest, and the cell is
-drawn again. The OTA takes eighteen such steps.
+drawn again. The OTA takes eleven such steps.
 
 The nets whose wiring sets the OTA's speed (foldp, foldn, outp and outn,
 listed in ``OTA_SPACED``) get 0.6 um more on each side of their tracks and
@@ -137,64 +123,30 @@ between two of them.
 Results
 -------
 
-Run with ``signoff run signoff/core.toml -j 2`` on 69d6a32, with the GDS
-that ``make layout`` writes for the netlists of that commit (the PMOS-side
-amplifiers' common-gate devices on vbpg, cascodes 90/0.3 um and 56/0.4 um). It ended SIGNOFF
-PASS. Wiring is the total capacitance that Magic extracts between nets,
-figure CELL.wiring_fF of the pex check.
+Run on 2026-12-25 with ``signoff run signoff/core.toml --only drc,lvs,pex -j
+2`` on the GDS that ``make layout`` writes for the committed netlists. Wiring
+is the total capacitance that Magic extracts between nets, figure
+CELL.wiring_fF of the pex check. The gain row of the core runs in ``make
+test``, not in this run.
 
 ===========  ================  =====  =====  ===========
 Cell         Size (um)         DRC    LVS    Wiring (fF)
 ===========  ================  =====  =====  ===========
-tusvin_ota   49.08 x 105.26    clean  match  418
+tusvin_ota   49.08 x 114.27    clean  match  455
 tusvin_cmfb  35.80 x 37.22     clean  match  65
 ===========  ================  =====  =====  ===========
-
-The dc_gain row of the same run is simulated on the extracted OTA in the
-held-phase bench (benches/ota.sp). The schematic values come from ``signoff
-sim signoff/tusvin.toml settle ota loop probe startup noise tgate clkgen model
---schematic --corner tt,ss_cold,ss_hot,ff_cold --samples 0 -j 6`` on the
-circuit of the same commit.
-
-=========  ===============  ===============
-Corner     Extracted (dB)   Schematic (dB)
-=========  ===============  ===============
-tt         67.09            67.10
-ss_cold    63.45            63.46
-ss_hot     60.97            60.98
-ff_cold    71.78            71.79
-=========  ===============  ===============
-
-The row needs 60 dB, so ss_hot sets the margin. The planted fault
-missing_via fails LVS as intended, because port vbnc then reaches none of the
-four load gates.
 
 The OTA's wiring per net, summed over every neighbour from the C lines of the
 extracted netlist of the same run:
 
-=======  ===========
+=======  ========
 Net      Wiring (fF)
-=======  ===========
-foldp    66.4
-foldn    68.4
-outp     19.0
-outn     18.9
-=======  ===========
-
-The regulating amplifiers' own nodes are lighter, 10.1 and 10.8 fF on foldcp
-and foldcn, 14.9 and 16.2 fF on gcpp and gcpn, 13.3 and 13.1 fF on gcnp and
-gcnn, and 11.0 and 13.1 fF on rsp and rsn.
-
-With the PMOS-side amplifier's sources placed before its common-gate devices
-in the pcasc row, the held operating point of benches/ota.sp did not
-converge at ss_cold on the extracted OTA, and it did converge once the
-wiring capacitance was taken out of the same netlist. The bench's start is
-therefore sensitive to small changes of the extracted netlist, and a new
-order or sizing needs all four corners again.
-
-The OTA of the previous netlist (regulating amplifiers on the references vrp
-and vrn, PMOS loads on vbpc in a row of their own) measured 49.08 x 114.27 um
-with 455 fF of wiring, 77.2 fF of it on foldp.
+=======  ========
+foldp    77.2
+foldn    79.1
+outp     30.2
+outn     31.4
+=======  ========
 
 An earlier sizing of the OTA (tops 273/0.3 um and 84/0.3 um, cascodes
 240/0.5 um and 192/0.8 um) measured 64.56 x 118.41 um with 555 fF of wiring,
@@ -206,12 +158,8 @@ finger), and between the source and drain columns of the PMOS cascode. Only
 fewer or wider fingers take these down. Wider gaps than 0.6 um did not help,
 because the trunks grow longer and the fringe to the substrate takes over.
 
-On c50f4d0, ``signoff run signoff/core.toml --only drc,lvs -j 2`` also passed
-on a copy of the netlists with xcpp/xcpn at 60/0.3 um (6 fingers), xcnp/xcnn
-at 64/0.5 um (8 fingers), xrapp/xrapn at 12/0.3 um (6 fingers) and xsapp/xsapn
-at 27.3/0.3 um (3 fingers). The OTA measured 54.32 x 108.86 um there. With an
-earlier version of the script, DRC and LVS also passed on a copy of the
-netlists with every OTA width scaled by 1.25, and on a sizing with each PMOS
-cascode in a well on its source. The committed cascodes have their bulk on
-vdd. A well on foldp would add its junction to the substrate, which neither
-the schematic nor the extracted netlist holds.
+With an earlier version of the script, DRC and LVS also passed on a copy of
+the netlists with every OTA width scaled by 1.25, and on a sizing with each PMOS cascode in a well on its source. The
+committed cascodes have their bulk on vdd. A well on foldp would add its
+junction to the substrate, which neither the schematic nor the extracted
+netlist holds.

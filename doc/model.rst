@@ -74,9 +74,8 @@ followed by benches/model_blocks.inc) gives all of them.
        1 ns before it ends. The slow term decays between the two with
        tau_slow, and its share makes the model's output one phase after the
        edge equal that of the held step. The share is negative where the
-       output overshoots and then returns (ss_hot with the OTA's own
-       regulating amplifiers), and zero where both errors stay within
-       0.1 mV.
+       output overshoots and then returns (as at ss_hot in attempt 5 of the
+       attempts note), and zero where both errors stay within 0.1 mV.
 
 The bench then runs the whole stage's step as the settle bench does (0.8 V
 differential at 50 MS/s, benches/step_stage.inc and benches/model_step.inc),

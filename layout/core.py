@@ -90,27 +90,23 @@ class Crowded(Exception):
 
 # placement tables: rows bottom up, then every instance with its row and group;
 # groups are placed left to right in the order in which they are first named.
+# A key may list other names of the same instance, split by "|"; the netlist
+# must use exactly one of them.
 
 OTA_ROWS = [("tail", "n"), ("pair", "n"), ("sink", "n"), ("ncasc", "n"),
-            ("pcasc", "p"), ("top", "p")]
+            ("pcasc", "p"), ("top", "p"), ("pload", "p")]
 OTA_PLACE = {
+    "xlanp": ("tail", "lan"), "xlann": ("tail", "lan"),
     "xmt": ("tail", "tail"),
     "xm1a": ("pair", "pair"), "xm1b": ("pair", "pair"),
+    "xrapp": ("pair", "rap"), "xrapn": ("pair", "rap"),
     "xsnp": ("sink", "sink"), "xsnn": ("sink", "sink"),
-    "xcnp": ("ncasc", "cnp"),
-    "xrapp": ("ncasc", "rap"), "xrapn": ("ncasc", "rap"),
-    "xsrsp": ("ncasc", "rsp"), "xlvrp": ("ncasc", "rsp"),
-    "xlapp": ("ncasc", "lap"), "xlapn": ("ncasc", "lap"),
-    "xlanp": ("ncasc", "lan"), "xlann": ("ncasc", "lan"),
-    "xcnn": ("ncasc", "cnn"),
-    "xcpp": ("pcasc", "cpp"),
-    "xgapp": ("pcasc", "gap"), "xgapn": ("pcasc", "gap"),
-    "xsapp": ("pcasc", "sap"), "xsapn": ("pcasc", "sap"),
+    "xcnp": ("ncasc", "cnp"), "xcnn": ("ncasc", "cnn"),
+    "xcpp": ("pcasc", "cpp"), "xcpn": ("pcasc", "cpn"),
     "xranp": ("pcasc", "ran"), "xrann": ("pcasc", "ran"),
-    "xsrsn": ("pcasc", "rsn"), "xlvrn": ("pcasc", "rsn"),
-    "xcpn": ("pcasc", "cpn"),
     "xtpbp": ("top", "tpb"), "xtpbn": ("top", "tpb"),
     "xtpcp": ("top", "tpc"), "xtpcn": ("top", "tpc"),
+    "xlapp": ("pload", "lap"), "xlapn": ("pload", "lap"),
 }
 
 CMFB_ROWS = [("nsw", "n"), ("psw", "p"), ("caps", "c")]

@@ -1,5 +1,5 @@
 * Tusvin cascode bias generator, 10 uA reference from the bench
-.subckt tusvin_bias iref vbn vbnc vbpg vbp vbc vlp vln vdd vss
+.subckt tusvin_bias iref vbn vbnc vbpc vbp vbc vrp vrn vdd vss
 
 * reference diode and its copies
 * long devices, so the copies hold 10 uA whatever their drain voltage
@@ -16,30 +16,32 @@ xmpd vbp vbp vdd vdd sg13_lv_pmos w=9u l=0.3u
 xmpn vbn vpl vdd vdd sg13_lv_pmos w=9.6u l=2u
 xmnd vbn vbn vss vss sg13_lv_nmos w=6u l=0.5u
 
-* load diode of the replica's regulating amplifier, fed by the vrp level device below,
-* so that amplifier runs at the level device's density whatever the mirror errors
+* regulating-amplifier load diodes, fed by the amplifier replicas below (a sixth on the PMOS side, half on the NMOS side),
+* so every amplifier runs at its replica's density whatever the mirror errors
+* Smaller replicas put a slow pole on vbpc and vbnc, inside every regulating loop (an eighth left 49 to 54 deg).
 xmbpc vbpc vbpc vdd vdd sg13_lv_pmos w=9.6u l=1u ng=2
+xmbnc vbnc vbnc vss vss sg13_lv_nmos w=3.2u l=2u
 
-* folding-node level vlp, VDD minus the VSG difference of a dense and a sparse PMOS
-* xmpa sets the tops' drain at 0.10 to 0.14 V, which the OTA's DC gain at ss_hot needs
-* Only gates of the OTA sit on vlp and vln.
+* folding-node level, VDD minus the VSG difference of a dense and a sparse PMOS
+* xmpa sets the tops' drain at 0.11 to 0.14 V, which the OTA's DC gain at ss_hot needs
 xmpa nodea nodea vdd vdd sg13_lv_pmos w=0.45u l=0.3u
 xmpas nodea vbn vss vss sg13_lv_nmos w=1.25u l=0.5u
-xr0s vlp vbp vdd vdd sg13_lv_pmos w=4.88u l=0.3u
-xrw vlp nodea vss vdd sg13_lv_pmos w=9u l=0.3u
+xr0s xr0 vbp vdd vdd sg13_lv_pmos w=4.88u l=0.3u
+xrw xr0 nodea vss vdd sg13_lv_pmos w=9u l=0.3u
 
-* vrp, source of the replica's regulating amplifier alone
-* xrap sets it so that the replica amplifier holds the replica's top at vlp
-xrap vbpc vlp vrp vss sg13_lv_nmos w=0.55u l=0.13u
-xrps vrp vbn vss vss sg13_lv_nmos w=6u l=0.5u ng=1
+* vrp, shared source of every PMOS-side regulating amplifier
+* xrap sets it so that each amplifier holds its folding node at xr0
+* A sixth-size replica puts vrp lower than a quarter-size one, which leaves the amplifiers room at full output.
+xrap vbpc xr0 vrp vss sg13_lv_nmos w=0.55u l=0.13u
+xrps vrp vbn vss vss sg13_lv_nmos w=48u l=0.5u ng=8
 
 * replica of one OTA side, top at 1/14.3 scale, sink and tail parts one finger each
 * the pair replica draws from the folding-node replica, the sink replica through the cascode
 * its top is regulated like a folding node and each NMOS sits at its OTA drain voltage
 * vbc is the vcmfb gate voltage that carries the branch current at balance
-* xr75 is 6% under scale (12.6 um against 13.4 um), which puts the highest of the ten seeds at
-* tt and ss_hot, the lowest corner, equally far from vcm (about 19 mV each on the extracted core)
-xr75 xr1 vbp vdd vdd sg13_lv_pmos w=12.6u l=0.3u ng=2
+* xr75 is 2% under scale, which raises the output common mode by 2 to 3 mV and centres it,
+* since the phase ends sit 11 to 20 mV below vcm after the step and only 3 to 13 mV above it before
+xr75 xr1 vbp vdd vdd sg13_lv_pmos w=13.15u l=0.3u ng=2
 xrc xr1 vbc vdd vdd sg13_lv_pmos w=7u l=0.2u
 * gate capacitance on vbc, the dominant pole of the replica's diode loop
 xcvbc vdd vbc vdd vdd sg13_lv_pmos w=4u l=2u
@@ -61,16 +63,10 @@ xdv2 vss vss vmid vmid sg13_lv_pmos w=1u l=4u
 xmnb nodeb nodeb vss vss sg13_lv_nmos w=2.8u l=0.5u
 xmnbs nodeb vbp vdd vdd sg13_lv_pmos w=2.25u l=0.3u
 * follower at half its first width on a 1 um sink, 8.6 uA at tt
-xrwn vdd nodeb vln vss sg13_lv_nmos w=20u l=0.5u ng=2
-xrsn vln vbn vss vss sg13_lv_nmos w=6u l=1u
+xrwn vdd nodeb xnr vss sg13_lv_nmos w=20u l=0.5u ng=2
+xrsn xnr vbn vss vss sg13_lv_nmos w=6u l=1u
 
-* load bias of the NMOS-side regulating amplifiers, one iref copy into a long diode
-xmpbn vbnc vpl vdd vdd sg13_lv_pmos w=8u l=2u
-xmbnc vbnc vbnc vss vss sg13_lv_nmos w=3.2u l=2u
-
-* gate of the PMOS-side amplifiers' common-gate devices, one iref copy into a long PMOS diode
-* Its VSG exceeds the common-gate device's by about 0.25 V at every corner, which keeps the
-* amplifiers' PMOS sources out of triode at ss_cold, where vbn would leave them 0.1 V.
-xmi4 vbpg iref vss vss sg13_lv_nmos w=4u l=2u
-xmpg vbpg vbpg vdd vdd sg13_lv_pmos w=1u l=1u
+* vrn, shared source of every NMOS-side regulating amplifier
+xran vbnc xnr vrn vdd sg13_lv_pmos w=8.5u l=0.8u
+xrns vrn vbp vdd vdd sg13_lv_pmos w=45u l=0.3u ng=5
 .ends tusvin_bias

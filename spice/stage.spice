@@ -1,8 +1,8 @@
 * Tusvin integrator stage
 .subckt tusvin_stage vinp vinn outp outn vcm clk iref vdd vss
 xclk clk p1 p1b p1e p1eb p2 p2b p2e p2eb vdd vss tusvin_clkgen
-xbias iref vbn vbnc vbpg vbp vbc vlp vln vdd vss tusvin_bias
-xota sump sumn outp outn vcmfb vbp vbpg vbn vbnc vlp vln vdd vss tusvin_ota
+xbias iref vbn vbnc vbpc vbp vbc vrp vrn vdd vss tusvin_bias
+xota sump sumn outp outn vcmfb vbp vbpc vbnc vbn vrp vrn vdd vss tusvin_ota
 xcmfb outp outn vcmfb vcm vbc p1 p1b p2 p2b vdd vss tusvin_cmfb
 
 * vinp side, lands on the OTA input whose Cf goes to outp

@@ -22,8 +22,9 @@ def test_patch_replaces_every_regulating_amplifier(tmp_path):
     text = patched_ota(tmp_path)
     sources = re.findall(r"(?m)^b(gc[pn][pn]) ", text)
     assert sorted(sources) == ["gcnn", "gcnp", "gcpn", "gcpp"]
-    for net in ("foldcp", "foldcn", "rsp", "rsn"):
-        assert not re.search(rf"(?m)^x\S+ .*\b{net}\b", text), f"{net} still has a device"
+    for gate in ("gcpp", "gcpn", "gcnp", "gcnn"):
+        drivers = re.findall(rf"(?m)^x\S+ {gate} ", text)
+        assert drivers == [], f"{gate} is still driven by a device"
 
 
 def test_patch_keeps_the_cascodes(tmp_path):

@@ -78,7 +78,7 @@ def own_wells(text):
 def test_pmos_on_another_bulk_gets_its_own_tied_well(tmp_path):
     plan, cell = core.plan("tusvin_ota", copy_netlists(tmp_path, own_wells))
     taps = [item.net for item in plan.row_items("pcasc", "p") if isinstance(item, core.Tap)]
-    assert taps == ["foldp", "foldp", "vdd", "vdd", "vdd", "foldn", "foldn"]
+    assert taps == ["foldp", "foldp", "foldn", "foldn", "vdd", "vdd"]
 
     wells = [polygon for polygon in cell.polygons if (polygon.layer, polygon.datatype) == core.NWELL]
     merged = gdstk.boolean(wells, [], "or")
@@ -99,8 +99,8 @@ def test_nmos_off_vss_stops(tmp_path):
 
 
 def test_group_with_two_bulk_nets_stops(tmp_path):
-    folder = copy_netlists(tmp_path, lambda text: text.replace("xsapp foldcp vbp vdd vdd", "xsapp foldcp vbp vdd foldcp"))
-    with pytest.raises(core.LayoutError, match="group sap mixes the bulk nets"):
+    folder = copy_netlists(tmp_path, lambda text: text.replace("xlapp gcpp vbpc vdd vdd", "xlapp gcpp vbpc vdd gcpp"))
+    with pytest.raises(core.LayoutError, match="group lap mixes the bulk nets"):
         core.draw("tusvin_ota", folder)
 
 

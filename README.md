@@ -18,16 +18,16 @@ generator makes every switch phase from the bench clock.
         vcm --[S2]---+   vcm--[S3]       +--| tusvin_ota    |----+
                      p2         p1e         | FC, regulated |
   (mirror image for vinn, outn)             +---------------+
-                                               |  vcmfb   | vbp vbpg vbn vbnc vlp vln
+                                               |  vcmfb   | vbp vbpc vbnc vbn vrp vrn
   clk -> tusvin_clkgen -> p1 p1e p2 p2e      tusvin_cmfb   tusvin_bias <- iref (10 uA)
          (and complements)                   (C1, C2, vcm, vbc)
 ```
 
 | cell | file | contents |
 |---|---|---|
-| tusvin_ota | spice/ota.spice | NMOS pair (128/0.4 um), 330 uA tail, top sources of about the tail each (31 to 40% on vcmfb), PMOS and NMOS cascodes, four regulating amplifiers on source nodes of their own (rsp, rsn), the PMOS-side ones folded |
+| tusvin_ota | spice/ota.spice | NMOS pair (128/0.4 um), 330 uA tail, top sources of about the tail each (31 to 40% on vcmfb), PMOS and NMOS cascodes, four single-transistor regulating amplifiers |
 | tusvin_cmfb | spice/cmfb.spice | C1 and C2 (75 fF each per side) with their switches (NMOS 1/0.13 um, PMOS 2/0.13 um) |
-| tusvin_bias | spice/bias.spice | reference mirrors, drain-level references vlp and vln (gates only in the OTA), the amplifiers' load and common-gate biases (vbnc, vbpg), replica of one OTA side for vbc |
+| tusvin_bias | spice/bias.spice | reference mirrors, drain-level references for the regulating amplifiers (vrp, vrn), replica of one OTA side for vbc |
 | tusvin_tgate | spice/tgate.spice | one transmission gate (NMOS 10/0.3 um, PMOS 16/0.13 um) |
 | tusvin_clkgen | spice/clkgen.spice | cross-coupled NOR latch, delay chains, drivers with aligned complements |
 | tusvin_stage | spice/stage.spice | the top: eight gates, Cs, Cf and the four blocks above (not a listed cell) |
@@ -124,8 +124,17 @@ outside CI, are in the design document Mismatch and crossings.
 Settling at 50 MS/s is the open row that matters. It misses at every corner
 but ff_cold, because the end of the step finds both output stacks near
 triode, where the loop keeps only 9.6 dB of gain at ss_hot. The attempts at
-it are recorded in the design note Attempts at unmet rows, and the next step
-named by the review is a recycling folded cascode, which changes the
+it are recorded in the design note Attempts at unmet rows. The last five
+gave the regulating amplifiers source nodes of the OTA's own and folded the
+PMOS-side ones. They met the row at tt (0.09% on the extracted core) but not
+at ss_cold and ss_hot, and with the committed clock generator they left the
+output common mode and the common-mode start-up past their rows, so they are
+not in the committed circuit. With ideal regulating amplifiers (`make
+bound`) the committed circuit still leaves 1.46% at ss_hot (0.030% at
+tt, schematic), more than its own 1.15%, because a stiff amplifier holds the
+high side's folding node at its level at full output where the real one lets
+it rise. The drain levels that bring the bound to 0.33% cost the
+60 dB DC gain row, so we take the row as out of reach at 1.3 mW for this
 architecture. The noise row is held back by the thermal noise of the folded
 cascode itself, about 24 nV/rtHz at the stage input at tt.
 
