@@ -70,6 +70,13 @@ maximum. Open rows are listed in signoff/pending.
 
 cm_startup from vcmfb at VDD takes 11.0, 17.5, 12.0 and 10.5 cycles.
 
+Two rows changed state after that run without a change of the circuit. The
+settle bench's 50 MS/s run now goes on to the end of the phase 1 after the
+step, which settling_vbc_step needs, and at that phase end the tenth seed at
+tt reaches +20.7 mV, so output_cm_mismatch is open (`.ci/run` on a clean
+clone of 899295f, extracted core). The non-overlap band of our own row is now
+150 to 350 ps, so clkgen_nonoverlap is open at ss_cold and ss_hot.
+
 Rows of the project's own, on the budgets of the plan and the stability of
 every local loop:
 
@@ -79,7 +86,7 @@ every local loop:
 | phase_margin_full_output (deg) | at least 55 | 88.2 | 96.5 | 110.5 | 80.6 | met |
 | tgate_ron, mid-supply (Ohm) | at most 1000 | 303 | 812 | 638 | 164 | met |
 | tgate_ron_range, stretch (Ohm) | at most 1500 | 318 | 1325 | 702 | 169 | met |
-| clkgen_nonoverlap (ps) | 150 to 500 | 269 | 404 | 417 | 184 | met |
+| clkgen_nonoverlap (ps) | 150 to 350 (was 150 to 500) | 269 | 404 | 417 | 184 | open |
 | clkgen_early (ps) | at least 100 | 146 | 233 | 232 | 102 | met |
 | cmfb_phase_margin, integration (deg) | at least 55 | 67.2 | 64.4 | 64.5 | 67.1 | met |
 | cmfb_phase_margin_sampling (deg) | at least 55 | 74.0 | 73.7 | 77.6 | 70.5 | met |

@@ -74,6 +74,7 @@ typ at tt. The source column names the run:
 - **R2** is `signoff sim signoff/tusvin.toml model --corner tt,ss_cold,ss_hot,ff_cold --samples 0 -j 4`
   on commit 5041bd7, the model bench on the same extracted core.
 - **R3** is `make plots JOBS=2` on commit cebb135, extracted core, for the plots.
+- **R4** is `.ci/run` on a clean clone of 899295f, extracted core, whose settle bench also reaches the phase end after the step.
 
 | characteristic | condition | min | typ | max | limit | state | source |
 |---|---|---|---|---|---|---|---|
@@ -88,12 +89,12 @@ typ at tt. The source column names the run:
 | loop crossover (MHz) | zero output | 108 | 131 | 162 | | | R1, extracted |
 | loop phase margin at full output (deg) | 0.8 V differential | 80.6 | 88.2 | 110.5 | at least 55 (own row) | met | R1, extracted |
 | output common mode error (mV) | every phase end | 9.0 | 11.3 | 17.7 | at most 20 | met | R1, extracted |
-| output common mode with mismatch (mV) | 10 seeds at tt | 11.9 | | 18.1 | at most 20 | met | R1, extracted |
+| output common mode with mismatch (mV) | 10 seeds at tt | 11.9 | | 18.1 | at most 20 | met in R1; **unmet** (20.7) with the phase end after the step, R4 | R1, extracted |
 | common-mode start-up (cycles) | supply ramp, capacitors discharged | 9.0 | 10.5 | 16.0 | at most 20 | met | R1, extracted |
 | input-referred noise at 1 MHz (nV/rtHz) | .noise estimate, phase 2 held | 32.2 | 36.3 | 43.4 | at most 20 | **unmet, out of reach** | R1, extracted |
 | supply power (mW) | 50 MS/s, bias and clock included | | 1.140 | | at most 1.3 at tt | met | R1, extracted |
 | switch on-resistance at mid-supply (Ohm) | one gate | 164 | 303 | 812 | at most 1000 (own row) | met | R1, schematic switch |
-| clock non-overlap (ps) | | 184 | 269 | 417 | 150 to 500 (own row) | met | R1, schematic clock generator |
+| clock non-overlap (ps) | | 184 | 269 | 417 | 150 to 350 (own row) | **unmet** | R1, schematic clock generator |
 | model agreement (mV) | end of phase 2 after the step | 0.36 | 0.98 | 0.98 | at most 2 | met | R2, extracted |
 | slew rate, phase 2 held (V/us) | model bench | 215 | 278 | 345 | at least 170 (own row) | met | R2, extracted |
 | closed-loop time constant at full output (ns) | model bench | 0.83 | 1.27 | 1.60 | | | R2, extracted |
