@@ -38,8 +38,9 @@ set loop_now = $&point_loop
 setplot const
 let loop_now = $loop_now
 if abs(loop_now) > 1e8
-* Without gmin stepping the zero-output point failed at ss_cold on the extracted core, where the
-* held operating point before it had converged with it, so it is taken again with gmin stepping.
+* Without gmin stepping the zero-output point failed at ss_cold on an extracted core of the
+* attempts note (attempt 5), where the held operating point before it had converged with it, so
+* a failed point is taken again with gmin stepping.
   reset
   option gminsteps=10
   op
@@ -109,9 +110,10 @@ foreach level 0.1 0.2 0.3 0.4 0.5 0.6 0.7 0.8 0.9 -0.8
       let loop_now = $loop_now
       let off_now = $off_now
       if abs(loop_now) > 1e8 or off_now > 0.02
-* A failed operating point leaves the const plot current and point_loop at its mark, and at
-* ss_cold one level found a second state 0.7 V off its level (output common mode 0.32 V). The
-* point is then taken again from a fresh netlist with nodesets at the last converged level.
+* A failed operating point leaves the const plot current and point_loop at its mark, and with
+* attempt 5 of the attempts note one level at ss_cold found a second state 0.7 V off its level
+* (output common mode 0.32 V). Such a point is taken again from a fresh netlist with nodesets at
+* the last converged level.
         alterparam vc1p = $&lvl_c1p
         alterparam vc1n = $&lvl_c1n
         alterparam vcfp = $&lvl_cfp
