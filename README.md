@@ -74,7 +74,7 @@ Two rows changed state after that run without a change of the circuit. The
 settle bench's 50 MS/s run now goes on to the end of the phase 1 after the
 step, which settling_vbc_step needs, and at that phase end the tenth seed at
 tt reaches +20.7 mV, so output_cm_mismatch is open (`.ci/run` on a clean
-clone of 899295f, extracted core). The non-overlap band of our own row is now
+clone of 2618b65, extracted core). The non-overlap band of our own row is now
 150 to 350 ps, so clkgen_nonoverlap is open at ss_cold and ss_hot.
 
 Rows of the project's own, on the budgets of the plan and the stability of

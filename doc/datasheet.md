@@ -74,7 +74,7 @@ typ at tt. The source column names the run:
 - **R2** is `signoff sim signoff/tusvin.toml model --corner tt,ss_cold,ss_hot,ff_cold --samples 0 -j 4`
   on commit 5041bd7, the model bench on the same extracted core.
 - **R3** is `make plots JOBS=2` on commit cebb135, extracted core, for the plots.
-- **R4** is `.ci/run` on a clean clone of 899295f, extracted core, whose settle bench also reaches the phase end after the step.
+- **R4** is `.ci/run` on a clean clone of 2618b65, extracted core, whose settle bench also reaches the phase end after the step.
 
 | characteristic | condition | min | typ | max | limit | state | source |
 |---|---|---|---|---|---|---|---|
