@@ -3,6 +3,7 @@
 import re
 import shutil
 import subprocess
+import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -34,6 +35,6 @@ def test_patch_keeps_the_cascodes(tmp_path):
 
 
 def test_patch_is_up_to_date():
-    result = subprocess.run(["python3", str(ROOT / "analysis" / "ideal_amplifiers.py"), "--check"],
+    result = subprocess.run([sys.executable, str(ROOT / "analysis" / "ideal_amplifiers.py"), "--check"],
                             capture_output=True, text=True)
     assert result.returncode == 0, result.stderr
