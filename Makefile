@@ -9,10 +9,10 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 all: settle
 
-# Python packages that the layout script and the measurements import
+# Python packages that the layout scripts and the measurements import
 setup:
-	$(PYTHON) -c "import gdstk, numpy" 2>/dev/null || \
-		$(PYTHON) -m pip install --quiet --disable-pip-version-check gdstk numpy
+	$(PYTHON) -c "import gdstk, numpy, klayout.db" 2>/dev/null || \
+		$(PYTHON) -m pip install --quiet --disable-pip-version-check gdstk numpy klayout
 
 # main job: the stage's step response at the typical corner, on the extracted core
 # signoff sim exits 1 when a row misses its limit, and the settling rows are still open
@@ -64,8 +64,8 @@ layout: setup
 	$(PYTHON) layout/core.py
 
 layout-png: layout
-	$${PYTHON_EXE:-python3} layout/plot.py build/gds/tusvin_ota.gds doc/layout_tusvin_ota.png
-	$${PYTHON_EXE:-python3} layout/plot.py build/gds/tusvin_cmfb.gds doc/layout_tusvin_cmfb.png
+	$(PYTHON) layout/plot.py build/gds/tusvin_ota.gds doc/layout_tusvin_ota.png
+	$(PYTHON) layout/plot.py build/gds/tusvin_cmfb.gds doc/layout_tusvin_cmfb.png
 
 # datasheet plots on the extracted core, each run in its own folder
 PLOTS := build/signoff/plots

@@ -46,6 +46,8 @@ CF_INSTANCE = "xcfp"
 
 # output levels of the gain sweep, in model_blocks.inc
 GAIN_GRID = 0.1
+# GAIN_VID_1 to GAIN_VID_12 of the model
+MODEL_TABLE_SIZE = 12
 # model and transistor phase ends must pair up within this
 END_MATCH = 0.2e-9
 
@@ -337,11 +339,7 @@ def run_model(folder, parameters):
     binary = folder / "model_step.vvp"
     command = ["iverilog", "-g2012", "-o", str(binary)]
     for name, value in parameters.items():
-        if name == "GAIN_TABLE":
-            # a string, which Icarus passes down only as a macro
-            command.append(f'-DSTAGE_GAIN_TABLE="{value}"')
-        else:
-            command.append(f"-P{top}.{name}={value:.9g}")
+        command.append(f"-P{top}.{name}={value:.9g}")
     command += [str(ROOT / "model" / "tusvin_stage.sv"), str(ROOT / "model" / "tusvin_stage_step.sv")]
     (folder / "model_step.cmd").write_text(" ".join(command) + "\n")
     result = subprocess.run(command, cwd=folder, capture_output=True, text=True)
@@ -434,8 +432,10 @@ def transistor_step(folder, header, cells):
 
 
 def model_parameters(figures, curve, vdd):
+    if len(curve) > MODEL_TABLE_SIZE:
+        raise ModelError(f"gain curve has {len(curve)} levels, the model takes {MODEL_TABLE_SIZE}")
     return {
-        "GAIN_TABLE": " ".join(f"{value:.6e}" for value in curve),
+        **{f"GAIN_VID_{k}": value for k, value in enumerate(curve, start=1)},
         "VCM_V": vdd / 2,
         "CS_OVER_CF": figures["cs_over_cf"],
         "CP_OVER_CF": figures["cp_over_cf"],
@@ -444,7 +444,6 @@ def model_parameters(figures, curve, vdd):
         "SLEW_V_PER_US": figures["slew_v_per_us"],
         "SLOW_SHARE": figures["slow_share"],
         "SLOW_TAU_NS": figures["slow_tau_ns"],
-        "KICK": 0.0,
         "T_SAMPLE_NS": figures["t_sample_ns"],
         "T_INT_START_NS": figures["t_int_start_ns"],
         "T_INT_END_NS": figures["t_int_end_ns"],

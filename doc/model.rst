@@ -54,7 +54,7 @@ followed by benches/model_blocks.inc) gives all of them.
      - Cs over Cf from the plate areas in spice/stage.spice, and Cp from the
        feedback factor, the OTA input over the output at 10 MHz with the loop
        driven at the OTA outputs
-   * - GAIN_TABLE
+   * - GAIN_VID_1 to GAIN_VID_12
      - a DC sweep with the CMFB active. The CMFB's C1 sources move the outputs
        in 0.1 V steps from 0.1 V to 0.9 V differential, and secant steps on
        the Cf sources trim the input until the C1 loop carries no differential
@@ -207,4 +207,7 @@ Failures on the way
 - One secant step per level, as the ota bench uses at 0.8 V, left 0.43 uA in
   the C1 loop at 0.9 V at ss_hot. The sweep now iterates up to eight times.
 - Icarus cannot hand a string parameter down to an instance, so the step top
-  takes the gain table as a macro (STAGE_GAIN_TABLE).
+  first took the gain table as a macro holding a string, which the model split
+  into numbers itself. Icarus takes no array parameter either, so the table is
+  now twelve real parameters, GAIN_VID_1 to GAIN_VID_12, the input that holds
+  1 to 12 grid steps of output, with zero for an unused entry.

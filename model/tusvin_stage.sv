@@ -12,13 +12,24 @@ module tusvin_stage #(
     parameter real CP_OVER_CF = 0.1,
     parameter real GAIN_DB = 64.0,
     parameter real SWING_V = 1.0,
-    parameter string GAIN_TABLE = "",
+    // gain curve: the OTA input that holds k grid steps of differential output, zero where unused
     parameter real GAIN_GRID_V = 0.05,
+    parameter real GAIN_VID_1 = 0.0,
+    parameter real GAIN_VID_2 = 0.0,
+    parameter real GAIN_VID_3 = 0.0,
+    parameter real GAIN_VID_4 = 0.0,
+    parameter real GAIN_VID_5 = 0.0,
+    parameter real GAIN_VID_6 = 0.0,
+    parameter real GAIN_VID_7 = 0.0,
+    parameter real GAIN_VID_8 = 0.0,
+    parameter real GAIN_VID_9 = 0.0,
+    parameter real GAIN_VID_10 = 0.0,
+    parameter real GAIN_VID_11 = 0.0,
+    parameter real GAIN_VID_12 = 0.0,
     parameter real TAU_NS = 1.0,
     parameter real SLEW_V_PER_US = 300.0,
     parameter real SLOW_SHARE = 0.0,
     parameter real SLOW_TAU_NS = 10.0,
-    parameter real KICK = 0.0,
     parameter real T_SAMPLE_NS = 0.34,
     parameter real T_INT_START_NS = 0.80,
     parameter real T_INT_END_NS = 0.42,
@@ -32,27 +43,29 @@ module tusvin_stage #(
 );
 
     localparam real A0 = 10.0 ** (GAIN_DB / 20.0);
-    localparam int TABLE_SIZE = 64;
+    localparam int TABLE_SIZE = 12;
     localparam real BETA = 1.0 / (1.0 + CS_OVER_CF + CP_OVER_CF);
     localparam real SLEW_V_PER_NS = SLEW_V_PER_US * 1.0e-3;
     localparam real V_LIN = SLEW_V_PER_US * 1.0e6 * TAU_NS * 1.0e-9;
     localparam real STEP_NS = STEP_PS * 1.0e-3;
 
-    // phase state
-    real v = 0.0;
-    real s = 0.0;
-    real t0 = 0.0;
-    real t1 = 0.0;
-    real v_start = 0.0;
-    real vt = 0.0;
-    real e1 = 0.0;
-    real slew_sign = 0.0;
+    // phase state, differential voltages and absolute times in ns
+    real vod = 0.0;
+    real sample = 0.0;
+    real phase_start = 0.0;
+    real slew_end = 0.0;
+    real start_vod = 0.0;
+    real target = 0.0;
+    real linear_error = 0.0;
+    real slew_direction = 0.0;
     reg integrating = 1'b0;
     reg clk_level = 1'bx;
 
-    // gain curve: the OTA input that holds each output level GAIN_GRID_V apart, from the
-    // table where one is given, else a flat gain of GAIN_DB up to SWING_V
-    real table_vid [1:TABLE_SIZE];
+    // gain curve from the GAIN_VID parameters where the first is given, else a flat gain of
+    // GAIN_DB up to SWING_V
+    real table_vid [1:TABLE_SIZE] = '{GAIN_VID_1, GAIN_VID_2, GAIN_VID_3, GAIN_VID_4,
+                                      GAIN_VID_5, GAIN_VID_6, GAIN_VID_7, GAIN_VID_8,
+                                      GAIN_VID_9, GAIN_VID_10, GAIN_VID_11, GAIN_VID_12};
     int table_points = 0;
     real swing = SWING_V;
 
@@ -114,54 +127,52 @@ module tusvin_stage #(
         return 0.5 * (low + high);
     endfunction
 
-    // output during the phase, slewing up to t1 and then settling
-    function automatic real v_at(input real t);
-        if (t < t1)
-            return v_start + slew_sign * SLEW_V_PER_NS * (t - t0);
-        return vt - e1 * ((1.0 - SLOW_SHARE) * $exp(-(t - t1) / TAU_NS)
-                          + SLOW_SHARE * $exp(-(t - t1) / SLOW_TAU_NS));
+    // output during the phase, slewing up to slew_end and then settling
+    function automatic real vod_at(input real t);
+        if (t < slew_end)
+            return start_vod + slew_direction * SLEW_V_PER_NS * (t - phase_start);
+        return target - linear_error * ((1.0 - SLOW_SHARE) * $exp(-(t - slew_end) / TAU_NS)
+                                         + SLOW_SHARE * $exp(-(t - slew_end) / SLOW_TAU_NS));
     endfunction
 
     task automatic drive_outputs;
-        outp = VCM_V + v / 2.0;
-        outn = VCM_V - v / 2.0;
+        outp = VCM_V + vod / 2.0;
+        outn = VCM_V - vod / 2.0;
     endtask
 
     task automatic take_sample;
-        s = vinp - vinn;
-        if (!finite(s)) begin
+        sample = vinp - vinn;
+        if (!finite(sample)) begin
             $warning("%m: input is not finite at %0.4f ns, taken as zero", $realtime);
-            s = 0.0;
+            sample = 0.0;
         end
     endtask
 
     task automatic start_integration;
-        real v0;
-        real e;
+        real error;
 
-        v0 = integrating ? v_at($realtime) : v;
-        t0 = $realtime;
-        vt = charge_target(v0, s);
-        v_start = v0 + KICK * CS_OVER_CF * s;
-        e = vt - v_start;
-        slew_sign = e < 0.0 ? -1.0 : 1.0;
+        start_vod = integrating ? vod_at($realtime) : vod;
+        phase_start = $realtime;
+        target = charge_target(start_vod, sample);
+        error = target - start_vod;
+        slew_direction = error < 0.0 ? -1.0 : 1.0;
 
-        if (e > V_LIN || e < -V_LIN) begin
-            t1 = t0 + (slew_sign * e - V_LIN) / SLEW_V_PER_NS;
-            e1 = slew_sign * V_LIN;
+        if (error > V_LIN || error < -V_LIN) begin
+            slew_end = phase_start + (slew_direction * error - V_LIN) / SLEW_V_PER_NS;
+            linear_error = slew_direction * V_LIN;
         end else begin
-            t1 = t0;
-            e1 = e;
+            slew_end = phase_start;
+            linear_error = error;
         end
 
-        v = v_start;
+        vod = start_vod;
         integrating = 1'b1;
         drive_outputs();
     endtask
 
     task automatic end_integration;
         if (integrating) begin
-            v = v_at($realtime);
+            vod = vod_at($realtime);
             integrating = 1'b0;
             drive_outputs();
         end
@@ -179,34 +190,17 @@ module tusvin_stage #(
             $fatal(1, "%m: the sampling instant must come before the integration start");
     end
 
-    // The table is read and the curve checked before time advances, because the bisection
-    // needs a rising vid(v). The comparisons are written so that a NaN also fails them.
+    // The curve is checked before time advances, because the bisection needs a rising vid(v).
+    // The comparisons are written so that a NaN also fails them.
     initial begin : gain_curve
-        string text;
-        int first;
-        int last;
-        real value;
         real previous;
         real present;
 
-        text = GAIN_TABLE;
-        first = 0;
-        while (first < text.len()) begin
-            while (first < text.len() && text[first] == " ")
-                first++;
-            if (first >= text.len())
-                break;
-            last = first;
-            while (last < text.len() && text[last] != " ")
-                last++;
-            if ($sscanf(text.substr(first, last - 1), "%f", value) != 1)
-                $fatal(1, "%m: GAIN_TABLE entry '%s' is not a number", text.substr(first, last - 1));
-            if (table_points == TABLE_SIZE)
-                $fatal(1, "%m: GAIN_TABLE has more than %0d entries", TABLE_SIZE);
+        while (table_points < TABLE_SIZE && table_vid[table_points + 1] != 0.0)
             table_points++;
-            table_vid[table_points] = value;
-            first = last;
-        end
+        for (int k = table_points + 1; k <= TABLE_SIZE; k++)
+            if (table_vid[k] != 0.0)
+                $fatal(1, "%m: GAIN_VID_%0d is given after an unused entry", k);
         if (table_points > 0) begin
             if (!(GAIN_GRID_V > 0.0))
                 $fatal(1, "%m: GAIN_GRID_V must be positive");
@@ -214,7 +208,7 @@ module tusvin_stage #(
             previous = 0.0;
             for (int k = 1; k <= table_points; k++) begin
                 if (!(table_vid[k] > previous) || !finite(table_vid[k]))
-                    $fatal(1, "%m: GAIN_TABLE must rise from zero, entry %0d is %g", k, table_vid[k]);
+                    $fatal(1, "%m: the gain table must rise from zero, GAIN_VID_%0d is %g", k, table_vid[k]);
                 previous = table_vid[k];
             end
         end
@@ -254,7 +248,7 @@ module tusvin_stage #(
         while (integrating) begin
             #(STEP_NS);
             if (integrating) begin
-                v = v_at($realtime);
+                vod = vod_at($realtime);
                 drive_outputs();
             end
         end

@@ -1,12 +1,6 @@
 // Step response of one model stage, printed for the model bench
 `timescale 1ns / 1fs
 
-// Icarus cannot hand a string parameter down to an instance, so the gain table comes in as a
-// macro (iverilog -DSTAGE_GAIN_TABLE='"..."'). Empty, the stage has a flat gain of GAIN_DB.
-`ifndef STAGE_GAIN_TABLE
-`define STAGE_GAIN_TABLE ""
-`endif
-
 module tusvin_stage_step #(
     parameter real VCM_V = 0.6,
     parameter real CS_OVER_CF = 1.0,
@@ -14,11 +8,22 @@ module tusvin_stage_step #(
     parameter real GAIN_DB = 64.0,
     parameter real SWING_V = 1.0,
     parameter real GAIN_GRID_V = 0.05,
+    parameter real GAIN_VID_1 = 0.0,
+    parameter real GAIN_VID_2 = 0.0,
+    parameter real GAIN_VID_3 = 0.0,
+    parameter real GAIN_VID_4 = 0.0,
+    parameter real GAIN_VID_5 = 0.0,
+    parameter real GAIN_VID_6 = 0.0,
+    parameter real GAIN_VID_7 = 0.0,
+    parameter real GAIN_VID_8 = 0.0,
+    parameter real GAIN_VID_9 = 0.0,
+    parameter real GAIN_VID_10 = 0.0,
+    parameter real GAIN_VID_11 = 0.0,
+    parameter real GAIN_VID_12 = 0.0,
     parameter real TAU_NS = 1.0,
     parameter real SLEW_V_PER_US = 300.0,
     parameter real SLOW_SHARE = 0.0,
     parameter real SLOW_TAU_NS = 10.0,
-    parameter real KICK = 0.0,
     parameter real T_SAMPLE_NS = 0.34,
     parameter real T_INT_START_NS = 0.80,
     parameter real T_INT_END_NS = 0.42,
@@ -42,9 +47,13 @@ module tusvin_stage_step #(
 
     tusvin_stage #(
         .VCM_V(VCM_V), .CS_OVER_CF(CS_OVER_CF), .CP_OVER_CF(CP_OVER_CF),
-        .GAIN_DB(GAIN_DB), .SWING_V(SWING_V), .GAIN_TABLE(`STAGE_GAIN_TABLE), .GAIN_GRID_V(GAIN_GRID_V),
+        .GAIN_DB(GAIN_DB), .SWING_V(SWING_V), .GAIN_GRID_V(GAIN_GRID_V),
+        .GAIN_VID_1(GAIN_VID_1), .GAIN_VID_2(GAIN_VID_2), .GAIN_VID_3(GAIN_VID_3),
+        .GAIN_VID_4(GAIN_VID_4), .GAIN_VID_5(GAIN_VID_5), .GAIN_VID_6(GAIN_VID_6),
+        .GAIN_VID_7(GAIN_VID_7), .GAIN_VID_8(GAIN_VID_8), .GAIN_VID_9(GAIN_VID_9),
+        .GAIN_VID_10(GAIN_VID_10), .GAIN_VID_11(GAIN_VID_11), .GAIN_VID_12(GAIN_VID_12),
         .TAU_NS(TAU_NS), .SLEW_V_PER_US(SLEW_V_PER_US),
-        .SLOW_SHARE(SLOW_SHARE), .SLOW_TAU_NS(SLOW_TAU_NS), .KICK(KICK),
+        .SLOW_SHARE(SLOW_SHARE), .SLOW_TAU_NS(SLOW_TAU_NS),
         .T_SAMPLE_NS(T_SAMPLE_NS), .T_INT_START_NS(T_INT_START_NS),
         .T_INT_END_NS(T_INT_END_NS), .STEP_PS(STEP_PS)
     ) stage (

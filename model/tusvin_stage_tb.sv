@@ -63,7 +63,10 @@ module tusvin_stage_tb;
         .clk(clk_short), .vinp(VCM_V + twin_in / 2.0), .vinn(VCM_V - twin_in / 2.0),
         .outp(twin_p), .outn(twin_n));
 
-    tusvin_stage #(.GAIN_TABLE("2.5e-3 6.0e-3 1.5e-2 4.0e-2"), .GAIN_GRID_V(0.25), .SLOW_SHARE(0.2), .KICK(-0.05)) zero (
+    tusvin_stage #(
+        .GAIN_GRID_V(0.25), .GAIN_VID_1(2.5e-3), .GAIN_VID_2(6.0e-3), .GAIN_VID_3(1.5e-2), .GAIN_VID_4(4.0e-2),
+        .SLOW_SHARE(0.2)
+    ) zero (
         .clk(clk), .vinp(VCM_V), .vinn(VCM_V), .outp(zero_p), .outn(zero_n));
 
     tusvin_stage #(.SLEW_V_PER_US(100.0)) slew (
@@ -71,20 +74,21 @@ module tusvin_stage_tb;
         .outp(slew_p), .outn(slew_n));
 
     tusvin_stage #(
-        .CS_OVER_CF(0.5), .CP_OVER_CF(0.2), .GAIN_TABLE("2.5e-3 6.0e-3 1.5e-2 4.0e-2"), .GAIN_GRID_V(0.25),
+        .CS_OVER_CF(0.5), .CP_OVER_CF(0.2),
+        .GAIN_GRID_V(0.25), .GAIN_VID_1(2.5e-3), .GAIN_VID_2(6.0e-3), .GAIN_VID_3(1.5e-2), .GAIN_VID_4(4.0e-2),
         .TAU_NS(0.01), .SLEW_V_PER_US(1.0e6)
     ) curve (
         .clk(clk_short), .vinp(VCM_V + curve_in / 2.0), .vinn(VCM_V - curve_in / 2.0),
         .outp(curve_p), .outn(curve_n));
 
     tusvin_stage #(
-        .VCM_V(0.55), .TAU_NS(0.5), .SLOW_SHARE(0.3), .SLOW_TAU_NS(4.0), .KICK(0.1),
+        .VCM_V(0.55), .TAU_NS(0.5), .SLOW_SHARE(0.3), .SLOW_TAU_NS(4.0),
         .T_SAMPLE_NS(0.5), .T_INT_START_NS(1.0), .T_INT_END_NS(0.6)
     ) doublet (
         .clk(clk_short), .vinp(0.55 + doublet_in / 2.0), .vinn(0.55 - doublet_in / 2.0),
         .outp(doublet_p), .outn(doublet_n));
 
-    tusvin_stage #(.GAIN_TABLE("3.0e-3 8.0e-3 3.0e-2"), .GAIN_GRID_V(0.3)) ramp (
+    tusvin_stage #(.GAIN_GRID_V(0.3), .GAIN_VID_1(3.0e-3), .GAIN_VID_2(8.0e-3), .GAIN_VID_3(3.0e-2)) ramp (
         .clk(clk), .vinp(VCM_V + ramp_in / 2.0), .vinn(VCM_V - ramp_in / 2.0),
         .outp(ramp_p), .outn(ramp_n));
 
@@ -289,10 +293,9 @@ module tusvin_stage_tb;
     end
 
     initial begin
-        // kick at the doublet's integration start
+        // no jump at the doublet's integration start
         wait_until(FIRST_FALL_NS + 1.0 + 0.005);
-        check_near("doublet output at the integration start", doublet_p - doublet_n,
-                   0.1 * 1.0 * 0.1, 1.0e-12);
+        check_near("doublet output at the integration start", doublet_p - doublet_n, 0.0, 1.0e-12);
 
         // slewing ramp
         wait_until(FIRST_START_NS + 2.005);
@@ -333,7 +336,7 @@ module tusvin_stage_tb;
         vt = linear_target(A0_64DB, 1.0, 0.1, 0.0, 0.1);
         doublet_time = PERIOD_NS / 2.0 - 1.0 + 0.6;
         check_near("two time constants, end of the phase", doublet_p - doublet_n,
-                   vt - (vt - 0.01) * (0.7 * $exp(-doublet_time / 0.5) + 0.3 * $exp(-doublet_time / 4.0)),
+                   vt - vt * (0.7 * $exp(-doublet_time / 0.5) + 0.3 * $exp(-doublet_time / 4.0)),
                    TOLERANCE_V);
         check_near("own common mode", (doublet_p + doublet_n) / 2.0, 0.55, 1.0e-12);
 

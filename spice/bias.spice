@@ -24,10 +24,10 @@ xmbnc vbnc vbnc vss vss sg13_lv_nmos w=3.2u l=2u
 
 * folding-node level, VDD minus the VSG difference of a dense and a sparse PMOS
 * xmpa sets the tops' drain at 0.11 to 0.14 V, which the OTA's DC gain at ss_hot needs
-xmpa nodea nodea vdd vdd sg13_lv_pmos w=0.45u l=0.3u
-xmpas nodea vbn vss vss sg13_lv_nmos w=1.25u l=0.5u
+xmpa fold_level fold_level vdd vdd sg13_lv_pmos w=0.45u l=0.3u
+xmpas fold_level vbn vss vss sg13_lv_nmos w=1.25u l=0.5u
 xr0s xr0 vbp vdd vdd sg13_lv_pmos w=4.88u l=0.3u
-xrw xr0 nodea vss vdd sg13_lv_pmos w=9u l=0.3u
+xrw xr0 fold_level vss vdd sg13_lv_pmos w=9u l=0.3u
 
 * vrp, shared source of every PMOS-side regulating amplifier
 * xrap sets it so that each amplifier holds its folding node at xr0
@@ -39,8 +39,9 @@ xrps vrp vbn vss vss sg13_lv_nmos w=48u l=0.5u ng=8
 * the pair replica draws from the folding-node replica, the sink replica through the cascode
 * its top is regulated like a folding node and each NMOS sits at its OTA drain voltage
 * vbc is the vcmfb gate voltage that carries the branch current at balance
-* xr75 is 2% under scale, which raises the output common mode by 2 to 3 mV and centres it,
-* since the phase ends sit 11 to 20 mV below vcm after the step and only 3 to 13 mV above it before
+* xr75 is 1/14.5 of a top's vbp part, 1.6% under the replica's 1/14.3 scale, which raises the output
+* common mode by 2 to 3 mV and centres it, since the phase ends sit 11 to 20 mV below vcm after the
+* step and only 3 to 13 mV above it before
 xr75 xr1 vbp vdd vdd sg13_lv_pmos w=13.15u l=0.3u ng=2
 xrc xr1 vbc vdd vdd sg13_lv_pmos w=7u l=0.2u
 * gate capacitance on vbc, the dominant pole of the replica's diode loop
@@ -49,8 +50,8 @@ xrcas vbc gcr xr1 vdd sg13_lv_pmos w=12.6u l=0.3u
 * amplifier at the vrp replica's size, or the output common mode moves
 xrbp gcr xr1 vrp vss sg13_lv_nmos w=0.55u l=0.13u
 xrbl gcr vbpc vdd vdd sg13_lv_pmos w=9.6u l=1u ng=2
-xrwc vbc nodeb xs2 vss sg13_lv_nmos w=48u l=0.5u ng=4
-xrs xs2 vbn vss vss sg13_lv_nmos w=6u l=0.5u
+xrwc vbc sink_level replica_sink vss sg13_lv_nmos w=48u l=0.5u ng=4
+xrs replica_sink vbn vss vss sg13_lv_nmos w=6u l=0.5u
 xrpr xr1 vmid trr vss sg13_lv_nmos w=9.85u l=0.4u
 xrt trr vbn vss vss sg13_lv_nmos w=6u l=0.5u
 
@@ -60,10 +61,10 @@ xdv2 vss vss vmid vmid sg13_lv_pmos w=1u l=4u
 
 * sink level, VGS difference of a dense and a sparse NMOS, 0.07 to 0.09 V
 * A higher sink level gains DC gain but leaves the NMOS cascode no room at full output.
-xmnb nodeb nodeb vss vss sg13_lv_nmos w=2.8u l=0.5u
-xmnbs nodeb vbp vdd vdd sg13_lv_pmos w=2.25u l=0.3u
+xmnb sink_level sink_level vss vss sg13_lv_nmos w=2.8u l=0.5u
+xmnbs sink_level vbp vdd vdd sg13_lv_pmos w=2.25u l=0.3u
 * follower at half its first width on a 1 um sink, 8.6 uA at tt
-xrwn vdd nodeb xnr vss sg13_lv_nmos w=20u l=0.5u ng=2
+xrwn vdd sink_level xnr vss sg13_lv_nmos w=20u l=0.5u ng=2
 xrsn xnr vbn vss vss sg13_lv_nmos w=6u l=1u
 
 * vrn, shared source of every NMOS-side regulating amplifier

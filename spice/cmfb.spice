@@ -1,11 +1,12 @@
 * Tusvin switched-capacitor common-mode feedback
 .subckt tusvin_cmfb outp outn vcmfb vcm vbc p1 p1b p2 p2b vdd vss
 
-* C1, always across output and vcmfb
+* C1, always across output and vcmfb, 75 fF each (7 um MIM)
+* 54 fF took 21.5 cycles of common-mode start-up at ss_cold against the limit of 20
 xc1p outp vcmfb cap_cmim w=7u l=7u
 xc1n outn vcmfb cap_cmim w=7u l=7u
 
-* C2, charged to vcm - vbc in phase 1
+* C2, charged to vcm - vbc in phase 1, equal to C1 so each phase 2 removes about half of C1's error
 xc2p c2tp c2bp cap_cmim w=7u l=7u
 xc2n c2tn c2bn cap_cmim w=7u l=7u
 
