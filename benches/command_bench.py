@@ -12,9 +12,9 @@ class BenchError(Exception):
     pass
 
 
-def include(name):
+def include(name, root=ROOT):
     """A file of benches/ with $ROOT filled in, for pasting into a deck."""
-    return (ROOT / "benches" / name).read_text().replace("$ROOT", str(ROOT))
+    return (Path(root) / "benches" / name).read_text().replace("$ROOT", str(root))
 
 
 def signoff_netlist(cells):

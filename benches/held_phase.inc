@@ -23,35 +23,9 @@ iprobe_n otaoutn 0 dc 0 ac {-iac}
 vprobe_cm vcmfb otavcmfb dc 0 ac {vaccm}
 iprobe_cm vcmfb 0 dc 0 ac {iaccm}
 
-* vinp side, lands on the OTA input whose Cf goes to outp
-xs1p vinp ctp p1 p1b vdd 0 tusvin_tgate
-xs2pa ctp refp p2 p2b vdd 0 tusvin_tgate
-xs2pb ctp refp p2 p2b vdd 0 tusvin_tgate
-xs3p cbp vcm p1e p1eb vdd 0 tusvin_tgate
-xs4pa cbp sumn p2e p2eb vdd 0 tusvin_tgate
-xs4pb cbp sumn p2e p2eb vdd 0 tusvin_tgate
-xcsp cbp ctp cap_cmim w=14.1u l=14.1u
-xcfp sumn outp cap_cmim w=14.1u l=14.1u
-
-* vinn side
-xs1n vinn ctn p1 p1b vdd 0 tusvin_tgate
-xs2na ctn refn p2 p2b vdd 0 tusvin_tgate
-xs2nb ctn refn p2 p2b vdd 0 tusvin_tgate
-xs3n cbn vcm p1e p1eb vdd 0 tusvin_tgate
-xs4na cbn sump p2e p2eb vdd 0 tusvin_tgate
-xs4nb cbn sump p2e p2eb vdd 0 tusvin_tgate
-xcsn cbn ctn cap_cmim w=14.1u l=14.1u
-xcfn sump outn cap_cmim w=14.1u l=14.1u
-
-* bottom plates and wire loads, as in the stage
-cbotp ctp 0 15f
-cbotn ctn 0 15f
-cbfp outp 0 15f
-cbfn outn 0 15f
-cwsp sump 0 5f
-cwsn sumn 0 5f
-cwcp cbp 0 5f
-cwcn cbn 0 5f
+* the stage's own switches, Cs, Cf and loads, S2 on the references
+.include $ROOT/spice/stage.spice
+xcaps vinp vinn sump sumn outp outn vcm refp refn p1 p1b p1e p1eb p2 p2b p2e p2eb vdd 0 tusvin_stage_caps
 
 * S2 references, the stage input in the integration phase
 * slewstep moves them in a transient with the phase held (model bench), zero elsewhere

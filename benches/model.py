@@ -39,8 +39,9 @@ SLEW_TO = 0.5
 # slow error below which the held step counts as settled, a twentieth of the model row's 2 mV
 SLOW_FLOOR = 0.1e-3
 
-# Cs and Cf in the stage
+# Cs and Cf, in the stage's capacitor cell that held_phase.inc instantiates
 STAGE = ROOT / "spice" / "stage.spice"
+CAPACITOR_CELL = "tusvin_stage_caps"
 CS_INSTANCE = "xcsp"
 CF_INSTANCE = "xcfp"
 
@@ -110,6 +111,24 @@ def capacitor_ratio(netlist, numerator, denominator):
         sizes = {k.lower(): float(v) for k, v in sizes.items()}
         areas[name] = sizes["w"] * sizes["l"]
     return areas[numerator] / areas[denominator]
+
+
+def subcircuit(netlist, name):
+    """Body of one .subckt definition of a SPICE netlist, between its .subckt and .ends lines."""
+    lines = netlist.splitlines()
+    starts = [k for k, line in enumerate(lines) if re.match(rf"\.subckt\s+{re.escape(name)}\s", line, re.I)]
+    if len(starts) != 1:
+        raise ModelError(f"{len(starts)} definitions of subcircuit {name} in the stage netlist")
+    end = next((k for k in range(starts[0] + 1, len(lines)) if re.match(r"\.ends\b", lines[k], re.I)), None)
+    if end is None:
+        raise ModelError(f"subcircuit {name} has no .ends")
+    return "\n".join(lines[starts[0] + 1:end]) + "\n"
+
+
+def stage_capacitor_ratio(stage=STAGE):
+    """Cs over Cf from the stage netlist's capacitor cell."""
+    cell = subcircuit(Path(stage).read_text(), CAPACITOR_CELL)
+    return capacitor_ratio(cell, CS_INSTANCE, CF_INSTANCE)
 
 
 def gain_table(points, grid=GAIN_GRID):
@@ -465,7 +484,7 @@ def run(folder):
         raise ModelError("SIGNOFF_VDD is not set to a number") from None
 
     figures, curve, held = block_parameters(folder, header, netlist)
-    figures["cs_over_cf"] = capacitor_ratio(STAGE.read_text(), CS_INSTANCE, CF_INSTANCE)
+    figures["cs_over_cf"] = stage_capacitor_ratio()
     figures["cp_over_cf"] = 1 / figures["beta"] - 1 - figures["cs_over_cf"]
     if figures["cp_over_cf"] < 0:
         raise ModelError(f"feedback factor {figures['beta']:.4g} leaves a negative summing-node capacitance")

@@ -402,10 +402,14 @@ and attempt 5's figures from the attempts note.
      - The layout script is a small generator, and held_phase.inc copies the
        stage netlist.
      - medium
-     - Not taken up in this landing. The core was drawn again with
-       layout/core.py as it stands.
-     - signoff/core.toml (DRC, LVS, dc_gain on the extracted OTA).
-     - Open. The committed core is drawn as before. Attempt 5's core passed DRC and LVS with layout/core.py's placement tables extended (``signoff run signoff/core.toml`` on 69d6a32, SIGNOFF PASS).
+     - held_phase.inc instantiates tusvin_stage_caps, the stage's switches,
+       Cs, Cf and loads in spice/stage.spice, with S2 on its own references.
+       The layout script was not taken up in this landing, and the core was
+       drawn again with layout/core.py as it stands.
+     - tests/test_stage_netlist.py (a Cf resize in a copy of stage.spice
+       reaches the held-phase deck and the model's Cs/Cf);
+       signoff/core.toml (DRC, LVS, dc_gain on the extracted OTA).
+     - The include part is closed. The layout part is open, and the committed core is drawn as before. Attempt 5's core passed DRC and LVS with layout/core.py's placement tables extended (``signoff run signoff/core.toml`` on 69d6a32, SIGNOFF PASS).
    * - V20
      - A larger tail with the sinks unchanged turns off the slewing side's
        cascode.

@@ -51,7 +51,8 @@ followed by benches/model_blocks.inc) gives all of them.
        the supply, p2e rising through half the supply, and p2e falling through
        90% of the supply, where the measurements take a phase end
    * - CS_OVER_CF, CP_OVER_CF
-     - Cs over Cf from the plate areas in spice/stage.spice, and Cp from the
+     - Cs over Cf from the plate areas in tusvin_stage_caps (spice/stage.spice),
+       the cell that the held-phase run instantiates, and Cp from the
        feedback factor, the OTA input over the output at 10 MHz with the loop
        driven at the OTA outputs
    * - GAIN_TABLE

@@ -30,7 +30,7 @@ generator makes every switch phase from the bench clock.
 | tusvin_bias | spice/bias.spice | reference mirrors, drain-level references for the regulating amplifiers (vrp, vrn), replica of one OTA side for vbc |
 | tusvin_tgate | spice/tgate.spice | one transmission gate (NMOS 10/0.3 um, PMOS 16/0.13 um) |
 | tusvin_clkgen | spice/clkgen.spice | cross-coupled NOR latch, delay chains, drivers with aligned complements |
-| tusvin_stage | spice/stage.spice | the top: eight gates, Cs, Cf and the four blocks above (not a listed cell) |
+| tusvin_stage | spice/stage.spice | the top: the four blocks above and tusvin_stage_caps, which holds the switches, Cs, Cf and their loads and which the held-phase benches instantiate on their own S2 references (neither is a listed cell) |
 
 ## Results
 
