@@ -1,8 +1,8 @@
 * Tusvin stage built from its blocks, the phase that the deck names held (held = 2: integration, 1: sampling), DC restored across Cf and C1
 .param per=20n vbcic=0.79
 .param restore=0 vcfp=0 vcfn=0 vc1p={vdd/2-vbcic} vc1n={vdd/2-vbcic}
-.param vac=0 iac=0 vaccm=0 iaccm=0 sig=0 pinsig=0
-.param rknown=1m knownnoisy=0
+.param vac=0 iac=0 vaccm=0 iaccm=0 sig=0 pin_signal=0
+.param reference_resistance=1m reference_noisy=0
 .param slewstep=0 slewat=3n slewwidth=6n
 
 * blocks
@@ -12,8 +12,8 @@ xota otainp otainn otaoutp otaoutn otavcmfb vbp vbpc vbnc vbn vrp vrn vdd 0 tusv
 xcmfb outp outn vcmfb vcm vbc p1 p1b p2 p2b vdd 0 tusvin_cmfb
 
 * OTA input pins, series sources for the OTA's own noise gain
-vpin_p sump otainp dc 0 ac {pinsig/2}
-vpin_n sumn otainn dc 0 ac {-pinsig/2}
+vpin_p sump otainp dc 0 ac {pin_signal/2}
+vpin_n sumn otainn dc 0 ac {-pin_signal/2}
 
 * Tian probes at the OTA outputs and at the vcmfb gate pin, idle unless vac, iac, vaccm or iaccm is set
 vprobe_p otaoutp outp dc 0 ac {vac}
@@ -29,9 +29,9 @@ xcaps vinp vinn sump sumn outp outn vcm refp refn p1 p1b p1e p1eb p2 p2b p2e p2e
 
 * S2 references, the stage input in the integration phase
 * slewstep moves them in a transient with the phase held (model bench), zero elsewhere
-* rknown is 1 mOhm and silent except in the noise deck's known case
+* rreference is 1 mOhm and silent except in the noise deck's known case
 vsigp refp_sig vcm dc 0 ac {sig/2} pulse(0 {slewstep/2} {slewat} 50p 50p {slewwidth} 1)
-rknown refp refp_sig r={rknown} noisy={knownnoisy}
+rreference refp refp_sig r={reference_resistance} noisy={reference_noisy}
 vsign refn vcm dc 0 ac {-sig/2} pulse(0 {-slewstep/2} {slewat} 50p 50p {slewwidth} 1)
 
 * DC restoration across Cf and C1, left out of the transient
@@ -65,7 +65,7 @@ rvcm vcm_src vcm 100 noisy=0
 vclk clk_src 0 pulse({clkfirst} {vdd-clkfirst} {clkdelay} 100p 100p {per/2-100p} {per})
 rclk clk_src clk 50 noisy=0
 vclkn clkn_src 0 pulse({vdd-clkfirst} {clkfirst} {clkdelay} 100p 100p {per/2-100p} {per})
-bheld heldphase 0 v={held}
+bheld_phase held_phase_flag 0 v={held}
 rinp vcm_src vinp 100 noisy=0
 rinn vcm_src vinn 100 noisy=0
 
@@ -94,13 +94,13 @@ let vbc0 = v(vbc)[0]
 alterparam vbcic = $&vbc0
 reset
 
-save v(p1e) v(p2e) v(vdd) v(outp) v(outn) v(vcmfb) v(sump) v(sumn) v(heldphase)
+save v(p1e) v(p2e) v(vdd) v(outp) v(outn) v(vcmfb) v(sump) v(sumn) v(held_phase_flag)
 
 * four clocked cycles, sampled where the clock edge that ends the held phase begins
 * Even the early phase falls inside the kick of that edge, whose outputs move by several mV within 0.5 ns.
 tran 10p 82n 0 100p
 set endplot = $curplot
-let phase = v(heldphase)[0]
+let phase = v(held_phase_flag)[0]
 let held_at = 70n + 10n * (phase - 1)
 let early_level = -1
 if phase eq 1

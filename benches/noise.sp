@@ -35,14 +35,14 @@ let gain = abs(v(outp) - v(outn))
 set stage_gain = $&gain
 echo "stage_gain = $&gain"
 alterparam sig = 0
-alterparam pinsig = 1
+alterparam pin_signal = 1
 reset
 ac lin 1 1meg 1meg
 let gain = abs(v(outp) - v(outn))
 set pin_gain = $&gain
 
 * output noise and the OTA's own share
-alterparam pinsig = 0
+alterparam pin_signal = 0
 reset
 noise v(outp,outn) vsigp lin 1 1meg 1meg 1
 let total = onoise_spectrum
@@ -107,8 +107,8 @@ if $spectrum_on > 0.5
 end
 
 * known case, 10 kOhm in series with the vinp side's S2 reference
-alterparam rknown = 10k
-alterparam knownnoisy = 1
+alterparam reference_resistance = 10k
+alterparam reference_noisy = 1
 alterparam sig = 1
 reset
 ac lin 1 1meg 1meg
