@@ -21,6 +21,7 @@ xs2pb ctp refp p2 p2b vdd vss tusvin_tgate
 xs3p cbp vcm p1e p1eb vdd vss tusvin_tgate
 xs4pa cbp sumn p2e p2eb vdd vss tusvin_tgate
 xs4pb cbp sumn p2e p2eb vdd vss tusvin_tgate
+* Cs and Cf, 300 fF of MIM each (14.1 um square at 1.5 fF/um2) for a unity integrator gain
 * MIM top plate on the quiet side
 xcsp cbp ctp cap_cmim w=14.1u l=14.1u
 xcfp sumn outp cap_cmim w=14.1u l=14.1u
@@ -32,14 +33,17 @@ xs2nb ctn refn p2 p2b vdd vss tusvin_tgate
 xs3n cbn vcm p1e p1eb vdd vss tusvin_tgate
 xs4na cbn sump p2e p2eb vdd vss tusvin_tgate
 xs4nb cbn sump p2e p2eb vdd vss tusvin_tgate
+* Cs and Cf as on the vinp side
 xcsn cbn ctn cap_cmim w=14.1u l=14.1u
 xcfn sump outn cap_cmim w=14.1u l=14.1u
 
-* MIM bottom plates to substrate, wire load estimates
+* bottom plates of Cs (ctp, ctn) and Cf (outp, outn) to substrate, an estimated 15 fF each
 cbotp ctp vss 15f
 cbotn ctn vss 15f
 cbfp outp vss 15f
 cbfn outn vss 15f
+
+* wire loads on the summing nodes and the Cs top plates, an estimated 5 fF each
 cwsp sump vss 5f
 cwsn sumn vss 5f
 cwcp cbp vss 5f
