@@ -40,9 +40,11 @@ let loop_now = $loop_now
 if abs(loop_now) > 1e8
 * Without gmin stepping the zero-output point failed at ss_cold on an extracted core of the
 * attempts note (attempt 5), where the held operating point before it had converged with it, so
-* a failed point is taken again with gmin stepping.
+* a failed point is taken again with ngspice's default stepping (gminsteps=1, dynamic gmin
+* stepping), the one that the held operating point uses. Ten fixed gmin steps failed there
+* with both cascode pairs at 0.13 um (the cascodes_minimum_length fault at ss_cold).
   reset
-  option gminsteps=10
+  option gminsteps=1
   op
   set opplot = $curplot
   echo "gain_retry = 0"
