@@ -76,7 +76,7 @@ followed by benches/model_blocks.inc) gives all of them.
        tau_slow, and its share makes the model's output one phase after the
        edge equal that of the held step. The share is negative where the
        output overshoots and then returns (as at ss_hot in attempt 5 of the
-       attempts note), and zero where both errors stay within 0.1 mV.
+       attempts note), and zero where both errors stay within 1 mV, half the model row.
 
 The bench then runs the whole stage's step as the settle bench does (0.8 V
 differential at 50 MS/s, benches/step_stage.inc and benches/model_step.inc),

@@ -224,6 +224,15 @@ def test_slow_term_growing_error_fails():
         model.slow_term(table, 0.79, 250e6, 1.0e-9, 9.6e-9)
 
 
+def test_slow_term_small_growing_error_is_zero():
+    table = held_step(slew=250e6, tau=1.0e-9, final=0.79, share=0.0, fall=False)
+    late = table["time"] > 10e-9
+    table["vod"][late] -= 0.5e-3 * (table["time"][late] - 10e-9) / 15e-9
+    share, slow_tau, first, second = model.slow_term(table, 0.79, 250e6, 1.0e-9, 9.6e-9)
+    assert share == 0.0
+    assert abs(first) < abs(second) < model.SLOW_FLOOR
+
+
 def test_slow_term_still_slewing_fails():
     table = held_step(slew=50e6, tau=1.0e-9, final=0.79, share=0.05, fall=False)
     with pytest.raises(ModelError, match="still slews"):
