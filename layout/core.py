@@ -1,10 +1,9 @@
 #!/usr/bin/env python3
-"""Draws tusvin_ota and tusvin_cmfb with gdstk, sized from their SPICE netlists."""
+"""Draws tusvin_ota and tusvin_cmfb at written coordinates, with device sizes read from their netlists."""
 
 import argparse
 import math
-import re
-from dataclasses import dataclass, field
+from dataclasses import dataclass
 from pathlib import Path
 
 import gdstk
@@ -40,27 +39,22 @@ MIN_FINGER = 0.30
 COLUMN = 0.21
 VIA_SIZE = 0.19
 TRACK = 0.30
-TRACK_PITCH = 0.60
+TRACK_END = 0.20
+TRACK_MIN = 0.60
+TRACK_GAP = 0.50
 TRUNK = 0.30
-TRUNK_PITCH = 0.60
-TRUNK_CLEARANCE = 0.30
-TRACK_END = 0.30
-TRACK_END_GAP = 0.30
+PORT_TRUNK = 2.0
 VIA1_ENDCAP = 0.05
 
-# extra room on each side of a track or trunk whose net must stay light
-SPACED_GAP = 0.60
-
-# spacing of islands, taps and rows
+# rows, taps and wells
+# Fingers may grow until their gate bars come within 0.2 um of the gate tracks, which still keeps
+# the Metal1 of a bar 0.25 um from the Via1 pads over it.
 ISLAND_GAP = 0.50
 TAP_GAP = 0.60
 TAP_WIDTH = 0.30
-TAP_RUN = 18.0
 TAP_MIN_HEIGHT = 0.78
-CHANNEL_MARGIN = 0.50
-COLUMN_MARGIN = 0.15
+GATE_CLEARANCE = 0.20
 NWELL_ENCLOSURE = 0.31
-NWELL_SPACE_OTHER = 1.80
 NWELL_MIN_WIDTH = 0.62
 PSD_ENCLOSURE = 0.18
 PSD_GATE = 0.30
@@ -68,70 +62,196 @@ PTAP_PSD = 0.03
 
 # MIM unit, from the kit's cmim generator
 MIM_PLATE = 0.60
+MIM_MIN = 3.0
 VMIM_SIZE = 0.42
 VMIM_GAP = 0.84
 VMIM_EDGE = 0.36
 TM1_VIA = 0.42
 TM1_MIN = 1.64
 CAP_GAP = 1.00
+CAP_DROP = 4.20
+
+NMOS = "sg13_lv_nmos"
+PMOS = "sg13_lv_pmos"
+CMIM = "cap_cmim"
 
 
 class LayoutError(Exception):
     pass
 
 
-class Crowded(Exception):
-    """A trunk found no room inside the stretch of a track that shares its level."""
+@dataclass
+class Row:
+    name: str
+    kind: str
+    y: float
+    items: list
+    columns: dict
+    gates: dict
+    dummy: str = None
 
-    def __init__(self, net, key):
-        super().__init__(net, key)
-        self.net, self.key = net, key
+
+@dataclass
+class CapRow:
+    y: float
+    units: list
+    tracks: dict
 
 
-# placement tables: rows bottom up, then every instance with its row and group;
-# groups are placed left to right in the order in which they are first named.
-# A key may list other names of the same instance, split by "|"; the netlist
-# must use exactly one of them.
+@dataclass
+class Cell:
+    netlist: str
+    ports: list
+    devices: dict
+    rows: list
+    trunks: dict
+    caps: CapRow = None
 
-OTA_ROWS = [("tail", "n"), ("pair", "n"), ("sink", "n"), ("ncasc", "n"),
-            ("pcasc", "p"), ("top", "p"), ("pload", "p")]
-OTA_PLACE = {
-    "xlanp": ("tail", "lan"), "xlann": ("tail", "lan"),
-    "xmt": ("tail", "tail"),
-    "xm1a": ("pair", "pair"), "xm1b": ("pair", "pair"),
-    "xrapp": ("pair", "rap"), "xrapn": ("pair", "rap"),
-    "xsnp": ("sink", "sink"), "xsnn": ("sink", "sink"),
-    "xcnp": ("ncasc", "cnp"), "xcnn": ("ncasc", "cnn"),
-    "xcpp": ("pcasc", "cpp"), "xcpn": ("pcasc", "cpn"),
-    "xranp": ("pcasc", "ran"), "xrann": ("pcasc", "ran"),
-    "xtpbp": ("top", "tpb"), "xtpbn": ("top", "tpb"),
-    "xtpcp": ("top", "tpc"), "xtpcn": ("top", "tpc"),
-    "xlapp": ("pload", "lap"), "xlapn": ("pload", "lap"),
+
+# OTA
+# Each device lists its drain, gate and source, and its body is the tap net of its row.
+# A row item is (x, tap net) or (x, first column net, fingers of each instance from the left).
+# The column and gate dicts hold the y of each net's Metal2 track under and over the row.
+
+OTA_DEVICES = {
+    "xm1a": (NMOS, "foldn inp tail"),
+    "xm1b": (NMOS, "foldp inn tail"),
+    "xmt": (NMOS, "tail vbn vss"),
+    "xtpbp": (PMOS, "foldp vbp vdd"),
+    "xtpbn": (PMOS, "foldn vbp vdd"),
+    "xtpcp": (PMOS, "foldp vcmfb vdd"),
+    "xtpcn": (PMOS, "foldn vcmfb vdd"),
+    "xcpp": (PMOS, "outp gcpp foldp"),
+    "xcpn": (PMOS, "outn gcpn foldn"),
+    "xcnp": (NMOS, "outp gcnp xnp"),
+    "xcnn": (NMOS, "outn gcnn xnn"),
+    "xsnp": (NMOS, "xnp vbn vss"),
+    "xsnn": (NMOS, "xnn vbn vss"),
+    "xrapp": (NMOS, "gcpp foldp vrp"),
+    "xrapn": (NMOS, "gcpn foldn vrp"),
+    "xlapp": (PMOS, "gcpp vbpc vdd"),
+    "xlapn": (PMOS, "gcpn vbpc vdd"),
+    "xranp": (PMOS, "gcnp xnp vrn"),
+    "xrann": (PMOS, "gcnn xnn vrn"),
+    "xlanp": (NMOS, "gcnp vbnc vss"),
+    "xlann": (NMOS, "gcnn vbnc vss"),
 }
 
-CMFB_ROWS = [("nsw", "n"), ("psw", "p"), ("caps", "c")]
-CMFB_PLACE = {
-    "xs1tpn": ("nsw", "tpn"), "xs2tpn": ("nsw", "tpn"),
-    "xs1bpn": ("nsw", "bpn"), "xs2bpn": ("nsw", "bpn"),
-    "xs1bnn": ("nsw", "bnn"), "xs2bnn": ("nsw", "bnn"),
-    "xs1tnn": ("nsw", "tnn"), "xs2tnn": ("nsw", "tnn"),
-    "xs1tpp": ("psw", "tpp"), "xs2tpp": ("psw", "tpp"),
-    "xs1bpp": ("psw", "bpp"), "xs2bpp": ("psw", "bpp"),
-    "xs1bnp": ("psw", "bnp"), "xs2bnp": ("psw", "bnp"),
-    "xs1tnp": ("psw", "tnp"), "xs2tnp": ("psw", "tnp"),
-    "xc2p": ("caps", "c2"), "xc1p": ("caps", "c1"),
-    "xc1n": ("caps", "c1"), "xc2n": ("caps", "c2"),
+OTA_ROWS = [
+    Row("tail", "n", 2.73,
+        [(4.78, "vss"), (5.68, "vss", "xlanp:2 xlann:2"), (16.1, "vss"), (17.0, "vss", "xmt:10"),
+         (26.7, "vss"), (27.6, "vss", "xmt:10"), (37.2, "vss", "xmt:6"), (43.38, "vss")],
+        {"vss": 2.1, "gcnp": 1.5, "gcnn": 0.9, "tail": 0.3},
+        {"vbnc": 9.71, "vbn": 10.31}),
+
+    # input pair ABBA in two-finger units, a shorted dummy at each end
+    Row("pair", "n", 17.74,
+        [(13.44, "vss"), (14.34, "vss", "dummy:1"),
+         (15.92, "tail", "xm1a:2 xm1b:4 xm1a:4 xm1b:4 xm1a:2"),
+         (29.2, "vss", "dummy:1"), (30.88, "vss"), (31.78, "vrp", "xrapp:2 xrapn:2"), (34.72, "vss")],
+        {"vss": 17.11, "tail": 16.51, "vrp": 16.51, "foldn": 15.31, "foldp": 13.51, "gcpp": 12.31, "gcpn": 11.71},
+        {"vss": 34.72, "inp": 35.32, "inn": 35.92, "foldp": 37.12, "foldn": 38.92},
+        dummy="xm1a"),
+
+    Row("sink", "n", 42.15,
+        [(6.9, "vss"), (7.8, "vss", "xsnp:2 xsnn:4 xsnp:4"), (17.5, "vss"),
+         (18.4, "vss", "xsnn:4 xsnp:4 xsnn:2"), (28.1, "vss"), (29.0, "vss", "xsnn:2 xsnp:4 xsnn:4"),
+         (38.6, "vss", "xsnp:2"), (41.26, "vss")],
+        {"vss": 41.52, "xnp": 40.92, "xnn": 40.32},
+        {"vbn": 49.13}),
+
+    Row("ncasc", "n", 52.96,
+        [(11.72, "vss"), (12.62, "xnp", "xcnp:12"), (24.08, "vss"), (24.98, "xnn", "xcnn:12"), (36.44, "vss")],
+        {"vss": 52.33, "xnp": 51.73, "xnn": 51.73, "outp": 50.53, "outn": 50.53},
+        {"gcnp": 61.94, "gcnn": 62.54}),
+
+    Row("pcasc", "p", 69.37,
+        [(6.78, "vdd"), (7.68, "foldp", "xcpp:18"), (20.82, "vdd"), (21.72, "foldn", "xcpn:18"),
+         (34.86, "vdd"), (35.76, "vrn", "xranp:2 xrann:2"), (41.38, "vdd")],
+        {"vdd": 68.74, "foldp": 67.54, "foldn": 67.54, "vrn": 67.54, "outp": 65.74, "outn": 65.74,
+         "gcnp": 64.54, "gcnn": 63.94},
+        {"gcpp": 80.35, "gcpn": 80.95, "xnp": 81.55, "xnn": 82.15}),
+
+    # top sources on vbp and vcmfb, each pair interdigitated
+    Row("top", "p", 87.18,
+        [(0.0, "vdd"), (0.9, "vdd", "xtpbp:2 xtpbn:4 xtpbp:4 xtpbn:4"), (11.32, "vdd"),
+         (12.22, "vdd", "xtpbp:4 xtpbn:4 xtpbp:4 xtpbn:2"), (22.64, "vdd"),
+         (23.54, "vdd", "xtpbn:2 xtpbp:4 xtpbn:4 xtpbp:3"), (33.18, "vdd", "xtpbn:1"), (34.76, "vdd"),
+         (35.66, "vdd", "xtpcp:2 xtpcn:4 xtpcp:4 xtpcn:4 xtpcp:4 xtpcn:2"), (48.16, "vdd")],
+        {"vdd": 86.55, "foldp": 85.35, "foldn": 83.55},
+        {"vbp": 98.16, "vcmfb": 98.76}),
+
+    Row("pload", "p", 101.99,
+        [(14.9, "vdd"), (15.8, "vdd", "xlapp:2 xlapn:4 xlapp:4 xlapn:2"), (33.26, "vdd")],
+        {"vdd": 101.36, "gcpp": 100.76, "gcpn": 100.16},
+        {"vbpc": 112.57}),
+]
+
+# Metal3 trunk x of every net that leaves its channel or is a port
+OTA_TRUNKS = {
+    "outp": 15.6, "foldp": 19.8, "gcnp": 21.0, "vbp": 21.0, "inn": 22.2, "xnp": 22.2, "inp": 22.8,
+    "gcpp": 23.4, "vbpc": 24.0, "tail": 24.6, "vdd": 24.6, "vss": 25.2, "foldn": 26.4, "gcnn": 27.6,
+    "gcpn": 28.2, "xnn": 28.8, "vbn": 29.4, "outn": 30.0, "vrp": 33.0, "vrn": 38.4, "vbnc": 10.8,
+    "vcmfb": 41.4,
 }
 
-# groups that get a shorted dummy finger at each end
-DUMMY_GROUPS = {"pair"}
+# CMFB
 
-# nets whose wiring capacitance sets the OTA's speed
-OTA_SPACED = {"foldp", "foldn", "outp", "outn"}
+CMFB_DEVICES = {
+    "xc1p": (CMIM, "outp vcmfb"),
+    "xc1n": (CMIM, "outn vcmfb"),
+    "xc2p": (CMIM, "c2tp c2bp"),
+    "xc2n": (CMIM, "c2tn c2bn"),
+    "xs1tpn": (NMOS, "c2tp p1 vcm"),
+    "xs1tpp": (PMOS, "c2tp p1b vcm"),
+    "xs1bpn": (NMOS, "c2bp p1 vbc"),
+    "xs1bpp": (PMOS, "c2bp p1b vbc"),
+    "xs1tnn": (NMOS, "c2tn p1 vcm"),
+    "xs1tnp": (PMOS, "c2tn p1b vcm"),
+    "xs1bnn": (NMOS, "c2bn p1 vbc"),
+    "xs1bnp": (PMOS, "c2bn p1b vbc"),
+    "xs2tpn": (NMOS, "c2tp p2 outp"),
+    "xs2tpp": (PMOS, "c2tp p2b outp"),
+    "xs2bpn": (NMOS, "c2bp p2 vcmfb"),
+    "xs2bpp": (PMOS, "c2bp p2b vcmfb"),
+    "xs2tnn": (NMOS, "c2tn p2 outn"),
+    "xs2tnp": (PMOS, "c2tn p2b outn"),
+    "xs2bnn": (NMOS, "c2bn p2 vcmfb"),
+    "xs2bnp": (PMOS, "c2bn p2b vcmfb"),
+}
+
+# each phase 1 and phase 2 switch pair shares its capacitor node as a common drain
+CMFB_ROWS = [
+    Row("nsw", "n", 6.33,
+        [(13.61, "vss"), (14.51, "vcm", "xs1tpn:1 xs2tpn:1"), (16.33, "vbc", "xs1bpn:1 xs2bpn:1"),
+         (18.15, "vbc", "xs1bnn:1 xs2bnn:1"), (19.97, "vcm", "xs1tnn:1 xs2tnn:1"), (21.89, "vss")],
+        {"vss": 5.7, "vcm": 5.1, "c2tp": 4.5, "outp": 3.9, "vbc": 3.3, "c2bp": 2.7, "vcmfb": 2.1,
+         "c2bn": 1.5, "c2tn": 0.9, "outn": 0.3},
+        {"p1": 8.31, "p2": 8.91}),
+    Row("psw", "p", 16.34,
+        [(13.61, "vdd"), (14.51, "vcm", "xs1tpp:1 xs2tpp:1"), (16.33, "vbc", "xs1bpp:1 xs2bpp:1"),
+         (18.15, "vbc", "xs1bnp:1 xs2bnp:1"), (19.97, "vcm", "xs1tnp:1 xs2tnp:1"), (21.89, "vdd")],
+        {"vdd": 15.71, "vcm": 15.11, "c2tp": 14.51, "outp": 13.91, "vbc": 13.31, "c2bp": 12.71,
+         "vcmfb": 12.11, "c2bn": 11.51, "c2tn": 10.91, "outn": 10.31},
+        {"p1b": 19.32, "p2b": 19.92}),
+]
+
+# C1 and C2 units side by side, plates down to their own channel
+CMFB_CAPS = CapRow(29.92, [("xc1p", 0.6), ("xc1n", 9.8), ("xc2p", 19.0), ("xc2n", 28.2)],
+                   {"vcmfb": 24.92, "outp": 24.32, "outn": 23.72, "c2bp": 23.12, "c2tp": 22.52,
+                    "c2bn": 21.92, "c2tn": 21.32})
+
+CMFB_TRUNKS = {
+    "outp": 12.6, "vcmfb": 13.8, "p1": 16.2, "vbc": 16.8, "p1b": 16.8, "c2bp": 17.4, "c2tp": 18.0,
+    "vcm": 18.6, "p2b": 18.6, "vss": 19.2, "p2": 19.2, "vdd": 19.2, "outn": 19.8, "c2bn": 22.2,
+    "c2tn": 25.2,
+}
 
 CELLS = {
-    "tusvin_ota": ("ota.spice", OTA_ROWS, OTA_PLACE, OTA_SPACED),
-    "tusvin_cmfb": ("cmfb.spice", CMFB_ROWS, CMFB_PLACE, set()),
+    "tusvin_ota": Cell("ota.spice", "inp inn outp outn vcmfb vbp vbpc vbnc vbn vrp vrn vdd vss".split(),
+                       OTA_DEVICES, OTA_ROWS, OTA_TRUNKS),
+    "tusvin_cmfb": Cell("cmfb.spice", "outp outn vcmfb vcm vbc p1 p1b p2 p2b vdd vss".split(),
+                        CMFB_DEVICES, CMFB_ROWS, CMFB_TRUNKS, CMFB_CAPS),
 }
 
 
@@ -139,97 +259,58 @@ def snap(value):
     return round(value / GRID) * GRID
 
 
-# netlist
+# sizes from the netlist
 
-SUFFIX = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
-MODELS = {"sg13_lv_nmos": "n", "sg13_lv_pmos": "p", "cap_cmim": "c"}
-
-
-def number(text):
-    match = re.fullmatch(r"([-+]?[\d.]+(?:e[-+]?\d+)?)(meg|[tgkmunpf])?[a-z]*", text.lower())
-    if not match:
-        raise LayoutError(f"cannot read the value {text!r}")
-    return float(match.group(1)) * SUFFIX.get(match.group(2), 1.0)
+UNITS = {"": 1e6, "u": 1.0, "n": 1e-3, "p": 1e-6}
 
 
-@dataclass
-class Device:
-    name: str
-    model: str
-    nets: list
-    w: float
-    l: float
-    ng: int = 1
-
-    @property
-    def kind(self):
-        return MODELS[self.model]
-
-    @property
-    def bulk(self):
-        return self.nets[3] if self.kind != "c" else None
+def micrometres(text):
+    number = text.rstrip("unp")
+    try:
+        return float(number) * UNITS[text[len(number):]]
+    except (ValueError, KeyError):
+        raise LayoutError(f"cannot read the size {text!r}") from None
 
 
-def read_netlist(path, cell):
+def read_sizes(path, name, devices):
+    """w and l in um and ng of each instance, read from the instance lines of the subcircuit."""
     lines = []
-    for raw in path.read_text().splitlines():
-        text = raw.split("$")[0].rstrip()
-        if text.startswith("+") and lines:
-            lines[-1] += " " + text[1:]
-        elif text and not text.lstrip().startswith("*"):
-            lines.append(text.strip())
-    ports, devices, inside = None, [], False
+    for line in path.read_text().splitlines():
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        elif line.strip() and not line.lstrip().startswith("*"):
+            lines.append(line)
+    sizes, inside, found = {}, False, False
     for line in lines:
-        words = line.split()
-        head = words[0].lower()
-        if head == ".subckt" and words[1] == cell:
-            ports, inside = words[2:], True
-        elif head == ".ends" and inside:
-            break
-        elif inside:
-            if not head.startswith("x"):
-                raise LayoutError(f"{path}: {words[0]} is not a kit device and cannot be drawn")
-            params = dict(word.lower().split("=", 1) for word in words[1:] if "=" in word)
-            plain = [word for word in words[1:] if "=" not in word]
-            model = plain[-1].lower()
-            if model not in MODELS:
-                raise LayoutError(f"{path}: {words[0]} uses {model}, which this script does not draw")
-            if "m" in params and number(params["m"]) != 1:
-                raise LayoutError(f"{path}: {words[0]} has m={params['m']}; repeat the instance instead")
-            device = Device(head, model, [net.lower() for net in plain[:-1]],
-                            number(params["w"]) * 1e6, number(params["l"]) * 1e6,
-                            int(round(number(params.get("ng", "1")))))
-            expected = 2 if device.kind == "c" else 4
-            if len(device.nets) != expected:
-                raise LayoutError(f"{path}: {words[0]} has {len(device.nets)} nets, not {expected}")
-            devices.append(device)
-    if ports is None:
-        raise LayoutError(f"{path}: no subcircuit {cell}")
-    return [port.lower() for port in ports], devices
-
-
-def resolve_table(cell, devices, rows, place):
-    """The placement table keyed by the netlist's own instance names."""
-    names = {device.name for device in devices}
-    resolved = {name: spot for name, spot in place.items() if name in names}
-    missing = [name for name in place if name not in names]
-    unknown = sorted(names - resolved.keys())
-    if unknown:
-        raise LayoutError(f"{cell}: the placement table has no row for {', '.join(unknown)}")
+        words = line.lower().split()
+        if words[0] == ".subckt":
+            inside = words[1] == name
+            found = found or inside
+            continue
+        if words[0] == ".ends":
+            inside = False
+            continue
+        if not inside:
+            continue
+        instance = words[0]
+        if instance not in devices:
+            raise LayoutError(f"{path.name}: {instance} has no place in the written layout of {name}")
+        model = devices[instance][0]
+        if model not in words:
+            raise LayoutError(f"{path.name}: {instance} is not a {model}, which its written place needs")
+        params = dict(word.split("=", 1) for word in words if "=" in word)
+        if params.get("m", "1") != "1":
+            raise LayoutError(f"{path.name}: {instance} has m={params['m']}, but the layout draws one of each")
+        try:
+            sizes[instance] = (micrometres(params["w"]), micrometres(params["l"]), int(params.get("ng", "1")))
+        except (KeyError, ValueError):
+            raise LayoutError(f"{path.name}: {instance} lacks a readable w, l or ng") from None
+    if not found:
+        raise LayoutError(f"{path.name}: no subcircuit {name}")
+    missing = sorted(set(devices) - set(sizes))
     if missing:
-        raise LayoutError(f"{cell}: the placement table names {', '.join(sorted(missing))}, which the netlist lacks")
-    row_kinds = dict(rows)
-    for device in devices:
-        row = resolved[device.name][0]
-        if row not in row_kinds:
-            raise LayoutError(f"{cell}: {device.name} is placed in row {row}, which is not declared")
-        if row_kinds[row] != device.kind:
-            raise LayoutError(f"{cell}: {device.name} ({device.model}) does not belong in row {row}")
-        if device.kind == "n" and device.bulk != "vss":
-            raise LayoutError(f"{cell}: {device.name} has its bulk on {device.bulk}, but every NMOS sits in the "
-                              "common p substrate on vss; another bulk needs an isolated p well, which this script "
-                              "does not draw")
-    return resolved
+        raise LayoutError(f"{path.name}: {name} lacks {', '.join(missing)}, which the written layout draws")
+    return sizes
 
 
 # drawing
@@ -238,6 +319,7 @@ class Canvas:
     def __init__(self):
         self.boxes = []
         self.labels = []
+        self.tracks = {}
 
     def box(self, layer, x0, y0, x1, y1):
         self.boxes.append((layer, snap(min(x0, x1)), snap(min(y0, y1)), snap(max(x0, x1)), snap(max(y0, y1))))
@@ -247,6 +329,10 @@ class Canvas:
 
     def label(self, layer, text, x, y):
         self.labels.append((layer, text, snap(x), snap(y)))
+
+    def drop(self, channel, net, y, x):
+        """Marks a place where something lands on the Metal2 track of net at y."""
+        self.tracks.setdefault((channel, net), [y, []])[1].append(x)
 
     def cell(self, name):
         cell = gdstk.Cell(name)
@@ -264,635 +350,282 @@ def contact_row(length):
     return [start + index * (CNT + CNT_SPACE) for index in range(count)]
 
 
-@dataclass
-class Finger:
-    device: str
-    gate: str
-    left: str
-    right: str
-    length: float
-    width: float
+def draw_tap(canvas, kind, x, y, height):
+    canvas.box(ACTIV, x, y, x + TAP_WIDTH, y + height)
+    for offset in contact_row(height):
+        canvas.box(CONT, x + CNT_ACTIV, y + offset, x + CNT_ACTIV + CNT, y + offset + CNT)
+    if kind == "n":
+        canvas.box(PSD, x - PTAP_PSD, y - PTAP_PSD, x + TAP_WIDTH + PTAP_PSD, y + height + PTAP_PSD)
 
 
-@dataclass
-class Island:
-    fingers: list
-    dummy: bool = False
+def draw_fingers(canvas, x, y, first, fingers):
+    """Draws an island of (gate, right column net, length, width) fingers, returns its columns and gate bars."""
+    height = fingers[0][3]
+    cx = x + CNT_ACTIV + CNT / 2
+    columns, polys = [(first, cx)], []
+    for gate, right, length, _ in fingers:
+        px0 = cx + CNT / 2 + CNT_GATE
+        polys.append([px0, px0 + length, gate])
+        canvas.box(GATPOLY, px0, y - POLY_END, px0 + length, y + height + POLY_END)
+        cx = px0 + length + CNT_GATE + CNT / 2
+        columns.append((right, cx))
+    canvas.box(ACTIV, x, y, cx + CNT / 2 + CNT_ACTIV, y + height)
+    for _, column_x in columns:
+        for offset in contact_row(height):
+            canvas.box(CONT, column_x - CNT / 2, y + offset, column_x + CNT / 2, y + offset + CNT)
 
-    @property
-    def height(self):
-        return self.fingers[0].width
+    # one gate bar for each run of fingers on the same net
+    runs = []
+    for poly in polys:
+        if runs and runs[-1][2] == poly[2]:
+            runs[-1][1] = poly[1]
+        else:
+            runs.append(poly)
+    bar = y + height + POLY_END
+    gates = []
+    for px0, px1, gate in runs:
+        if px1 - px0 < POLY_BAR:
+            middle = (px0 + px1) / 2
+            px0, px1 = middle - POLY_BAR / 2, middle + POLY_BAR / 2
+        canvas.box(GATPOLY, px0, bar, px1, bar + POLY_BAR)
+        offsets = contact_row(px1 - px0)
+        for offset in offsets:
+            canvas.box(CONT, px0 + offset, bar + CNT_ACTIV, px0 + offset + CNT, bar + CNT_ACTIV + CNT)
+        canvas.box(METAL[1], px0 + offsets[0] - 0.05, bar + CNT_ACTIV - 0.02,
+                   px0 + offsets[-1] + CNT + 0.05, bar + CNT_ACTIV + CNT + 0.02)
+        gates.append((gate, (px0 + px1) / 2, bar + CNT_ACTIV - 0.02))
+    return columns, gates, cx + CNT / 2 + CNT_ACTIV
 
-    @property
-    def width(self):
-        return 2 * CNT_ACTIV + CNT + sum(f.length + 2 * CNT_GATE + CNT for f in self.fingers)
 
-    @property
-    def nets(self):
-        return [self.fingers[0].left] + [f.right for f in self.fingers]
-
-
-@dataclass
-class Tap:
-    net: str
-
-    @property
-    def nets(self):
-        return [self.net]
-
-
-def unit_fingers(device, count, start):
-    drain, gate, source = device.nets[0], device.nets[1], device.nets[2]
-    other = {source: drain, drain: source}
-    fingers, left = [], start
-    for _ in range(count):
-        fingers.append(Finger(device.name, gate, left, other[left], device.l, device.w / device.ng))
-        left = other[left]
+def island_fingers(row, item, cell, sizes):
+    """The fingers of a written island, each turned to start on the column its neighbour left."""
+    _, first, text = item
+    fingers, net = [], first
+    for part in text.split():
+        name, count = part.split(":")
+        if name == "dummy":
+            w, l, ng = sizes[row.dummy]
+            nets = (first, first, first)
+        else:
+            w, l, ng = sizes[name]
+            nets = cell.devices[name][1].split()
+        for _ in range(int(count)):
+            drain, gate, source = nets
+            right = {source: drain, drain: source}.get(net)
+            if right is None:
+                raise LayoutError(f"{name} cannot continue the {row.name} row from a column on {net}")
+            fingers.append((name, gate, right, l, w / ng))
+            net = right
+    widths = {finger[4] for finger in fingers}
+    if len(widths) > 1:
+        raise LayoutError(f"{text} share an island in the {row.name} row but not a finger width")
+    if widths.pop() < MIN_FINGER - 1e-9:
+        raise LayoutError(f"{text}: fingers under {MIN_FINGER} um cannot take a contact")
     return fingers
 
 
-def chain(units):
-    """Fingers of (device, count) units in order, each unit turned to share the column before it."""
-    islands, current = [], []
-    for device, count in units:
-        drain, source = device.nets[0], device.nets[2]
-        previous = current[-1] if current else None
-        start = source
-        if previous and previous.right in (source, drain):
-            same_size = previous.length == device.l and abs(previous.width - device.w / device.ng) < 1e-9
-            if same_size:
-                start = previous.right
-            else:
-                previous = None
-        fingers = unit_fingers(device, count, start)
-        if previous is None or previous.right != fingers[0].left:
-            if current:
-                islands.append(Island(current))
-            current = []
-        current.extend(fingers)
-    if current:
-        islands.append(Island(current))
-    return islands
+def draw_row(canvas, row, cell, sizes, counts):
+    """Draws a written row of taps and islands with its column and gate drops, and returns its n-well."""
+    islands = {index: island_fingers(row, item, cell, sizes) for index, item in enumerate(row.items) if len(item) == 3}
+    height = max(fingers[0][4] for fingers in islands.values())
+    tap_height = max(height, TAP_MIN_HEIGHT)
+    lowest_gate = min(row.gates.values())
+    if row.y + height + POLY_END + POLY_BAR + GATE_CLEARANCE > lowest_gate + 1e-9:
+        raise LayoutError(f"{row.name} row: fingers of {height:.2f} um reach its gate tracks at y = {lowest_gate}")
+
+    columns, gates, edges = [], [], []
+    for index, item in enumerate(row.items):
+        x = item[0]
+        if index in islands:
+            fingers = islands[index]
+            for finger in fingers:
+                counts[finger[0]] = counts.get(finger[0], 0) + 1
+            drawn, bars, right = draw_fingers(canvas, x, row.y, item[1], [finger[1:] for finger in fingers])
+            columns += [(net, cx, fingers[0][4]) for net, cx in drawn]
+            gates += bars
+        else:
+            draw_tap(canvas, row.kind, x, row.y, tap_height)
+            columns.append((item[1], x + TAP_WIDTH / 2, tap_height))
+            right = x + TAP_WIDTH
+        edges.append((x, right, index in islands))
+
+    # written places must still hold the drawn islands
+    for (_, right, island), (x, _, next_island) in zip(edges, edges[1:]):
+        gap = ISLAND_GAP if island and next_island else TAP_GAP
+        if right + gap > x + 1e-9:
+            raise LayoutError(f"{row.name} row: an island ends at x = {right:.2f}, too close to the item at x = {x}")
+
+    # diffusion columns as narrow as the contacts, widened only at their Via1
+    for net, cx, column_height in columns:
+        if net not in row.columns:
+            raise LayoutError(f"{row.name} row: no column track for {net}")
+        middle = row.columns[net] + TRACK / 2
+        top = row.y + contact_row(column_height)[-1] + CNT + 0.05
+        pad = VIA_SIZE / 2 + VIA1_ENDCAP
+        canvas.box(METAL[1], cx - CNT / 2, middle - pad, cx + CNT / 2, top)
+        canvas.box(METAL[1], cx - COLUMN / 2, middle - pad, cx + COLUMN / 2, middle + pad)
+        canvas.square(VIA[1], cx, middle, VIA_SIZE)
+        canvas.drop((row.name, "columns"), net, row.columns[net], cx)
+    for net, cx, bottom in gates:
+        if net not in row.gates:
+            raise LayoutError(f"{row.name} row: no gate track for {net}")
+        track = row.gates[net]
+        canvas.box(METAL[1], cx - COLUMN / 2, bottom, cx + COLUMN / 2, track + (TRACK + VIA_SIZE) / 2 + 0.05)
+        canvas.square(VIA[1], cx, track + TRACK / 2, VIA_SIZE)
+        canvas.drop((row.name, "gates"), net, track, cx)
+
+    if row.kind == "n":
+        return None
+
+    # pSD over each run of islands between two taps, one n-well from the first tap to the last
+    run = []
+    for x, right, island in edges + [(None, None, False)]:
+        if island:
+            run += [x, right]
+        elif run:
+            canvas.box(PSD, run[0] - PSD_ENCLOSURE, row.y - PSD_GATE, run[-1] + PSD_ENCLOSURE,
+                       row.y + height + PSD_GATE)
+            run = []
+    taps = [edge for edge in edges if not edge[2]]
+    well = (taps[0][0] - NWELL_ENCLOSURE, row.y - NWELL_ENCLOSURE, taps[-1][1] + NWELL_ENCLOSURE,
+            row.y + tap_height + NWELL_ENCLOSURE)
+    canvas.box(NWELL, *well)
+    return well
 
 
-def group_islands(name, members, rail):
-    for device in members:
-        if device.w / device.ng < MIN_FINGER - 1e-9:
-            raise LayoutError(f"{device.name}: fingers of {device.w / device.ng:.3f} um are narrower than a contacted diffusion")
-    matched = len(members) == 2 and all(
-        (a.w, a.l, a.ng) == (members[0].w, members[0].l, members[0].ng) for a in members)
-    if len(members) > 2:
-        raise LayoutError(f"group {name} holds {len(members)} devices; this script interdigitates two at most")
-    if matched:
-        first, second = members
-        units = {first.name: [2] * (first.ng // 2) + [1] * (first.ng % 2),
-                 second.name: [2] * (second.ng // 2) + [1] * (second.ng % 2)}
-        order, pattern = [], [first, second, second, first]
-        step = 0
-        while units[first.name] or units[second.name]:
-            device = pattern[step % 4]
-            if not units[device.name]:
-                device = second if device is first else first
-            order.append((device, units[device.name].pop(0)))
-            step += 1
-        islands = chain(order)
-    else:
-        islands = chain([(device, device.ng) for device in members])
-    if name in DUMMY_GROUPS:
-        finger = islands[0].fingers[0]
-        dummy = Island([Finger("dummy", rail, rail, rail, finger.length, finger.width)], dummy=True)
-        islands = [dummy] + islands + [Island([Finger("dummy", rail, rail, rail, finger.length, finger.width)], dummy=True)]
-    return islands
+def draw_mim(canvas, plus, minus, mx, my, w, l):
+    canvas.box(MIM, mx, my, mx + w, my + l)
+    canvas.box(METAL[5], mx - MIM_PLATE, my - MIM_PLATE, mx + w + MIM_PLATE, my + l + MIM_PLATE)
+
+    # top plate contacts, placed as in the kit's generator
+    def places(size):
+        count = math.floor((size - 2 * VMIM_EDGE + VMIM_GAP) / (VMIM_SIZE + VMIM_GAP) + 1e-9)
+        used = count * (VMIM_SIZE + VMIM_GAP) - VMIM_GAP + 2 * VMIM_EDGE
+        offset = snap((size - used) / 2)
+        return [offset + VMIM_EDGE + index * (VMIM_SIZE + VMIM_GAP) for index in range(count)]
+
+    xs, ys = places(w), places(l)
+    for vx in xs:
+        for vy in ys:
+            canvas.box(VMIM, mx + vx, my + vy, mx + vx + VMIM_SIZE, my + vy + VMIM_SIZE)
+    plate = (mx + xs[0] - TM1_VIA, my + ys[0] - TM1_VIA, mx + xs[-1] + VMIM_SIZE + TM1_VIA,
+             my + ys[-1] + VMIM_SIZE + TM1_VIA)
+    canvas.box(TOPMETAL1, *plate)
+
+    # bottom plate: a Metal5 tab down to Metal4
+    bx = mx
+    canvas.box(METAL[5], bx - MIM_PLATE, my - 2.6, bx + MIM_PLATE, my - MIM_PLATE)
+    canvas.square(VIA[4], bx, my - 2.2, VIA_SIZE)
+
+    # top plate: TopMetal1 down past the bottom plate to a Metal5 island
+    ex = mx + w - 1.2
+    canvas.box(TOPMETAL1, ex - TM1_MIN / 2, my - 3.6, ex + TM1_MIN / 2, plate[1] + TM1_MIN)
+    canvas.box(METAL[5], ex - TM1_MIN / 2, my - 3.6, ex + TM1_MIN / 2, my - 1.4)
+    canvas.square(TOPVIA1, ex, my - 2.4, 0.42)
+    canvas.square(VIA[4], ex, my - 3.2, VIA_SIZE)
+    return [(minus, bx, my - 2.2 + VIA_SIZE / 2 + 0.05), (plus, ex, my - 3.2 + VIA_SIZE / 2 + 0.05)]
 
 
-def split_long(island, rail):
-    """Cuts an island at columns on its well's net so that no piece is wider than the tap run."""
-    if island.width <= TAP_RUN:
-        return [island]
-    pieces, current = [], []
-    for finger in island.fingers:
-        current.append(finger)
-        if finger.right == rail and Island(current).width > TAP_RUN * 0.5:
-            pieces.append(Island(current))
-            current = []
-    if current:
-        pieces.append(Island(current))
-    return pieces
+def draw_caps(canvas, caps, cell, sizes):
+    """MIM units at their written places, each plate down to its Metal2 track by a Metal4 stub."""
+    stubs = []
+    for index, (name, mx) in enumerate(caps.units):
+        w, l, _ = sizes[name]
+        if min(w, l) < MIM_MIN:
+            raise LayoutError(f"{name}: MIM units under {MIM_MIN} x {MIM_MIN} um are not drawn")
+        if index + 1 < len(caps.units) and mx + w + 2 * MIM_PLATE + CAP_GAP > caps.units[index + 1][1] + 1e-9:
+            raise LayoutError(f"{name}: a {w:g} um wide MIM unit runs into its neighbour")
+        plus, minus = cell.devices[name][1].split()
+        stubs += draw_mim(canvas, plus, minus, mx, caps.y, w, l)
+    for net, sx, sy in stubs:
+        track = caps.tracks[net]
+        canvas.box(METAL[4], sx - 0.15, track + 0.005, sx + 0.15, sy)
+        canvas.square(VIA[3], sx, track + TRACK / 2, VIA_SIZE)
+        canvas.square(VIA[2], sx, track + TRACK / 2, VIA_SIZE)
+        canvas.box(METAL[3], sx - 0.2, track - 0.05, sx + 0.2, track + TRACK + 0.05)
+        canvas.drop("caps", net, track, sx)
 
 
-@dataclass
-class Channel:
-    """Horizontal Metal2 tracks with the x places that drop onto them.
-
-    In a shared channel, nets whose tracks lie apart along the channel are put on one level, so that
-    the columns of every group come down only as far as their own tracks."""
-    nets: list = field(default_factory=list)
-    base: float = 0.0
-    upward: bool = True
-    spaced: set = field(default_factory=set)
-    share: bool = False
-    alone: set = field(default_factory=set)
-    key: tuple = None
-    anchors: dict = field(default_factory=dict)
-    plan: tuple = field(default=None, repr=False)
-
-    def add(self, net, x):
-        if net not in self.nets:
-            self.nets.append(net)
-        self.anchors.setdefault(net, []).append(x)
-
-    def levels(self):
-        """Nets of each level, and the level and stretch of each net, fixed at the first call."""
-        if self.plan is None:
-            levels, level_of, stretch = [], {}, {}
-            for net in self.nets:
-                xs = self.anchors.get(net, [0.0])
-                stretch[net] = (min(xs), max(xs))
-                low, high = min(xs) - TRACK_END, max(xs) + TRACK_END
-                index = len(levels)
-                if self.share and net not in self.alone:
-                    for number, level in enumerate(levels):
-                        if level["alone"]:
-                            continue
-                        if all(low >= b + TRACK_END_GAP or high <= a - TRACK_END_GAP for a, b in level["spans"]):
-                            index = number
-                            break
-                if index == len(levels):
-                    levels.append({"nets": [], "spans": [], "alone": not self.share or net in self.alone})
-                levels[index]["nets"].append(net)
-                levels[index]["spans"].append((low, high))
-                level_of[net] = index
-            self.plan = ([level["nets"] for level in levels], level_of, stretch)
-        return self.plan
-
-    def offset(self, index):
-        levels = self.levels()[0]
-        offset = 0.0
-        for below, above in zip(levels[:index], levels[1:index + 1]):
-            offset += TRACK_PITCH + SPACED_GAP * (bool(set(below) & self.spaced) + bool(set(above) & self.spaced))
-        return offset
-
-    def track(self, net):
-        offset = self.offset(self.levels()[1][net])
-        if self.upward:
-            return self.base + offset
-        return self.base - TRACK - offset
-
-    def shared(self, net):
-        levels, level_of, _ = self.levels()
-        return len(levels[level_of[net]]) > 1
-
-    def stretch(self, net):
-        return self.levels()[2][net]
-
-    @property
-    def height(self):
-        return self.offset(len(self.levels()[0]) - 1) + TRACK_PITCH if self.nets else 0.0
+def draw_trunks(canvas, trunks, ports):
+    """Vertical Metal3 trunks with a Via2 on every track of their net, and the port label at the top."""
+    for net, x in trunks.items():
+        keys = [key for key in canvas.tracks if key[1] == net]
+        if not keys:
+            raise LayoutError(f"the trunk of {net} lands on no track")
+        ys = [canvas.tracks[key][0] for key in keys]
+        low, high = min(ys), max(ys) + TRACK
+        if net in ports and high - low < PORT_TRUNK:
+            high = low + PORT_TRUNK
+        canvas.box(METAL[3], x - TRUNK / 2, low, x + TRUNK / 2, high)
+        for key in keys:
+            y = canvas.tracks[key][0]
+            canvas.square(VIA[2], x, y + TRACK / 2, VIA_SIZE)
+            canvas.tracks[key][1].append(x)
+        if net in ports:
+            canvas.box(PORT_PIN, x - TRUNK / 2, high - 1.0, x + TRUNK / 2, high)
+            canvas.label(PORT_PIN, net, x, high - 0.5)
 
 
-class Floorplan:
-    def __init__(self, cell, ports, devices, rows, place, spaced=(), alone=()):
-        self.cell, self.ports, self.devices = cell, ports, devices
-        self.rows, self.place = rows, place
-        self.spaced = set(spaced)
-        self.alone = set(alone)
-        self.canvas = Canvas()
-        self.channels = []
-        self.obstacles = []
-        self.wells = []
-
-    # rows of transistors
-
-    def row_items(self, name, kind):
-        """Taps and islands along a row. Each run of groups on one bulk net is a well of its own, closed by taps."""
-        groups = {}
-        for device in self.devices:
-            row, group = self.place[device.name]
-            if row == name:
-                groups.setdefault(group, []).append(device)
-        order = [group for group in dict.fromkeys(g for r, g in self.place.values() if r == name) if group in groups]
-        items, run, well = [], 0.0, None
-        for group in order:
-            bulks = sorted({device.bulk for device in groups[group]})
-            if len(bulks) > 1:
-                raise LayoutError(f"{self.cell}: group {group} mixes the bulk nets {', '.join(bulks)}; "
-                                  "put each bulk net in a group of its own")
-            bulk = bulks[0]
-            if bulk != well:
-                if well is not None:
-                    items.append(Tap(well))
-                items.append(Tap(bulk))
-                well, run = bulk, 0.0
-            for island in group_islands(group, groups[group], bulk):
-                for piece in split_long(island, bulk):
-                    if run + piece.width > TAP_RUN and not isinstance(items[-1], Tap):
-                        items.append(Tap(bulk))
-                        run = 0.0
-                    items.append(piece)
-                    run += piece.width + ISLAND_GAP
-        rail = "vss" if kind == "n" else "vdd"
-        items.append(Tap(well or rail))
-        if len(items) == 1:
-            items.insert(0, Tap(rail))
-        return items
-
-    def mos_row(self, name, kind, y0, x0):
-        """Draws one row of transistors with its two channels, and returns its top and its wells."""
-        items = self.row_items(name, kind)
-        height = max(item.height for item in items if isinstance(item, Island))
-        tap_height = max(height, TAP_MIN_HEIGHT)
-        columns, segments = [], []
-        places, x = item_places(items, x0)
-        for item, at in zip(items, places):
-            if isinstance(item, Tap):
-                self.draw_tap(kind, at, y0, tap_height)
-                columns.append((item.net, at + TAP_WIDTH / 2, y0, tap_height))
-            else:
-                cols, segs = self.draw_island(item, kind, at, y0)
-                columns += cols
-                segments += segs
-        wells = []
-        if kind == "p":
-            self.draw_psd(items, places, y0, height)
-            wells = [(net, (left - NWELL_ENCLOSURE, y0 - NWELL_ENCLOSURE, right + NWELL_ENCLOSURE, y0 + tap_height + NWELL_ENCLOSURE))
-                     for net, left, right in well_spans(items, places)]
-
-        below = self.column_channel(name, items, places)
-        below.base = y0 - POLY_END - COLUMN_MARGIN
-        key = (name, "gates")
-        above = Channel(upward=True, base=y0 + height + POLY_END + POLY_BAR + CHANNEL_MARGIN, spaced=self.spaced,
-                        share=True, alone={net for where, net in self.alone if where == key}, key=key)
-        for net, cx, _, _ in segments:
-            above.add(net, cx)
-
-        # diffusion columns as narrow as the contacts, widened only at their Via1
-        for net, cx, bottom, h in columns:
-            middle = below.track(net) + TRACK / 2
-            offsets = contact_row(h)
-            top = bottom + offsets[-1] + CNT + 0.05
-            pad = VIA_SIZE / 2 + VIA1_ENDCAP
-            self.canvas.box(METAL[1], cx - CNT / 2, middle - pad, cx + CNT / 2, top)
-            self.canvas.box(METAL[1], cx - COLUMN / 2, middle - pad, cx + COLUMN / 2, middle + pad)
-            self.canvas.square(VIA[1], cx, middle, VIA_SIZE)
-        for net, cx, bar_bottom, _ in segments:
-            track = above.track(net)
-            self.canvas.box(METAL[1], cx - COLUMN / 2, bar_bottom, cx + COLUMN / 2, track + (TRACK + VIA_SIZE) / 2 + 0.05)
-            self.canvas.square(VIA[1], cx, track + TRACK / 2, VIA_SIZE)
-        self.channels += [below, above]
-        return above.base + above.height, wells
-
-    def column_channel(self, name, items, places):
-        """The channel below a row, with the place of every diffusion column along it."""
-        key = (name, "columns")
-        channel = Channel(upward=False, spaced=self.spaced, share=True,
-                          alone={net for where, net in self.alone if where == key}, key=key)
-        for item, at in zip(items, places):
-            if isinstance(item, Tap):
-                channel.add(item.net, at + TAP_WIDTH / 2)
-                continue
-            cx = at + CNT_ACTIV + CNT / 2
-            channel.add(item.fingers[0].left, cx)
-            for finger in item.fingers:
-                cx = cx + CNT / 2 + CNT_GATE + finger.length + CNT_GATE + CNT / 2
-                channel.add(finger.right, cx)
-        return channel
-
-    def draw_island(self, island, kind, x, y0):
-        h = island.height
-        right = x + island.width
-        self.canvas.box(ACTIV, x, y0, right, y0 + h)
-        columns, segments = [], []
-        cx = x + CNT_ACTIV + CNT / 2
-        columns.append((island.fingers[0].left, cx, y0, h))
-        polys = []
-        for finger in island.fingers:
-            px0 = cx + CNT / 2 + CNT_GATE
-            px1 = px0 + finger.length
-            polys.append((px0, px1, finger.gate))
-            self.canvas.box(GATPOLY, px0, y0 - POLY_END, px1, y0 + h + POLY_END)
-            cx = px1 + CNT_GATE + CNT / 2
-            columns.append((finger.right, cx, y0, h))
-        for _, column_x, _, _ in columns:
-            for offset in contact_row(h):
-                self.canvas.box(CONT, column_x - CNT / 2, y0 + offset, column_x + CNT / 2, y0 + offset + CNT)
-
-        # gate bars, one for each run of fingers on the same net
-        runs = []
-        for px0, px1, gate in polys:
-            if runs and runs[-1][2] == gate:
-                runs[-1][1] = px1
-            else:
-                runs.append([px0, px1, gate])
-        bar = y0 + h + POLY_END
-        for px0, px1, gate in runs:
-            if px1 - px0 < POLY_BAR:
-                middle = (px0 + px1) / 2
-                px0, px1 = middle - POLY_BAR / 2, middle + POLY_BAR / 2
-            self.canvas.box(GATPOLY, px0, bar, px1, bar + POLY_BAR)
-            offsets = contact_row(px1 - px0)
-            for offset in offsets:
-                self.canvas.box(CONT, px0 + offset, bar + CNT_ACTIV, px0 + offset + CNT, bar + CNT_ACTIV + CNT)
-            self.canvas.box(METAL[1], px0 + offsets[0] - 0.05, bar + CNT_ACTIV - 0.02,
-                            px0 + offsets[-1] + CNT + 0.05, bar + CNT_ACTIV + CNT + 0.02)
-            segments.append((gate, (px0 + px1) / 2, bar + CNT_ACTIV - 0.02, None))
-        return columns, segments
-
-    def draw_tap(self, kind, x, y0, h):
-        self.canvas.box(ACTIV, x, y0, x + TAP_WIDTH, y0 + h)
-        for offset in contact_row(h):
-            self.canvas.box(CONT, x + CNT_ACTIV, y0 + offset, x + CNT_ACTIV + CNT, y0 + offset + CNT)
-        if kind == "n":
-            self.canvas.box(PSD, x - PTAP_PSD, y0 - PTAP_PSD, x + TAP_WIDTH + PTAP_PSD, y0 + h + PTAP_PSD)
-
-    def draw_psd(self, items, places, y0, height):
-        """One pSD box over every run of PMOS islands between two taps."""
-        run = []
-        for item, at in zip(items + [Tap(None)], places + [None]):
-            if isinstance(item, Tap):
-                if run:
-                    self.canvas.box(PSD, run[0] - PSD_ENCLOSURE, y0 - PSD_GATE, run[-1] + PSD_ENCLOSURE, y0 + height + PSD_GATE)
-                run = []
-            else:
-                run += [at, at + item.width]
-
-    # MIM capacitors
-
-    def cap_row(self, name, y0, x0):
-        members = self.cap_members(name)
-        drop = 4.2
-        channel = Channel(upward=False, base=y0 - CHANNEL_MARGIN, spaced=self.spaced)
-        x = x0
-        stubs = []
-        top = y0
-        for device in members:
-            if device.w < 3.0 or device.l < 3.0:
-                raise LayoutError(f"{device.name}: MIM units under 3 x 3 um are not drawn by this script")
-            mx, my = x + MIM_PLATE, y0 + drop
-            stubs += self.draw_mim(device, mx, my, channel)
-            x = mx + device.w + MIM_PLATE + CAP_GAP
-            top = max(top, my + device.l + MIM_PLATE)
-        for net, sx, sy in stubs:
-            track = channel.track(net)
-            self.canvas.box(METAL[4], sx - 0.15, track + 0.005, sx + 0.15, sy)
-            self.canvas.square(VIA[3], sx, track + TRACK / 2, VIA_SIZE)
-            self.canvas.square(VIA[2], sx, track + TRACK / 2, VIA_SIZE)
-            self.canvas.box(METAL[3], sx - 0.2, track - 0.05, sx + 0.2, track + TRACK + 0.05)
-            self.obstacles.append((sx - 0.2, sx + 0.2, track - 0.05, track + TRACK + 0.05))
-        self.channels.append(channel)
-        return top
-
-    def draw_mim(self, device, mx, my, channel):
-        w, l = device.w, device.l
-        plus, minus = device.nets
-        self.canvas.box(MIM, mx, my, mx + w, my + l)
-        self.canvas.box(METAL[5], mx - MIM_PLATE, my - MIM_PLATE, mx + w + MIM_PLATE, my + l + MIM_PLATE)
-
-        # top plate contacts, placed as in the kit's generator
-        def places(size):
-            count = math.floor((size - 2 * VMIM_EDGE + VMIM_GAP) / (VMIM_SIZE + VMIM_GAP) + 1e-9)
-            used = count * (VMIM_SIZE + VMIM_GAP) - VMIM_GAP + 2 * VMIM_EDGE
-            offset = snap((size - used) / 2)
-            return [offset + VMIM_EDGE + index * (VMIM_SIZE + VMIM_GAP) for index in range(count)]
-        xs, ys = places(w), places(l)
-        for vx in xs:
-            for vy in ys:
-                self.canvas.box(VMIM, mx + vx, my + vy, mx + vx + VMIM_SIZE, my + vy + VMIM_SIZE)
-        plate = (mx + xs[0] - TM1_VIA, my + ys[0] - TM1_VIA, mx + xs[-1] + VMIM_SIZE + TM1_VIA, my + ys[-1] + VMIM_SIZE + TM1_VIA)
-        self.canvas.box(TOPMETAL1, *plate)
-
-        # bottom plate: a Metal5 tab down to Metal4
-        bx = mx
-        self.canvas.box(METAL[5], bx - MIM_PLATE, my - 2.6, bx + MIM_PLATE, my - MIM_PLATE)
-        self.canvas.square(VIA[4], bx, my - 2.2, VIA_SIZE)
-        # top plate: TopMetal1 down past the bottom plate to a Metal5 island
-        ex = mx + w - 1.2
-        self.canvas.box(TOPMETAL1, ex - TM1_MIN / 2, my - 3.6, ex + TM1_MIN / 2, plate[1] + TM1_MIN)
-        self.canvas.box(METAL[5], ex - TM1_MIN / 2, my - 3.6, ex + TM1_MIN / 2, my - 1.4)
-        self.canvas.square(TOPVIA1, ex, my - 2.4, 0.42)
-        self.canvas.square(VIA[4], ex, my - 3.2, VIA_SIZE)
-        channel.add(minus, bx)
-        channel.add(plus, ex)
-        return [(minus, bx, my - 2.2 + VIA_SIZE / 2 + 0.05), (plus, ex, my - 3.2 + VIA_SIZE / 2 + 0.05)]
-
-    # trunks between channels
-
-    def route(self):
-        tracks = {}
-        for channel in self.channels:
-            for net in channel.nets:
-                tracks.setdefault(net, []).append(channel)
-        for port in self.ports:
-            if port not in tracks:
-                raise LayoutError(f"{self.cell}: port {port} reaches no device")
-        trunks = []
-        order = sorted(tracks, key=lambda net: (-len(tracks[net]), net))
-        for net in order:
-            channels = tracks[net]
-            if len(channels) < 2 and net not in self.ports:
-                continue
-            ys = [channel.track(net) for channel in channels]
-            low, high = min(ys), max(ys) + TRACK
-            if net in self.ports and high - low < 2.0:
-                high = low + 2.0
-            xs = [x for channel in channels for x in channel.anchors[net]]
-            wanted = sum(xs) / len(xs)
-            spaced = net in self.spaced
-            # a track that shares its level must not grow toward its neighbours to meet the trunk
-            shared = [channel for channel in channels if channel.shared(net)]
-            left = max([channel.stretch(net)[0] for channel in shared], default=-math.inf)
-            right = min([channel.stretch(net)[1] for channel in shared], default=math.inf)
-            x = self.free_x(wanted, low, high, trunks, spaced, (left, right))
-            if x is None:
-                narrowest = min(shared, key=lambda channel: channel.stretch(net)[1] - channel.stretch(net)[0])
-                raise Crowded(net, narrowest.key)
-            trunks.append((x - TRUNK / 2, x + TRUNK / 2, low, high, spaced))
-            self.canvas.box(METAL[3], x - TRUNK / 2, low, x + TRUNK / 2, high)
-            for channel in channels:
-                y = channel.track(net)
-                self.canvas.square(VIA[2], x, y + TRACK / 2, VIA_SIZE)
-                channel.anchors[net].append(x)
-            if net in self.ports:
-                self.canvas.box(PORT_PIN, x - TRUNK / 2, high - 1.0, x + TRUNK / 2, high)
-                self.canvas.label(PORT_PIN, net, x, high - 0.5)
-        for channel in self.channels:
-            for net in channel.nets:
-                xs = channel.anchors[net]
-                y = channel.track(net)
-                x0, x1 = min(xs) - 0.2, max(xs) + 0.2
-                if x1 - x0 < 0.6:
-                    x0, x1 = (x0 + x1) / 2 - 0.3, (x0 + x1) / 2 + 0.3
-                self.canvas.box(METAL[2], x0, y, x1, y + TRACK)
-
-    def free_x(self, wanted, low, high, trunks, spaced=False, bounds=(-math.inf, math.inf)):
-        base = round(wanted / TRUNK_PITCH) * TRUNK_PITCH
-        others = trunks + [box + (False,) for box in self.obstacles]
-        bounded = math.isfinite(bounds[0]) or math.isfinite(bounds[1])
-        for step in range(2000):
-            x = base + (step + 1) // 2 * TRUNK_PITCH * (1 if step % 2 else -1)
-            if not bounds[0] - 1e-9 <= x <= bounds[1] + 1e-9:
-                continue
-            blocked = False
-            for x0, x1, y0, y1, other_spaced in others:
-                clearance = TRUNK_CLEARANCE + SPACED_GAP * (spaced + other_spaced)
-                if x - TRUNK / 2 < x1 + clearance and x + TRUNK / 2 > x0 - clearance and low < y1 + clearance and high > y0 - clearance:
-                    blocked = True
-                    break
-            if not blocked:
-                return x
-        if bounded:
-            return None
-        raise LayoutError(f"{self.cell}: no room for a trunk near x = {wanted:.2f}")
-
-    def cap_members(self, name):
-        members = [device for device in self.devices if self.place[device.name][0] == name]
-        order = list(dict.fromkeys(self.place[device.name][1] for device in members))
-        return sorted(members, key=lambda device: (order.index(self.place[device.name][1]), list(self.place).index(device.name)))
-
-    def row_width(self, name, kind):
-        if kind == "c":
-            return sum(device.w + 2 * MIM_PLATE + CAP_GAP for device in self.cap_members(name)) - CAP_GAP
-        return item_places(self.row_items(name, kind), 0.0)[1]
-
-    def well_room(self, lower, items, x0, y0):
-        """Height to add below a PMOS row so that its wells clear the other nets' wells of the row below."""
-        places, _ = item_places(items, x0)
-        need = 0.0
-        for net, left, right in well_spans(items, places):
-            for other, (wx0, _, wx1, wy1) in lower:
-                apart = max(wx0 - (right + NWELL_ENCLOSURE), (left - NWELL_ENCLOSURE) - wx1)
-                if other != net and apart < NWELL_SPACE_OTHER:
-                    need = max(need, NWELL_SPACE_OTHER - (y0 - NWELL_ENCLOSURE - wy1))
-        return math.ceil(need / GRID) * GRID if need > 0 else 0.0
-
-    def draw_wells(self):
-        """Draws every well, joins those of one net in neighbouring rows, and checks the spacing of the others."""
-        boxes = [(net, box) for _, net, box in self.wells]
-        for index, net, lower in self.wells:
-            for following, other, upper in self.wells:
-                if following != index + 1 or other != net:
-                    continue
-                x0, x1 = max(lower[0], upper[0]), min(lower[2], upper[2])
-                if x1 - x0 >= NWELL_MIN_WIDTH:
-                    boxes.append((net, (x0, lower[3] - GRID, x1, upper[1] + GRID)))
-        for net, box in boxes:
-            self.canvas.box(NWELL, *box)
-        for first, (net, a) in enumerate(boxes):
-            for other, b in boxes[first + 1:]:
-                if other == net:
-                    continue
-                dx = max(0.0, b[0] - a[2], a[0] - b[2])
-                dy = max(0.0, b[1] - a[3], a[1] - b[3])
-                if math.hypot(dx, dy) < NWELL_SPACE_OTHER - 1e-6:
-                    raise LayoutError(f"{self.cell}: the wells on {net} and {other} are {math.hypot(dx, dy):.2f} um "
-                                      f"apart, under the {NWELL_SPACE_OTHER} um that wells on different nets need")
-
-    def build(self):
-        widths = {name: self.row_width(name, kind) for name, kind in self.rows}
-        widest = max(widths.values())
-        y = 0.0
-        lower = []
-        for index, (name, kind) in enumerate(self.rows):
-            x0 = snap((widest - widths[name]) / 2)
-            margin = CHANNEL_MARGIN if index else 0.0
-            if kind == "c":
-                channel = Channel(spaced=self.spaced)
-                for device in self.cap_members(name):
-                    plus, minus = device.nets
-                    channel.add(minus, 0.0)
-                    channel.add(plus, 0.0)
-                start = y + channel.height + CHANNEL_MARGIN + margin
-                top = self.cap_row(name, start, x0)
-                lower = []
-            else:
-                items = self.row_items(name, kind)
-                below = self.column_channel(name, items, item_places(items, x0)[0])
-                y0 = y + POLY_END + COLUMN_MARGIN + below.height + margin
-                if kind == "p":
-                    y0 += self.well_room(lower, items, x0, y0)
-                top, wells = self.mos_row(name, kind, y0, x0)
-                self.wells += [(index, net, box) for net, box in wells]
-                lower = wells
-            y = top
-        self.draw_wells()
-        self.route()
-        return self.canvas.cell(self.cell)
+def draw_tracks(canvas):
+    """Draws each Metal2 track from its first drop to its last, and stops where two tracks of one level meet."""
+    spans = []
+    for (_, net), (y, xs) in canvas.tracks.items():
+        x0, x1 = min(xs) - TRACK_END, max(xs) + TRACK_END
+        if x1 - x0 < TRACK_MIN:
+            x0, x1 = (x0 + x1) / 2 - TRACK_MIN / 2, (x0 + x1) / 2 + TRACK_MIN / 2
+        canvas.box(METAL[2], x0, y, x1, y + TRACK)
+        for other, other_y, a, b in spans:
+            level = abs(other_y - y) < TRACK + 1e-6
+            if other != net and level and x0 < b + TRACK_GAP - 1e-6 and a < x1 + TRACK_GAP - 1e-6:
+                raise LayoutError(f"the tracks of {net} and {other} at y = {y} come closer than {TRACK_GAP} um")
+        spans.append((net, y, x0, x1))
 
 
-def well_spans(items, places):
-    """Bulk net, left and right edge of each run of taps and islands that shares a well."""
-    spans, net, left, right = [], None, 0.0, 0.0
-    for item, at in zip(items, places):
-        if not isinstance(item, Tap):
-            continue
-        if item.net != net:
-            if net is not None:
-                spans.append((net, left, right))
-            net, left = item.net, at
-        right = at + TAP_WIDTH
-    if net is not None:
-        spans.append((net, left, right))
-    return spans
+def draw(name, spice_dir):
+    cell = CELLS[name]
+    sizes = read_sizes(spice_dir / cell.netlist, name, cell.devices)
+    canvas = Canvas()
+    counts = {}
+    wells = []
+    for row in cell.rows:
+        wells.append(draw_row(canvas, row, cell, sizes, counts))
+    for device, (model, _) in cell.devices.items():
+        if model != CMIM and counts.get(device, 0) != sizes[device][2]:
+            raise LayoutError(f"{device}: ng={sizes[device][2]} in the netlist, but the written rows "
+                              f"draw {counts.get(device, 0)} fingers")
 
+    # wells of neighbouring PMOS rows joined across the channels
+    for lower, upper in zip(wells, wells[1:]):
+        if lower and upper:
+            x0, x1 = max(lower[0], upper[0]), min(lower[2], upper[2])
+            if x1 - x0 >= NWELL_MIN_WIDTH:
+                canvas.box(NWELL, x0, lower[3] - GRID, x1, upper[1] + GRID)
 
-def item_places(items, x0):
-    """Left edges of taps and islands along a row, and the row's right edge."""
-    places, x = [], x0
-    for index, item in enumerate(items):
-        if index:
-            before = items[index - 1]
-            if isinstance(item, Tap) and isinstance(before, Tap) and item.net != before.net:
-                x += NWELL_SPACE_OTHER + 2 * NWELL_ENCLOSURE
-            elif isinstance(item, Tap) or isinstance(before, Tap):
-                x += TAP_GAP
-            else:
-                x += ISLAND_GAP
-        places.append(x)
-        x += TAP_WIDTH if isinstance(item, Tap) else item.width
-    return places, x
-
-
-def plan(cell, spice_dir):
-    """The built floorplan of a cell and its GDS cell."""
-    file, rows, place, spaced = CELLS[cell]
-    ports, devices = read_netlist(spice_dir / file, cell)
-    place = resolve_table(cell, devices, rows, place)
-    # a net whose trunk found no room on a shared level gets a level of its own there, and the cell is drawn again
-    alone = set()
-    for _ in range(8 * len(devices) + 1):
-        floorplan = Floorplan(cell, ports, devices, rows, place, spaced, alone)
-        try:
-            return floorplan, floorplan.build()
-        except Crowded as crowded:
-            if (crowded.key, crowded.net) in alone:
-                break
-            alone.add((crowded.key, crowded.net))
-    raise LayoutError(f"{cell}: no room for the trunks of {', '.join(sorted({net for _, net in alone}))}")
-
-
-def draw(cell, spice_dir):
-    return plan(cell, spice_dir)[1]
+    if cell.caps:
+        draw_caps(canvas, cell.caps, cell, sizes)
+    draw_trunks(canvas, cell.trunks, cell.ports)
+    draw_tracks(canvas)
+    return canvas.cell(name)
 
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--spice", type=Path, default=ROOT / "spice", help="folder of ota.spice and cmfb.spice")
     parser.add_argument("--out", type=Path, default=ROOT / "build" / "gds")
-    parser.add_argument("cells", nargs="*", default=list(CELLS))
     args = parser.parse_args()
+
+    # both cells are drawn before either is written
+    try:
+        cells = [draw(name, args.spice) for name in CELLS]
+    except (LayoutError, OSError) as error:
+        raise SystemExit(f"error: {error}")
     args.out.mkdir(parents=True, exist_ok=True)
-    for name in args.cells:
-        if name not in CELLS:
-            raise SystemExit(f"error: unknown cell {name}; known: {', '.join(CELLS)}")
-        try:
-            cell = draw(name, args.spice)
-        except (LayoutError, OSError) as error:
-            raise SystemExit(f"error: {error}")
+    for cell in cells:
         library = gdstk.Library(unit=1e-6, precision=1e-9)
         library.add(cell)
-        path = args.out / f"{name}.gds"
+        path = args.out / f"{cell.name}.gds"
         library.write_gds(path)
-        x0, y0 = cell.bounding_box()[0]
-        x1, y1 = cell.bounding_box()[1]
+        (x0, y0), (x1, y1) = cell.bounding_box()
         print(f"{path}: {x1 - x0:.2f} x {y1 - y0:.2f} um")
 
 
