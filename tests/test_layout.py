@@ -1,130 +1,135 @@
 import importlib.util
 import re
+import subprocess
+import sys
 from pathlib import Path
 
+import gdstk
 import pytest
 
-gdstk = pytest.importorskip("gdstk")
-
 ROOT = Path(__file__).resolve().parents[1]
+SCRIPT = ROOT / "layout" / "core.py"
 
-spec = importlib.util.spec_from_file_location("core", ROOT / "layout" / "core.py")
+spec = importlib.util.spec_from_file_location("core", SCRIPT)
 core = importlib.util.module_from_spec(spec)
 spec.loader.exec_module(core)
 
 
-def copy_netlists(folder, edit=None):
-    for name in ("ota.spice", "cmfb.spice"):
+def copy_netlists(folder, ota=None, cmfb=None):
+    for name, edit in (("ota.spice", ota), ("cmfb.spice", cmfb)):
         text = (ROOT / "spice" / name).read_text()
-        if edit and name == "ota.spice":
-            text = edit(text)
-        (folder / name).write_text(text)
+        (folder / name).write_text(edit(text) if edit else text)
     return folder
 
 
-def device_area(cell, layer):
+def area(cell, layer):
     return sum(polygon.area() for polygon in cell.polygons if (polygon.layer, polygon.datatype) == layer)
 
 
-def test_cells_draw_from_the_netlists():
-    for name in core.CELLS:
-        cell = core.draw(name, ROOT / "spice")
-        assert cell.name == name
-        labels = {label.text for label in cell.labels}
-        ports, _ = core.read_netlist(ROOT / "spice" / core.CELLS[name][0], name)
-        assert labels == set(ports)
+def subckt_ports(name):
+    text = (ROOT / "spice" / core.CELLS[name].netlist).read_text()
+    return re.search(rf"(?m)^\.subckt {name} (.*)$", text).group(1).split()
 
 
-def test_wider_devices_give_a_larger_cell(tmp_path):
-    def scale(text):
-        return re.sub(r"w=([\d.]+)u", lambda match: f"w={float(match.group(1)) * 1.25:g}u", text)
+def resize(instance, key, value):
+    return lambda text: re.sub(rf"(?m)^({instance} .* {key}=)\S+", rf"\g<1>{value}", text)
 
+
+# drawing from the committed netlists
+
+@pytest.mark.parametrize("name", list(core.CELLS))
+def test_cells_draw_with_every_port_labelled(name):
+    cell = core.draw(name, ROOT / "spice")
+    assert cell.name == name
+    labels = [label for label in cell.labels if (label.layer, label.texttype) == core.PORT_PIN]
+    assert sorted(label.text for label in labels) == sorted(subckt_ports(name))
+    pins = [polygon for polygon in cell.polygons if (polygon.layer, polygon.datatype) == core.PORT_PIN]
+    for label in labels:
+        assert any(polygon.contain(label.origin) for polygon in pins), label.text
+
+
+def test_input_pair_is_common_centroid_with_dummies():
+    row = next(row for row in core.OTA_ROWS if row.name == "pair")
+    islands = [item for item in row.items if len(item) == 3]
+    fingers = [part.split(":") for part in islands[1][2].split()]
+    places = {}
+    index = 0
+    for name, count in fingers:
+        for _ in range(int(count)):
+            places.setdefault(name, []).append(index)
+            index += 1
+    assert sum(places["xm1a"]) == sum(places["xm1b"])
+    assert islands[0][2] == islands[2][2] == "dummy:1"
+
+
+# size changes reach the drawing
+
+def test_wider_pair_gives_more_active_area(tmp_path):
+    wider = lambda text: resize("xm1b", "w", "130u")(resize("xm1a", "w", "130u")(text))
     base = core.draw("tusvin_ota", ROOT / "spice")
-    wide = core.draw("tusvin_ota", copy_netlists(tmp_path, scale))
-    assert device_area(wide, core.ACTIV) > 1.15 * device_area(base, core.ACTIV)
+    wide = core.draw("tusvin_ota", copy_netlists(tmp_path, ota=wider))
+    assert area(wide, core.ACTIV) > area(base, core.ACTIV) + 12.0 * 0.25
 
 
-BROKEN_NETLISTS = {
-    "instance missing from the table": (
-        lambda text: text.replace(".ends tusvin_ota", "xextra gcnn vbnc vss vss sg13_lv_nmos w=1u l=1u\n.ends tusvin_ota"),
-        "no row for xextra"),
-    "table entry missing from the netlist": (
-        lambda text: re.sub(r"(?m)^xrapn .*\n", "", text),
-        "xrapn, which the netlist lacks"),
-    "ideal element": (
-        lambda text: text.replace(".ends tusvin_ota", "cwop outp vss 20f\n.ends tusvin_ota"),
-        "cwop is not a kit device"),
-    "multiplier": (
-        lambda text: text.replace("xmt tail vbn vss vss sg13_lv_nmos", "xmt tail vbn vss vss sg13_lv_nmos m=2"),
-        "repeat the instance"),
-    "missing subcircuit": (
-        lambda text: text.replace("tusvin_ota", "nokit_ota"),
-        "no subcircuit tusvin_ota"),
+def test_smaller_c1_gives_less_mim_area(tmp_path):
+    smaller = lambda text: resize("xc1n", "w", "6u")(resize("xc1p", "w", "6u")(text))
+    base = core.draw("tusvin_cmfb", ROOT / "spice")
+    small = core.draw("tusvin_cmfb", copy_netlists(tmp_path, cmfb=smaller))
+    assert area(base, core.MIM) - area(small, core.MIM) == pytest.approx(14.0)
+
+
+# sizes the written placement cannot hold
+
+NO_FIT = {
+    "every OTA width 1.25 times": (
+        lambda text: re.sub(r"w=([\d.]+)u", lambda match: f"w={float(match.group(1)) * 1.25:g}u", text),
+        "reach its gate tracks"),
+    "longer tail": (resize("xmt", "l", "0.6u"), "too close to the item"),
+    "more pair fingers": (lambda text: resize("xm1a", "ng", "10")(resize("xm1a", "w", "160u")(text)),
+                          "xm1a: ng=10 in the netlist, but the written rows draw 8 fingers"),
 }
 
 
-@pytest.mark.parametrize("case", BROKEN_NETLISTS)
-def test_broken_netlist_stops(tmp_path, case):
-    edit, message = BROKEN_NETLISTS[case]
+@pytest.mark.parametrize("case", NO_FIT)
+def test_size_that_does_not_fit_stops(tmp_path, case):
+    edit, message = NO_FIT[case]
     with pytest.raises(core.LayoutError, match=message):
-        core.draw("tusvin_ota", copy_netlists(tmp_path, edit))
+        core.draw("tusvin_ota", copy_netlists(tmp_path, ota=edit))
 
 
-def own_wells(text):
-    text = text.replace("xcpp outp gcpp foldp vdd sg13_lv_pmos", "xcpp outp gcpp foldp foldp sg13_lv_pmos")
-    return text.replace("xcpn outn gcpn foldn vdd sg13_lv_pmos", "xcpn outn gcpn foldn foldn sg13_lv_pmos")
+def test_wider_mim_unit_stops(tmp_path):
+    with pytest.raises(core.LayoutError, match="xc1p: a 8 um wide MIM unit runs into its neighbour"):
+        core.draw("tusvin_cmfb", copy_netlists(tmp_path, cmfb=resize("xc1p", "w", "8u")))
 
 
-def test_pmos_on_another_bulk_gets_its_own_tied_well(tmp_path):
-    plan, cell = core.plan("tusvin_ota", copy_netlists(tmp_path, own_wells))
-    taps = [item.net for item in plan.row_items("pcasc", "p") if isinstance(item, core.Tap)]
-    assert taps == ["foldp", "foldp", "foldn", "foldn", "vdd", "vdd"]
+# bad input
 
-    wells = [polygon for polygon in cell.polygons if (polygon.layer, polygon.datatype) == core.NWELL]
-    merged = gdstk.boolean(wells, [], "or")
-    assert len(merged) == 3
-    grown = [gdstk.offset(polygon, core.NWELL_SPACE_OTHER / 2 - 0.001) for polygon in merged]
-    for index, first in enumerate(grown):
-        for second in grown[index + 1:]:
-            assert not gdstk.boolean(first, second, "and")
-
-    nets = {net for _, net, _ in plan.wells}
-    assert nets == {"vdd", "foldp", "foldn"}
-
-
-def test_nmos_off_vss_stops(tmp_path):
-    folder = copy_netlists(tmp_path, lambda text: text.replace("xmt tail vbn vss vss", "xmt tail vbn vss tail"))
-    with pytest.raises(core.LayoutError, match="xmt has its bulk on tail"):
-        core.draw("tusvin_ota", folder)
+BROKEN = {
+    "missing instance": (lambda text: re.sub(r"(?m)^xrapn .*\n", "", text), "lacks xrapn"),
+    "unknown instance": (
+        lambda text: text.replace(".ends", "xextra gcnn vbnc vss vss sg13_lv_nmos w=1u l=1u\n.ends"),
+        "xextra has no place"),
+    "ideal element": (lambda text: text.replace(".ends", "cwop outp vss 20f\n.ends"), "cwop has no place"),
+    "unknown device": (lambda text: text.replace("xmt tail vbn vss vss sg13_lv_nmos", "xmt tail vbn vss vss sg13_hv_nmos"),
+                       "xmt is not a sg13_lv_nmos"),
+    "multiplier": (lambda text: text.replace("l=0.5u ng=26", "l=0.5u ng=26 m=2"), "m=2"),
+    "unreadable size": (resize("xmt", "w", "156x"), "cannot read the size"),
+    "missing subcircuit": (lambda text: text.replace("tusvin_ota", "other_ota"), "no subcircuit tusvin_ota"),
+}
 
 
-def test_group_with_two_bulk_nets_stops(tmp_path):
-    folder = copy_netlists(tmp_path, lambda text: text.replace("xlapp gcpp vbpc vdd vdd", "xlapp gcpp vbpc vdd gcpp"))
-    with pytest.raises(core.LayoutError, match="group lap mixes the bulk nets"):
-        core.draw("tusvin_ota", folder)
+@pytest.mark.parametrize("case", BROKEN)
+def test_bad_netlist_stops(tmp_path, case):
+    edit, message = BROKEN[case]
+    with pytest.raises(core.LayoutError, match=message):
+        core.draw("tusvin_ota", copy_netlists(tmp_path, ota=edit))
 
 
-def test_spaced_nets_get_wider_gaps():
-    channel = core.Channel(nets=["vdd", "foldp", "foldn", "vbp"], spaced={"foldp", "foldn"})
-    pitch, gap = core.TRACK_PITCH, core.SPACED_GAP
-    assert channel.track("foldp") == pytest.approx(pitch + gap)
-    assert channel.track("foldn") == pytest.approx(2 * pitch + 3 * gap)
-    assert channel.track("vbp") == pytest.approx(3 * pitch + 4 * gap)
-
-
-def test_tracks_apart_along_a_channel_share_a_level():
-    channel = core.Channel(share=True)
-    for net, x in [("vss", 0.0), ("vss", 20.0), ("outp", 2.0), ("outp", 8.0), ("outn", 12.0), ("outn", 18.0), ("xnp", 7.0)]:
-        channel.add(net, x)
-    assert channel.levels()[0] == [["vss"], ["outp", "outn"], ["xnp"]]
-    assert channel.track("outp") == channel.track("outn")
-    assert channel.shared("outp") and not channel.shared("xnp")
-
-    alone = core.Channel(share=True, alone={"outn"}, nets=list(channel.nets), anchors=dict(channel.anchors))
-    assert alone.levels()[0] == [["vss"], ["outp"], ["outn"], ["xnp"]]
-
-
-def test_missing_instance_stops(tmp_path):
-    folder = copy_netlists(tmp_path, lambda text: re.sub(r"(?m)^xtpbn .*\n", "", text))
-    with pytest.raises(core.LayoutError, match="names xtpbn, which the netlist lacks"):
-        core.draw("tusvin_ota", folder)
+def test_bad_netlist_writes_nothing(tmp_path):
+    spice = copy_netlists(tmp_path, ota=BROKEN["missing instance"][0])
+    out = tmp_path / "gds"
+    result = subprocess.run([sys.executable, str(SCRIPT), "--spice", str(spice), "--out", str(out)],
+                            capture_output=True, text=True, timeout=120)
+    assert result.returncode != 0
+    assert "error: ota.spice: tusvin_ota lacks xrapn" in result.stderr
+    assert not out.exists() or not list(out.iterdir())
