@@ -94,6 +94,7 @@ class Row:
 @dataclass
 class CapRow:
     y: float
+    width: float
     units: list
     tracks: dict
 
@@ -236,8 +237,8 @@ CMFB_ROWS = [
         {"p1b": 19.32, "p2b": 19.92}),
 ]
 
-# C1 and C2 units side by side, plates down to their own channel
-CMFB_CAPS = CapRow(29.92, [("xc1p", 0.6), ("xc1n", 9.8), ("xc2p", 19.0), ("xc2n", 28.2)],
+# C1 and C2 units side by side at a pitch of the widest unit, two plate margins and the gap
+CMFB_CAPS = CapRow(29.92, 7.0, [("xc1p", 0.6), ("xc1n", 9.8), ("xc2p", 19.0), ("xc2n", 28.2)],
                    {"vcmfb": 24.92, "outp": 24.32, "outn": 23.72, "c2bp": 23.12, "c2tp": 22.52,
                     "c2bn": 21.92, "c2tn": 21.32})
 
@@ -529,11 +530,11 @@ def draw_mim(canvas, plus, minus, mx, my, w, l):
 def draw_caps(canvas, caps, cell, sizes):
     """MIM units at their written places, each plate down to its Metal2 track by a Metal4 stub."""
     stubs = []
-    for index, (name, mx) in enumerate(caps.units):
+    for name, mx in caps.units:
         w, l, _ = sizes[name]
         if min(w, l) < MIM_MIN:
             raise LayoutError(f"{name}: MIM units under {MIM_MIN} x {MIM_MIN} um are not drawn")
-        if index + 1 < len(caps.units) and mx + w + 2 * MIM_PLATE + CAP_GAP > caps.units[index + 1][1] + 1e-9:
+        if w > caps.width + 1e-9:
             raise LayoutError(f"{name}: a {w:g} um wide MIM unit runs into its neighbour")
         plus, minus = cell.devices[name][1].split()
         stubs += draw_mim(canvas, plus, minus, mx, caps.y, w, l)

@@ -97,9 +97,10 @@ def test_size_that_does_not_fit_stops(tmp_path, case):
         core.draw("tusvin_ota", copy_netlists(tmp_path, ota=edit))
 
 
-def test_wider_mim_unit_stops(tmp_path):
-    with pytest.raises(core.LayoutError, match="xc1p: a 8 um wide MIM unit runs into its neighbour"):
-        core.draw("tusvin_cmfb", copy_netlists(tmp_path, cmfb=resize("xc1p", "w", "8u")))
+@pytest.mark.parametrize("instance", ["xc1p", "xc2n"])
+def test_wider_mim_unit_stops(tmp_path, instance):
+    with pytest.raises(core.LayoutError, match=f"{instance}: a 8 um wide MIM unit runs into its neighbour"):
+        core.draw("tusvin_cmfb", copy_netlists(tmp_path, cmfb=resize(instance, "w", "8u")))
 
 
 # bad input
