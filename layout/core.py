@@ -3,6 +3,7 @@
 
 import argparse
 import math
+from collections import namedtuple
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -78,6 +79,9 @@ CMIM = "cap_cmim"
 
 class LayoutError(Exception):
     pass
+
+
+Finger = namedtuple("Finger", "device gate right length width")
 
 
 @dataclass
@@ -360,11 +364,11 @@ def draw_tap(canvas, kind, x, y, height):
 
 
 def draw_fingers(canvas, x, y, first, fingers):
-    """Draws an island of (gate, right column net, length, width) fingers, returns its columns and gate bars."""
-    height = fingers[0][3]
+    """Draws an island of fingers from a first column on net first, and returns its columns and gate bars."""
+    height = fingers[0].width
     cx = x + CNT_ACTIV + CNT / 2
     columns, polys = [(first, cx)], []
-    for gate, right, length, _ in fingers:
+    for _, gate, right, length, _ in fingers:
         px0 = cx + CNT / 2 + CNT_GATE
         polys.append([px0, px0 + length, gate])
         canvas.box(GATPOLY, px0, y - POLY_END, px0 + length, y + height + POLY_END)
@@ -415,9 +419,9 @@ def island_fingers(row, item, cell, sizes):
             right = {source: drain, drain: source}.get(net)
             if right is None:
                 raise LayoutError(f"{name} cannot continue the {row.name} row from a column on {net}")
-            fingers.append((name, gate, right, l, w / ng))
+            fingers.append(Finger(name, gate, right, l, w / ng))
             net = right
-    widths = {finger[4] for finger in fingers}
+    widths = {finger.width for finger in fingers}
     if len(widths) > 1:
         raise LayoutError(f"{text} share an island in the {row.name} row but not a finger width")
     if widths.pop() < MIN_FINGER - 1e-9:
@@ -427,8 +431,9 @@ def island_fingers(row, item, cell, sizes):
 
 def draw_row(canvas, row, cell, sizes, counts):
     """Draws a written row of taps and islands with its column and gate drops, and returns its n-well."""
-    islands = {index: island_fingers(row, item, cell, sizes) for index, item in enumerate(row.items) if len(item) == 3}
-    height = max(fingers[0][4] for fingers in islands.values())
+    islands = {index: island_fingers(row, item, cell, sizes)
+               for index, item in enumerate(row.items) if len(item) == 3}
+    height = max(fingers[0].width for fingers in islands.values())
     tap_height = max(height, TAP_MIN_HEIGHT)
     lowest_gate = min(row.gates.values())
     if row.y + height + POLY_END + POLY_BAR + GATE_CLEARANCE > lowest_gate + 1e-9:
@@ -440,9 +445,9 @@ def draw_row(canvas, row, cell, sizes, counts):
         if index in islands:
             fingers = islands[index]
             for finger in fingers:
-                counts[finger[0]] = counts.get(finger[0], 0) + 1
-            drawn, bars, right = draw_fingers(canvas, x, row.y, item[1], [finger[1:] for finger in fingers])
-            columns += [(net, cx, fingers[0][4]) for net, cx in drawn]
+                counts[finger.device] = counts.get(finger.device, 0) + 1
+            drawn, bars, right = draw_fingers(canvas, x, row.y, item[1], fingers)
+            columns += [(net, cx, fingers[0].width) for net, cx in drawn]
             gates += bars
         else:
             draw_tap(canvas, row.kind, x, row.y, tap_height)
@@ -454,7 +459,8 @@ def draw_row(canvas, row, cell, sizes, counts):
     for (_, right, island), (x, _, next_island) in zip(edges, edges[1:]):
         gap = ISLAND_GAP if island and next_island else TAP_GAP
         if right + gap > x + 1e-9:
-            raise LayoutError(f"{row.name} row: an island ends at x = {right:.2f}, too close to the item at x = {x}")
+            raise LayoutError(f"{row.name} row: an island ends at x = {right:.2f}, "
+                              f"too close to the item at x = {x}")
 
     # diffusion columns as narrow as the contacts, widened only at their Via1
     for net, cx, column_height in columns:
@@ -549,6 +555,9 @@ def draw_caps(canvas, caps, cell, sizes):
 
 def draw_trunks(canvas, trunks, ports):
     """Vertical Metal3 trunks with a Via2 on every track of their net, and the port label at the top."""
+    unserved = [port for port in ports if port not in trunks]
+    if unserved:
+        raise LayoutError(f"no trunk for the ports {', '.join(unserved)}")
     for net, x in trunks.items():
         keys = [key for key in canvas.tracks if key[1] == net]
         if not keys:

@@ -111,7 +111,7 @@ BROKEN = {
         lambda text: text.replace(".ends", "xextra gcnn vbnc vss vss sg13_lv_nmos w=1u l=1u\n.ends"),
         "xextra has no place"),
     "ideal element": (lambda text: text.replace(".ends", "cwop outp vss 20f\n.ends"), "cwop has no place"),
-    "unknown device": (lambda text: text.replace("xmt tail vbn vss vss sg13_lv_nmos", "xmt tail vbn vss vss sg13_hv_nmos"),
+    "unknown device": (lambda text: text.replace("vss vss sg13_lv_nmos w=156u", "vss vss sg13_hv_nmos w=156u"),
                        "xmt is not a sg13_lv_nmos"),
     "multiplier": (lambda text: text.replace("l=0.5u ng=26", "l=0.5u ng=26 m=2"), "m=2"),
     "unreadable size": (resize("xmt", "w", "156x"), "cannot read the size"),
