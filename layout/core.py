@@ -48,12 +48,12 @@ PORT_TRUNK = 2.0
 VIA1_ENDCAP = 0.05
 
 # rows, taps and wells
-# Fingers may grow until their gate bars come within 0.2 um of the gate tracks, which still keeps
-# the Metal1 of a bar 0.25 um from the Via1 pads over it.
 ISLAND_GAP = 0.50
 TAP_GAP = 0.60
 TAP_WIDTH = 0.30
 TAP_MIN_HEIGHT = 0.78
+# Fingers may grow until their gate bars come within 0.2 um of the gate tracks, which still keeps
+# the Metal1 of a bar 0.25 um from the Via1 pads over it.
 GATE_CLEARANCE = 0.20
 NWELL_ENCLOSURE = 0.31
 NWELL_MIN_WIDTH = 0.62
@@ -69,8 +69,6 @@ VMIM_GAP = 0.84
 VMIM_EDGE = 0.36
 TM1_VIA = 0.42
 TM1_MIN = 1.64
-CAP_GAP = 1.00
-CAP_DROP = 4.20
 
 NMOS = "sg13_lv_nmos"
 PMOS = "sg13_lv_pmos"
