@@ -136,7 +136,7 @@ before, shape for shape. No design failure was met in this change.
 Results
 -------
 
-Run with ``signoff run -j 2 signoff/core.toml`` on 5b2c67e (SIGNOFF PASS,
+Run with ``signoff run -j 2 signoff/core.toml`` on 0931ef6 (SIGNOFF PASS,
 with the missing_via fault caught by LVS). Wiring is the total capacitance
 between nets that Magic extracts, figure CELL.wiring_fF of the pex check.
 
@@ -173,9 +173,10 @@ outn     31.4
 =======  ===========
 
 The same run on 06aca85, the last commit with the generator script, gave the
-same figures, and the extracted netlists of the two are the same file. So did
-the extracted settle bench (``signoff sim signoff/tusvin.toml settle --corner
-tt,ss_hot``) and the loop and probe benches at tt.
+same figures, and the extracted netlists of the two are the same file. The
+extracted settle bench (``signoff sim signoff/tusvin.toml settle --corner
+tt,ss_hot --samples 0``) and the loop and probe benches at tt also gave the
+same figures on both commits, to the last printed digit.
 
 What is left on the folding nodes is mostly in the devices' own columns:
 between the drain and source columns of the top sources (each drain column
