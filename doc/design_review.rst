@@ -395,21 +395,24 @@ and attempt 5's figures from the attempts note.
        rate.
      - medium
      - The tail fault keeps its output_cm entry, and its slew entry stays a
-       listed miss. The fault that moves a model parameter is not built yet.
+       listed miss. A new fault, both cascode pairs drawn at 0.13 um, lowers
+       the gain curve that the model bench takes, against a new project row
+       model_gain (model.gain_db at least 60 at every corner).
      - [[fault]] entries of signoff/tusvin.toml.
-     - tail_bias_halved keeps its output_cm entry and tail_bias_halved_slew stays a listed miss. The fault on a model parameter is not built yet.
+     - Closed. cascodes_minimum_length takes model.gain_db to 55.1, 52.0, 50.1 and 58.3 dB at tt, ss_cold, ss_hot and ff_cold (faults of the whole run named in the design document Planted faults, extracted core), where the clean core gives 64.4, 64.8, 61.4 and 67.3 dB. tail_bias_halved keeps its output_cm entry and tail_bias_halved_slew stays a listed miss.
    * - V19
      - The layout script is a small generator, and held_phase.inc copies the
        stage netlist.
      - medium
      - held_phase.inc instantiates tusvin_stage_caps, the stage's switches,
        Cs, Cf and loads in spice/stage.spice, with S2 on its own references.
-       The layout script was not taken up in this landing, and the core was
-       drawn again with layout/core.py as it stands.
+       layout/core.py places each row, track, trunk and MIM unit at written
+       coordinates and reads only w, l and ng from the netlists.
      - tests/test_stage_netlist.py (a Cf resize in a copy of stage.spice
        reaches the held-phase deck and the model's Cs/Cf);
-       signoff/core.toml (DRC, LVS, dc_gain on the extracted OTA).
-     - The include part is closed. The layout part is open, and the committed core is drawn as before. Attempt 5's core passed DRC and LVS with layout/core.py's placement tables extended (``signoff run signoff/core.toml`` on 69d6a32, SIGNOFF PASS).
+       signoff/core.toml (DRC, LVS, dc_gain on the extracted OTA);
+       tests/test_layout.py.
+     - Closed. The rewritten script draws the same shapes as the old one (an XOR of the two GDS files is empty for both cells), so the extracted netlists and every extracted figure are unchanged (dc_gain 64.42, 64.38, 61.18 and 67.14 dB before and after, ``signoff run signoff/core.toml``, SIGNOFF PASS). The benches give the same figures to the last digit before and after the include change (settle, ota, loop, model, noise, probe and startup at tt on the schematic, settle also with three seeds).
    * - V20
      - A larger tail with the sinks unchanged turns off the slewing side's
        cascode.

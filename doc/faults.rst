@@ -24,6 +24,12 @@ extracted core, except the missing via, which signoff/core.toml runs.
      - the same patch
      - model_slew_rate
      - missed, listed in signoff/pending
+   * - cascodes_minimum_length
+     - both cascode pairs of tusvin_ota drawn at 0.13 um (0.3 um PMOS and
+       0.5 um NMOS in the design), the layout drawn again from that netlist
+     - model_gain
+     - caught, 55.1, 52.0, 50.1 and 58.3 dB at tt, ss_cold, ss_hot and
+       ff_cold (limit 60)
    * - cmfb_references_swapped
      - vcm and vbc exchanged at the CMFB instance in spice/stage.spice
      - output_cm
@@ -66,3 +72,38 @@ that check. In this stage the tail current is tied to the common-mode balance,
 so no slip of the tail alone leaves a working stage with a lower slew rate. The
 trial was not added as an entry, because it misses for the same reason as the
 listed one.
+
+The model fault
+---------------
+
+The model bench takes its gain curve from a DC sweep of the stage with the
+integration phase held, and the project row model_gain asks for 60 dB at the
+first level of that curve (0.1 V differential) at every corner. The clean core
+gives 61.4 dB at ss_hot and 64.4 to 67.3 dB elsewhere. A slip of the OTA's
+devices has to take ff_cold, the corner with the most gain, under 60 dB while
+leaving a stage that the bench can still measure at ss_hot, the corner with
+the least.
+
+Slips of the level devices in tusvin_bias move the folding nodes or the sink
+drains, and they reach ss_hot long before ff_cold. With the load diode of the
+PMOS-side amplifiers at 3 um instead of 1 um the tops keep 0.062 V at ff_cold
+and the gain there falls to 58.6 dB (ota bench), but at tt and ss_hot the
+model bench stops at its held operating point and at its slow-term fit. The
+load diode of the NMOS-side amplifiers at 4 to 8 um does the same on the sinks
+(ss_hot 57.3 dB at 4 um, ff_cold still 60.6 dB at 6 um). A slip of the
+cascodes' length lowers each cascode's intrinsic gain instead, by about the
+same number of dB at every corner. One pair at 0.13 um took about 6 dB off
+(58.8 dB at tt, 61.3 dB at ff_cold), so the fault draws both pairs there.
+These trials ran with `signoff sim signoff/tusvin.toml ota` and `model` on
+patched copies, schematic and extracted, on 2026-12-26.
+
+Two changes to the model bench came with the fault. Its zero-output point is
+taken again with ngspice's default gmin stepping when it fails without, since
+ten fixed gmin steps also failed on the faulty copy at ss_cold. And a held
+step whose slow error stays within 1 mV now has no slow term, where the floor
+was 0.1 mV: at ff_cold the faulty copy's error grew from 0.11 to 0.60 mV,
+which the model cannot follow, and what is left below the floor shows in
+model.error_mv. Neither change moves a clean figure. The clean core's
+zero-output point converged without the retry at every corner, and its held
+step starts with 1.5 mV (ff_cold) to 10.1 mV (ss_hot) of error (model bench
+at the four corners on 2026-12-26, extracted core).
