@@ -4,15 +4,18 @@ Mismatch and crossings
 Two runs sit outside CI because they take too long for it. ``make mc`` runs
 the settle bench over 200 fixed seeds at tt, and ``make crossings`` runs each
 block's bench at the corners where the specification's ranges cross. Both
-ran on 2026-12-25 on the circuit of commit 118ec22, which is the committed
-circuit.
+ran again on 2026-12-26 on commit faf16f4, whose circuit is the committed one
+(the same as on 118ec22, the last time they ran). Since then the settle bench
+goes on to the end of the phase 1 after the step, so its common-mode figures
+take one more phase end, and it has two more rows (settling_cm_step and
+settling_vbc_step).
 
 Crossings
 ---------
 
-``make crossings JOBS=2`` (35 minutes on two cores, extracted OTA and CMFB)
-runs the tgate, clkgen, ota, loop, probe, startup and settle benches at the
-four corners of signoff/extra/crossings.toml:
+``make crossings JOBS=2`` (30 minutes on two cores, beside other runs,
+extracted OTA and CMFB) runs the tgate, clkgen, ota, loop, probe, startup and
+settle benches at the four corners of signoff/extra/crossings.toml:
 
 ============  =======  ======  =====  =========
 Corner        Devices  VDD     Temp   Passives
@@ -23,18 +26,20 @@ ss_bcs        ss       1.08 V  -20 C  bcs
 ff_wcs        ff       1.32 V  -20 C  wcs
 ============  =======  ======  =====  =========
 
-Every block keeps working at every crossing. The rows that miss are the
-settling rows that also miss at the locked corners, and the figures follow
-the supply and temperature more than the process:
+Every block keeps working at every crossing. The rows that miss are those
+that also miss at the locked corners, and the figures follow the supply and
+temperature more than the process:
 
 ======================================  ============  ============  ========  ========
 Figure                                  ff_low_hot    ss_high_cold  ss_bcs    ff_wcs
 ======================================  ============  ============  ========  ========
-settling at 50 MS/s (%), limit 0.2      1.30          0.203         0.724     0.169
-settling_window (%), limit 0.2          1.38          0.222         0.724     0.289
+settling at 50 MS/s (%), limit 0.2      1.29          0.203         0.725     0.168
+settling_window (%), limit 0.2          1.37          0.222         0.725     0.288
 slewing to 10% (ns)                     3.72          3.54          4.16      3.00
 integration (settle.gain)               0.972         0.997         0.991     0.998
 output_cm (mV), limit 20                15.6          9.9           17.4      9.9
+settling_cm_step (mV), limit 2          4.24          8.44          17.7      3.39
+settling_vbc_step (mV), limit 1         1.08          0.92          0.70      1.11
 cm_startup (cycles), limit 20           10.0          10.0          15.0      8.5
 dc_gain (dB), limit 60                  60.5          67.9          64.4      67.1
 phase_margin (deg)                      84.6          84.9          88.9      81.4
@@ -44,13 +49,17 @@ phase_margin_full_output (deg)          111.4         83.2          95.7      81
 cmfb_phase_margin (deg)                 71.0          63.0          62.0      67.7
 ======================================  ============  ============  ========  ========
 
-The regulating loops keep 62.0 to 69.4 deg, the CMFB in its sampling phase
-72.5 to 75.2 deg, and the two loops of the replica 74.8 to 81.8 deg. Their
-crossover ratios (0.44 to 0.67) stay as short of 1.5 as at the locked
-corners. The switches keep at most 812 Ohm at mid-supply (1325 Ohm over the
-input range, ss_bcs), and the clock generator gives 184 to 404 ps between
-phases and 102 to 233 ps of lead on each early phase. The supply power is
-1.41 mW at ff_wcs, where the specification does not judge it.
+The regulating loops keep 62.0 to 69.4 deg at zero output and 62.5 to
+70.4 deg at full output, the CMFB in its sampling phase 72.5 to 75.2 deg,
+and the two loops of the replica 74.8 to 81.8 deg. Their crossover ratios at
+zero output (0.44 to 0.67) stay as short of 1.5 as at the locked corners. At
+full output the NMOS-side loop crosses at 0.23 (ff_low_hot) to 0.74 times
+the main loop, and the PMOS-side loop on the high output has no crossover at
+the two 1.08 V crossings, as at ss_cold and ss_hot. The switches keep at most
+812 Ohm at mid-supply (1325 Ohm over the input range, ss_bcs), and the clock
+generator gives 184 to 404 ps between phases and 102 to 233 ps of lead on
+each early phase. The supply power is 1.41 mW at ff_wcs, where the
+specification does not judge it.
 
 The supply decides the settling. ff_low_hot, fast devices at 1.08 V and 85 C,
 misses about as far as ss_hot (1.27%), because at 1.08 V the outputs at the
