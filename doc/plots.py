@@ -85,26 +85,30 @@ def parse_command(text):
         out = ROOT / out
     corners = args.corner.split(",")
     suffix = ""
+    where = ""
     if args.at:
         if len(args.at) > 1 or "," in args.at[0] or "=" not in args.at[0]:
             raise PlotError(f"command {text!r}: one --at NAME=VALUE at most")
         name, value = args.at[0].split("=", 1)
         try:
             suffix = f"_{name}_{float(value)!r}"
+            where = f" {name}={float(value)!r}"
         except ValueError:
             raise PlotError(f"command {text!r}: --at value {value!r} is not a number") from None
     folders = {corner: out / "spec" / bench / (corner + suffix) for corner in corners}
     for corner, folder in folders.items():
         if not folder.is_dir():
             raise PlotError(f"{bench} at {corner}: no run folder {folder}")
-    return {"text": text, "bench": bench, "out": out, "folders": folders, "schematic": args.schematic}
+    return {"text": text, "bench": bench, "out": out, "folders": folders, "schematic": args.schematic,
+            "where": {corner: corner + where for corner in corners}}
 
 
 def check_measured(run):
     """Stop unless every corner of the run gave figures to signoff's table.
 
     signoff voids a run on any ngspice error, even one after the deck wrote its tables, and
-    then leaves that corner out of values.csv.
+    then leaves that corner out of values.csv. A run with --at NAME=VALUE is listed there as
+    'CORNER NAME=VALUE'.
     """
     path = run["out"] / "spec" / "values.csv"
     if not path.is_file():
@@ -115,7 +119,7 @@ def check_measured(run):
         raise PlotError(f"{path}: header must start with 'row,where'")
     measured = {row[1] for row in rows[1:] if len(row) > 1}
     for corner, folder in run["folders"].items():
-        if corner not in measured:
+        if run["where"][corner] not in measured:
             raise PlotError(f"{run['bench']} at {corner}: the run gave no figure, see {folder / 'run.log'}")
 
 

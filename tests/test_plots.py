@@ -172,6 +172,17 @@ def test_run_without_figures_at_a_corner(tmp_path):
         plots.check_measured(run)
 
 
+def test_run_at_a_parameter_is_found_under_its_own_name(tmp_path):
+    command = fake_run(tmp_path, "noise", ["tt_spectrum_1.0"])
+    run = plots.parse_command(command.replace("--corner tt_spectrum_1.0", "--corner tt") + " --at spectrum=1")
+    (tmp_path / "spec/values.csv").write_text("row,where,value,unit,netlist\nnoise,tt,36.3,nV/rtHz,schematic\n")
+    with pytest.raises(plots.PlotError, match="noise at tt: the run gave no figure"):
+        plots.check_measured(run)
+    (tmp_path / "spec/values.csv").write_text(
+        "row,where,value,unit,netlist\nnoise,tt spectrum=1.0,36.3,nV/rtHz,schematic\n")
+    plots.check_measured(run)
+
+
 # traces
 
 def test_step_error_ends_at_the_settling_error(tmp_path):
