@@ -34,55 +34,49 @@ generator makes every switch phase from the bench clock.
 
 ## Results
 
-All figures below but the model's come from one run, `signoff run signoff/tusvin.toml -j 6`
-on commit 118ec22 on 2026-12-25, with the OTA and the CMFB extracted from
-their drawn layouts (Magic, wiring capacitance) and the bias generator,
-clock generator and switches from their schematics. It took 22 minutes on
-six cores and ended SIGNOFF OPEN.
-Its circuit is the one committed here. Note that signoff's own table labels
-each row "on the schematic" although the cells it simulated hold Magic's
-netlists of tusvin_ota and tusvin_cmfb. Mismatch rows give the range over the
-10 fixed seeds at tt. Noise is an estimate from .noise with the integration
-phase held. The two model rows come from the model bench alone, `signoff sim
-signoff/tusvin.toml model --corner tt,ss_cold,ss_hot,ff_cold --samples 0 -j 4`
-on commit 5041bd7, on the same extracted core (design document Stage model).
-The six rows at full output and across the step come from `signoff sim
-signoff/tusvin.toml settle --corner tt,ss_cold,ss_hot,ff_cold --samples 0 -j 2` and the
-same command for the probe bench, on commit 8a71d6d and the same extracted core.
-The datasheet gives the same figures as minimum, typical and
-maximum. Open rows are listed in signoff/pending.
+All figures below come from one whole run, `signoff run signoff/tusvin.toml
+--release -j 3` on commit faf16f4 on 2026-12-26, with the OTA and the CMFB
+extracted from their drawn layouts (Magic, wiring capacitance) and the bias
+generator, clock generator and switches from their schematics. It took
+38 minutes for its rows on three cores, beside other runs. A release run
+allows no open item, so it ended SIGNOFF FAIL, and every item that it failed
+is one of signoff/pending. Its circuit is the one committed here. Note that
+signoff's own table labels each row "on the schematic" although the cells it
+simulated hold Magic's netlists of tusvin_ota and tusvin_cmfb. Mismatch rows give the range over the 10 fixed seeds at tt.
+Noise is an estimate from .noise with the integration phase held. The
+datasheet gives the same figures as minimum, typical and maximum. Open rows
+are listed in signoff/pending.
 
 | row | limit | tt | ss_cold | ss_hot | ff_cold | state |
 |---|---|---|---|---|---|---|
 | integration_typical (settle.gain) | 0.95 to 1.05 | 0.995 | | | | met |
 | integration (settle.gain) | 0.95 to 1.05 | 0.995 | 0.992 | 0.976 | 0.998 | met |
-| settling, 50 MS/s (%) | at most 0.2 | 0.493 | 0.826 | 1.27 | 0.125 | open |
-| settling_mismatch (%) | at most 0.2 | 0.350 to 0.604 | | | | open |
+| settling, 50 MS/s (%) | at most 0.2 | 0.494 | 0.825 | 1.27 | 0.125 | open |
+| settling_mismatch (%) | at most 0.2 | 0.350 to 0.603 | | | | open |
 | dc_gain (dB) | at least 60 | 64.4 | 64.4 | 61.2 | 67.1 | met |
-| phase_margin (deg) | at least 55 | 84.7 | 91.2 | 90.3 | 80.6 | met |
+| phase_margin (deg) | at least 55 | 84.6 | 91.2 | 90.3 | 80.6 | met |
 | output_cm (mV) | at most 20 | 11.3 | 17.7 | 13.5 | 9.0 | met |
-| output_cm_mismatch (mV) | at most 20 | 11.9 to 18.1 | | | | met |
+| output_cm_mismatch (mV) | at most 20 | 11.9 to 20.7 | | | | open |
 | cm_startup (cycles) | at most 20 | 10.5 | 16.0 | 11.0 | 9.0 | met |
 | noise at 1 MHz (nV/rtHz) | at most 20 | 36.3 | 32.2 | 43.4 | 33.0 | open, out of reach (see signoff/pending) |
 | power (mW) | at most 1.3 | 1.140 | | | | met |
-| model_agreement (mV), model bench on 5041bd7 | at most 2 | 0.98 | 0.55 | 0.80 | 0.36 | met |
-| settling_70, stretch (%) | at most 0.2 | 0.804 | 2.22 | 3.28 | 0.276 | printed |
+| model_agreement (mV) | at most 2 | 0.98 | 0.55 | 0.80 | 0.36 | met |
+| settling_70, stretch (%) | at most 0.2 | 0.805 | 2.22 | 3.29 | 0.276 | printed |
 
 cm_startup from vcmfb at VDD takes 11.0, 17.5, 12.0 and 10.5 cycles.
 
-Two rows changed state after that run without a change of the circuit. The
-settle bench's 50 MS/s run now goes on to the end of the phase 1 after the
-step, which settling_vbc_step needs, and at that phase end the tenth seed at
-tt reaches +20.7 mV, so output_cm_mismatch is open (`.ci/run` on a clean
-clone of 2618b65, extracted core). The non-overlap band of our own row is now
-150 to 350 ps, so clkgen_nonoverlap is open at ss_cold and ss_hot.
+output_cm_mismatch is open because the settle bench's 50 MS/s run now goes on
+to the end of the phase 1 after the step, which settling_vbc_step needs, and
+at that phase end the tenth seed at tt reaches +20.7 mV. The non-overlap band
+of our own row is 150 to 350 ps, so clkgen_nonoverlap is open at ss_cold and
+ss_hot.
 
 Rows of the project's own, on the budgets of the plan and the stability of
 every local loop:
 
 | row | limit | tt | ss_cold | ss_hot | ff_cold | state |
 |---|---|---|---|---|---|---|
-| settling_window (%) | at most 0.2 | 0.533 | 0.891 | 1.51 | 0.251 | open |
+| settling_window (%) | at most 0.2 | 0.534 | 0.891 | 1.51 | 0.251 | open |
 | phase_margin_full_output (deg) | at least 55 | 88.2 | 96.5 | 110.5 | 80.6 | met |
 | tgate_ron, mid-supply (Ohm) | at most 1000 | 303 | 812 | 638 | 164 | met |
 | tgate_ron_range, stretch (Ohm) | at most 1500 | 318 | 1325 | 702 | 169 | met |
@@ -100,13 +94,14 @@ every local loop:
 | regulating_bandwidth_n_integration (ratio) | at least 1.5 | 0.66 | 0.64 | 0.67 | 0.63 | open |
 | replica_margin_amplifier (deg) | at least 55 | 77.3 | 78.3 | 78.6 | 76.6 | met |
 | replica_margin_diode (deg) | at least 55 | 77.1 | 79.0 | 78.4 | 75.7 | met |
-| settling_cm_step (mV), settle bench on 8a71d6d | at most 2 | 7.83 | 18.9 | 8.24 | 1.97 | open |
-| settling_vbc_step (mV), settle bench on 8a71d6d | at most 1 | 0.77 | 1.16 | 0.36 | 0.84 | open |
-| regulating_margin_p_full_output (deg), probe bench on 8a71d6d | at least 55 | 89.1 | none | none | 63.1 | open |
-| regulating_margin_n_full_output (deg), probe bench on 8a71d6d | at least 55 | 64.5 | 65.5 | 70.5 | 63.6 | met |
-| regulating_bandwidth_p_full_output (ratio), probe bench on 8a71d6d | at least 1.5 | 0.34 | none | none | 0.48 | open |
-| regulating_bandwidth_n_full_output (ratio), probe bench on 8a71d6d | at least 1.5 | 0.70 | 0.74 | 0.33 | 0.61 | open |
-| model_slew_rate (V/us), model bench on 5041bd7 | at least 170 | 278 | 217 | 215 | 345 | met |
+| settling_cm_step (mV) | at most 2 | 7.83 | 18.9 | 8.24 | 1.97 | open |
+| settling_vbc_step (mV) | at most 1 | 0.77 | 1.16 | 0.36 | 0.84 | open |
+| regulating_margin_p_full_output (deg) | at least 55 | 89.1 | none | none | 63.1 | open |
+| regulating_margin_n_full_output (deg) | at least 55 | 64.5 | 65.5 | 70.5 | 63.6 | met |
+| regulating_bandwidth_p_full_output (ratio) | at least 1.5 | 0.34 | none | none | 0.48 | open |
+| regulating_bandwidth_n_full_output (ratio) | at least 1.5 | 0.70 | 0.74 | 0.33 | 0.61 | open |
+| model_slew_rate (V/us) | at least 170 | 278 | 217 | 215 | 345 | met |
+| model_gain, OTA gain at 0.1 V output in the stage (dB) | at least 60 | 64.4 | 64.8 | 61.4 | 67.3 | met |
 
 The full-output rows take the worse of the two outputs. At ss_cold and ss_hot the PMOS-side
 loop on the high output has a loop gain below 1 at every frequency, so it has no crossover and
@@ -121,6 +116,13 @@ Figures printed beside the rows in the same run:
 | loop crossover and gain at full output (loop.hi_fc_mhz, hi_t0_db) | 112, 27.9 dB | 105, 15.2 dB | 75.5, 9.6 dB | 158, 45.8 dB |
 | common-mode loop crossover (loop.cm_fc_mhz) | 73.6 | 56.0 | 58.9 | 87.0 |
 | OTA transconductance pole (loop.gm_pole_mhz) | 576 | 536 | 494 | 658 |
+| OTA input that holds 0.8 V of output (model.gain_vid_full_mv) | 0.96 mV | 2.53 mV | 7.63 mV | 0.42 mV |
+| integrator leakage per cycle while holding 0.8 V | 0.12% | 0.32% | 0.95% | 0.053% |
+
+The leakage follows from the finite gain at full output. With no input, each
+integration phase moves the held output by the OTA input that holds it times
+Cs/Cf (1.0 here, model.cs_over_cf), so the integrator loses that share of
+0.8 V every cycle, as a pole at 1 minus the share.
 
 The drawn core passes DRC with no error and matches its schematic in LVS
 (`signoff run signoff/core.toml`, see the design document Drawn core), and

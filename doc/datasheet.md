@@ -67,38 +67,58 @@ resistor, capacitor and bipolar corners worst-case at ss and best-case at ff.
 Every figure below is at the four corners, with min and max taken over them and
 typ at tt. The source column names the run:
 
-- **R1** is `signoff run signoff/tusvin.toml -j 6` on commit 118ec22, with the
-  OTA and the CMFB extracted from their drawn layouts (Magic, wiring
-  capacitance) and the other cells from their schematics. The circuit has not
-  changed since.
-- **R2** is `signoff sim signoff/tusvin.toml model --corner tt,ss_cold,ss_hot,ff_cold --samples 0 -j 4`
-  on commit 5041bd7, the model bench on the same extracted core.
-- **R3** is `make plots JOBS=2` on commit cebb135, extracted core, for the plots.
-- **R4** is `.ci/run` on a clean clone of 2618b65, extracted core, whose settle bench also reaches the phase end after the step.
+- **R1** is `signoff run signoff/tusvin.toml --release -j 3` on commit faf16f4
+  (2026-12-26), the whole stage with the OTA and the CMFB extracted from their
+  drawn layouts (Magic, wiring capacitance) and the other cells from their
+  schematics. A release run allows no open item, so it ended SIGNOFF FAIL on
+  the rows listed in signoff/pending. The circuit has not changed since.
+- **R2** is `make plots JOBS=2` on commit 0fceb69, extracted core, for the plots.
 
 | characteristic | condition | min | typ | max | limit | state | source |
 |---|---|---|---|---|---|---|---|
 | integrator gain (settle.gain) | 0.8 V step, stretched period | 0.976 | 0.995 | 0.998 | 0.95 to 1.05 | met | R1, extracted |
-| settling error at 50 MS/s (%) | end of phase 2 | 0.125 | 0.493 | 1.27 | at most 0.2 | **unmet** | R1, extracted |
-| settling error, last 1 ns (%) | 50 MS/s | 0.251 | 0.533 | 1.51 | at most 0.2 (own row) | **unmet** | R1, extracted |
-| settling error at 70 MS/s (%) | stretch row | 0.276 | 0.804 | 3.28 | at most 0.2 | printed | R1, extracted |
-| settling with mismatch (%) | 10 seeds at tt | 0.350 | | 0.604 | at most 0.2 | **unmet** | R1, extracted |
+| settling error at 50 MS/s (%) | end of phase 2 | 0.125 | 0.494 | 1.27 | at most 0.2 | **unmet** | R1, extracted |
+| settling error, last 1 ns (%) | 50 MS/s | 0.251 | 0.534 | 1.51 | at most 0.2 (own row) | **unmet** | R1, extracted |
+| settling error at 70 MS/s (%) | stretch row | 0.276 | 0.805 | 3.29 | at most 0.2 | printed | R1, extracted |
+| settling with mismatch (%) | 10 seeds at tt | 0.350 | | 0.603 | at most 0.2 | **unmet** | R1, extracted |
 | slewing to 10% error (ns) | after p2 starts | 2.78 | 3.58 | 4.65 | | | R1, extracted |
 | OTA DC gain (dB) | held phase 2, zero output | 61.2 | 64.4 | 67.1 | at least 60 | met | R1, extracted |
-| loop phase margin (deg) | phase 2, next stage as load | 80.6 | 84.7 | 91.2 | at least 55 | met | R1, extracted |
+| loop phase margin (deg) | phase 2, next stage as load | 80.6 | 84.6 | 91.2 | at least 55 | met | R1, extracted |
 | loop crossover (MHz) | zero output | 108 | 131 | 162 | | | R1, extracted |
 | loop phase margin at full output (deg) | 0.8 V differential | 80.6 | 88.2 | 110.5 | at least 55 (own row) | met | R1, extracted |
 | output common mode error (mV) | every phase end | 9.0 | 11.3 | 17.7 | at most 20 | met | R1, extracted |
-| output common mode with mismatch (mV) | 10 seeds at tt | 11.9 | | 18.1 | at most 20 | met in R1; **unmet** (20.7) with the phase end after the step, R4 | R1, extracted |
+| output common mode with mismatch (mV) | 10 seeds at tt, every phase end up to the one after the step | 11.9 | | 20.7 | at most 20 | **unmet** | R1, extracted |
 | common-mode start-up (cycles) | supply ramp, capacitors discharged | 9.0 | 10.5 | 16.0 | at most 20 | met | R1, extracted |
 | input-referred noise at 1 MHz (nV/rtHz) | .noise estimate, phase 2 held | 32.2 | 36.3 | 43.4 | at most 20 | **unmet, out of reach** | R1, extracted |
 | supply power (mW) | 50 MS/s, bias and clock included | | 1.140 | | at most 1.3 at tt | met | R1, extracted |
 | switch on-resistance at mid-supply (Ohm) | one gate | 164 | 303 | 812 | at most 1000 (own row) | met | R1, schematic switch |
 | clock non-overlap (ps) | | 184 | 269 | 417 | 150 to 350 (own row) | **unmet** | R1, schematic clock generator |
-| model agreement (mV) | end of phase 2 after the step | 0.36 | 0.98 | 0.98 | at most 2 | met | R2, extracted |
-| slew rate, phase 2 held (V/us) | model bench | 215 | 278 | 345 | at least 170 (own row) | met | R2, extracted |
-| closed-loop time constant at full output (ns) | model bench | 0.83 | 1.27 | 1.60 | | | R2, extracted |
-| feedback factor in phase 2 | model bench | 0.246 | 0.268 | 0.287 | | | R2, extracted |
+| model agreement (mV) | end of phase 2 after the step | 0.36 | 0.98 | 0.98 | at most 2 | met | R1, extracted |
+| slew rate, phase 2 held (V/us) | model bench | 215 | 278 | 345 | at least 170 (own row) | met | R1, extracted |
+| OTA gain at 0.1 V output in the stage (dB) | model bench, phase 2 held | 61.4 | 64.4 | 67.3 | at least 60 (own row) | met | R1, extracted |
+| OTA input that holds 0.8 V of output (mV) | model bench, phase 2 held | 0.42 | 0.96 | 7.63 | | | R1, extracted |
+| closed-loop time constant at full output (ns) | model bench | 0.83 | 1.27 | 1.60 | | | R1, extracted |
+| feedback factor in phase 2 | model bench | 0.246 | 0.268 | 0.287 | | | R1, extracted |
+
+### Integrator leakage
+
+With a finite gain the integrator is slightly lossy. With no input, each
+integration phase moves a held output by the OTA input that holds it times
+Cs/Cf (1.0 here), so while the stage holds 0.8 V it loses that share every
+cycle, a pole at 1 minus the share. From the model bench's gain curve in R1
+(extracted core):
+
+| corner | OTA input at 0.8 V | leakage per cycle at 0.8 V | pole |
+|---|---|---|---|
+| tt | 0.96 mV | 0.12% | 0.9988 |
+| ss_cold | 2.53 mV | 0.32% | 0.9968 |
+| ss_hot | 7.63 mV | 0.95% | 0.9905 |
+| ff_cold | 0.42 mV | 0.053% | 0.9995 |
+
+At smaller outputs the gain is higher and the loss smaller (0.1 V needs
+0.06 mV of input at tt, about 64 dB).
+
+### Open rows
 
 The noise row is out of reach at 1.3 mW. The thermal noise of the pair, the top
 sources and the sinks of the folded cascode alone comes to about 24 nV/rtHz at
@@ -113,7 +133,7 @@ open rows with their reasons are listed in signoff/pending.
 ## Plots
 
 The plots below are generated files, redrawn by `make plots` with doc/plots.py
-from the runs named in each caption (R3).
+from the runs named in each caption (R2).
 
 ![step response](plot_step.png)
 
@@ -156,4 +176,4 @@ with finger width, so every NMOS on one bias line has the same finger width.
 The capacitors are smaller. Cs = Cf = 300 fF of MIM (14.1 x 14.1 um) against
 the reference's 0.5 and 1 pF, with a unity integrator gain instead of 0.5. Smaller capacitors
 make the OTA's own input capacitance count: the summing node carries about
-1.5 to 2.1 times Cf, so the feedback factor is only 0.25 to 0.29 (R2).
+1.5 to 2.1 times Cf, so the feedback factor is only 0.25 to 0.29 (R1).
