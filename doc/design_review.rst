@@ -399,7 +399,7 @@ and attempt 5's figures from the attempts note.
        the gain curve that the model bench takes, against a new project row
        model_gain (model.gain_db at least 60 at every corner).
      - [[fault]] entries of signoff/tusvin.toml.
-     - Closed. cascodes_minimum_length takes model.gain_db to 55.1, 52.0, 50.1 and 58.3 dB at tt, ss_cold, ss_hot and ff_cold (faults of the whole run named in the design document Planted faults, extracted core), where the clean core gives 64.4, 64.8, 61.4 and 67.3 dB. tail_bias_halved keeps its output_cm entry and tail_bias_halved_slew stays a listed miss.
+     - Closed. cascodes_minimum_length takes model.gain_db to 55.1, 52.1, 50.2 and 58.3 dB at tt, ss_cold, ss_hot and ff_cold (``signoff run signoff/tusvin.toml --release`` on faf16f4, extracted core), where the clean core gives 64.4, 64.8, 61.4 and 67.3 dB. tail_bias_halved keeps its output_cm entry and tail_bias_halved_slew stays a listed miss.
    * - V19
      - The layout script is a small generator, and held_phase.inc copies the
        stage netlist.

@@ -4,8 +4,9 @@ Planted faults
 Each planted fault is a patch in tests/faults/ that signoff applies to a copy of
 the project, as a [[fault]] entry of signoff/tusvin.toml or signoff/core.toml.
 Each patch begins by saying that it is a deliberate test bug. The figures below
-come from the whole ``signoff run signoff/tusvin.toml -j 5`` on commit 4c54514,
-extracted core, except the missing via, which signoff/core.toml runs.
+come from the whole ``signoff run signoff/tusvin.toml --release -j 3`` on
+commit faf16f4, extracted core, except the missing via, which
+signoff/core.toml runs. A fault reruns its row at every corner of the row.
 
 .. list-table::
    :header-rows: 1
@@ -28,7 +29,7 @@ extracted core, except the missing via, which signoff/core.toml runs.
      - both cascode pairs of tusvin_ota drawn at 0.13 um (0.3 um PMOS and
        0.5 um NMOS in the design), the layout drawn again from that netlist
      - model_gain
-     - caught, 55.1, 52.0, 50.1 and 58.3 dB at tt, ss_cold, ss_hot and
+     - caught, 55.1, 52.1, 50.2 and 58.3 dB at tt, ss_cold, ss_hot and
        ff_cold (limit 60)
    * - cmfb_references_swapped
      - vcm and vbc exchanged at the CMFB instance in spice/stage.spice
@@ -38,8 +39,9 @@ extracted core, except the missing via, which signoff/core.toml runs.
      - p1e and p2e (and their complements) exchanged at the clock generator
        instance, so the stage integrates -vin
      - integration_typical
-     - caught; the gain is -0.976 to -0.998 at the four corners, so the
-       typical row alone, one settle run, shows it
+     - caught, gain -0.995 at tt; the gain was -0.976 to -0.998 at the four
+       corners in an earlier run (4c54514), so the typical row alone, one
+       settle run, shows it
    * - missing_via
      - a via dropped on the cascode bias line in layout/core.py
      - lvs
