@@ -72,18 +72,21 @@ ff_low_hot.
 Mismatch over 200 seeds
 -----------------------
 
-``make mc VIEW=--schematic JOBS=6`` ran the settle bench over its 200 fixed
-seeds at tt on the schematic, in 81 minutes on six cores. The same seeds on
-the extracted core would take about two hours on eight cores and were not
-run. The locked rows keep their 10 seeds, run on the extracted core in CI.
+``make mc VIEW=--schematic JOBS=3`` ran the settle bench over its 200 fixed
+seeds at tt on the schematic, in 126 minutes on three cores beside other
+runs (tree of commit 8da9eb9). The same seeds on the extracted core would
+take about two hours on eight cores and were not run. The locked rows keep
+their 10 seeds, run on the extracted core in CI.
 
 ==========================================  =======  =====  ======  ======  ==============
 Figure over 200 seeds                       mean     sd     least   most    over the limit
 ==========================================  =======  =====  ======  ======  ==============
 settling at 50 MS/s (%), limit 0.2          0.481    0.072  0.309   0.652   200
-settling_window (%), limit 0.2              0.550    0.099  0.342   0.818   200
-output_cm, worst phase end (mV), limit 20   13.2     5.2    6.7     42.5    18
+settling_window (%), limit 0.2              0.551    0.099  0.342   0.820   200
+output_cm, worst phase end (mV), limit 20   16.6     5.8    8.4     49.4    45
 output common mode before the step (mV)     10.1     7.9    -9.3    45.5
+settling_cm_step (mV), limit 2              9.49     1.42   5.46    15.4    200
+settling_vbc_step (mV), limit 1             0.76     0.28   0.03    2.05    34
 integration (settle.gain)                   0.995    0.003  0.986   1.005
 slewing to 10% (ns)                         3.49     0.12   3.21    3.95
 power (mW)                                  1.142    0.040  1.036   1.278
@@ -91,15 +94,17 @@ power (mW)                                  1.142    0.040  1.036   1.278
 
 The settling figures follow the nominal 0.48% and miss on every seed, as the
 settling row does without mismatch. The output common mode misses its 20 mV
-on 18 seeds of 200 (9%), nine above vcm and nine below, up to 42.5 mV on
-seed 152. The 10 seeds of the locked row stay within 18.1 mV on the extracted
-core, so the row is met there, but the yield at 20 mV is about 91%. The
-static part has 7.9 mV rms about a mean of +10.1 mV, against the plan's
-6 mV rms and the first cut's 17 mV. It still comes from the 1/14.3 replica
-behind vbc, whose devices mismatch independently of the OTA's, and the
-+10 mV mean on the schematic (+6.8 mV on the extracted core) takes from the
-margin on one side. This is listed in signoff/pending as
-output_cm_200_seeds. A larger replica narrowed the static spread in the
-10-seed attempt (attempts note, mismatch table, line 4) but did not move the
-worst of those seeds, so it was not kept. It has not been run over the
-200 seeds.
+on 45 seeds of 200 (22.5%), 36 above vcm and 9 below, up to 49.4 mV on
+seed 152. On 118ec22 the same seeds missed on 18 (9%), because the settle
+bench then stopped at the step's phase end. It now goes on to the end of
+the phase 1 after the step, which adds one more phase end to each seed.
+The static part, the common mode before the step, is unchanged at 7.9 mV rms
+about a mean of +10.1 mV, against the plan's 6 mV rms. It still comes from
+the 1/14.3 replica behind vbc, whose devices mismatch independently of the
+OTA's, and seed 152 has both the largest static part (45.5 mV) and the
+largest vbc step (2.05 mV). In CI the tenth of the locked seeds reaches
+20.7 mV on the extracted core, so output_cm_mismatch is open, and
+output_cm_200_seeds stays in signoff/pending. A larger replica narrowed the
+static spread in the 10-seed attempt (attempts note, mismatch table, line 4)
+but did not move the worst of those seeds, so it was not kept. It has not
+been run over the 200 seeds.
