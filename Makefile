@@ -44,11 +44,15 @@ model:
 	[ $$status -eq 0 ] && grep -q '^tusvin_stage_tb: [0-9]* checks passed$$' build/model/tusvin_stage_tb.log
 
 # every configuration whole, then the open items
+# signoff gives each planted fault its share of the cores (cores // faults), which with five
+# faults on eight cores is one each, so a fault's four corners ran one after another and the
+# stage's run took 33 minutes. Two cores more than the machine has give each fault two.
+SIGNOFF_CORES ?= $(shell echo $$(( $$(nproc) + 2 )))
 signoff: layout
 	@status=0; \
 	for config in $(CONFIGS); do \
 		echo "== signoff run $$config"; \
-		signoff run $$config || status=1; \
+		signoff run -j $(SIGNOFF_CORES) $$config || status=1; \
 	done; \
 	echo "== signoff/pending"; \
 	cat signoff/pending; \
