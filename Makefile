@@ -45,8 +45,8 @@ model:
 
 # every configuration whole, then the open items
 # signoff gives each planted fault its share of the cores (cores // faults), which with five
-# faults on eight cores is one each, so a fault's four corners ran one after another and the
-# stage's run took 33 minutes. Two cores more than the machine has give each fault two.
+# faults on eight cores is one each, so a fault's corners ran one or two at a time and .ci/run
+# took 33 minutes. Two cores more than the machine has give each fault two.
 SIGNOFF_CORES ?= $(shell echo $$(( $$(nproc) + 2 )))
 signoff: layout
 	@status=0; \
