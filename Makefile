@@ -44,10 +44,10 @@ model:
 	[ $$status -eq 0 ] && grep -q '^tusvin_stage_tb: [0-9]* checks passed$$' build/model/tusvin_stage_tb.log
 
 # every configuration whole, then the open items
-# signoff gives each planted fault its share of the cores (cores // faults). With five faults
-# on eight cores that is one each, a fault's corners ran one or two at a time, and .ci/run took
-# 33 minutes (28.6 minutes with two each). Four each run every fault's four corners at once.
-SIGNOFF_CORES ?= 20
+# signoff gives each planted fault its share of the cores (cores // faults), which with five
+# faults on eight cores is one each, so a fault's corners ran one or two at a time and .ci/run
+# took 33 minutes. Two cores more than the machine has give each fault two.
+SIGNOFF_CORES ?= $(shell echo $$(( $$(nproc) + 2 )))
 signoff: layout
 	@status=0; \
 	for config in $(CONFIGS); do \
