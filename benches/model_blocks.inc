@@ -25,8 +25,9 @@ alterparam vac = 0
 * A level that does not converge within eight operating points ends the sweep there, which is the
 * end of the swing. The sources are moved with alter, since a reset would read the whole netlist
 * again for every point.
-* Gmin stepping fails at every level, and source stepping finds the point, so gmin stepping stays
-* off from here to the end of the deck.
+* At tt gmin stepping failed at every level and source stepping found the point, so gmin
+* stepping is off for the sweep. A reset sets it on again: at ss_cold the points after a retry
+* below came by dynamic gmin stepping (logs of the CI run on eb9ac3f).
 reset
 option gminsteps=0
 setplot const
@@ -75,6 +76,12 @@ let trim_guess = 0
 let sweep_open = 1
 let full_found = 0
 let trim_full = 0
+* No point of the sweep falls back to ngspice's transient operating point (optran with a zero
+* step), which at ss_cold spent 76 and 92 s on the two points that then failed (a copy of this
+* deck timed point by point), before their retries took 4 s each, and which can end on a state
+* that is not a DC solution. Its first three numbers keep the stepping that the points had: the
+* Newton start, gmin stepping off as above (on after a retry's reset) and source stepping.
+optran 1 0 1 0 10u 0
 foreach level 0.1 0.2 0.3 0.4 0.5 0.6 0.7 0.8 0.9 -0.8
   setplot const
   if sweep_open > 0.5
@@ -125,10 +132,13 @@ foreach level 0.1 0.2 0.3 0.4 0.5 0.6 0.7 0.8 0.9 -0.8
         alterparam nsvcmfb = $&last_vcmfb
         alterparam nssump = $&last_sump
         alterparam nssumn = $&last_sumn
+* the retry with ngspice's own operating point settings, which the reset takes up
+        optran 1 1 1 100n 10u 0
         reset
         op
         set opplot = $curplot
         echo "gain_retry = $level"
+        optran 1 1 1 0 10u 0
       end
       setplot $opplot
       let point_loop = (i(vc1p) - i(vc1n)) / 2 * 1e6
@@ -190,8 +200,10 @@ foreach level 0.1 0.2 0.3 0.4 0.5 0.6 0.7 0.8 0.9 -0.8
   end
 end
 
-* back to the step's end, where the loop is taken next
+* back to the step's end, where the loop is taken next, with ngspice's own operating point
+* settings again (each later run starts from a reset)
 setplot const
+optran 1 1 1 100n 10u 0
 if full_found < 0.5
   echo "Error: the gain sweep did not reach 0.8 V"
   quit 1

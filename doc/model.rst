@@ -159,6 +159,24 @@ came out 0.98 mV at tt and 0.80 mV at ss_hot, as in the table above. The gain
 at zero output is now read at 0.1 V, which gives 61.4 dB at ss_hot against
 61.7 dB at 0.05 V.
 
+In the CI run on eb9ac3f (``.ci/run`` on a clean clone, 35 minutes) the bench
+took 583 s at ss_cold against 314 to 343 s at the other corners, and 480 s
+against 220 to 286 s on the cascodes_minimum_length copy. Its logs show why.
+Two points of the gain sweep at ss_cold (0.1 V and 0.7 V) failed their
+stepping, and ngspice then ran its transient operating point (10 us) before it
+gave up: 76 s and 92 s in a copy of the deck timed point by point, where the
+retry from a fresh netlist then took 4 s each. The sweep now deselects that
+last fallback (``optran`` with a zero step) and keeps the rest of its stepping;
+the retries and every run after the sweep keep ngspice's own settings. The
+same logs show that a reset sets gmin stepping on again: at ss_cold the points
+after the first retry came by dynamic gmin stepping, and at tt, where no point
+was retried, by source stepping. With ``signoff sim signoff/tusvin.toml model
+--corner ss_cold,tt`` on the same extracted core, clean and on the
+cascodes_minimum_length copy (four runs side by side), every figure that the
+bench prints came out as in the CI run to the last digit, and the bench took
+400 s at ss_cold against 300 s at tt (362 s and 322 s on the faulty copy). The
+other corners never reached the transient operating point in the CI run.
+
 Why the model has a slow term
 -----------------------------
 
