@@ -28,7 +28,28 @@ bound: setup
 	cd $(BOUND) && signoff sim signoff/tusvin.toml settle --schematic --corner tt,ss_hot --samples 0 \
 		-j $(JOBS) --out $(CURDIR)/build/signoff/bound || [ $$? -eq 1 ]
 
-test: unit model rules signoff
+# After the layout is drawn, the tests, the model testbench, the layout rules and each sign-off
+# configuration run side by side, each into its own log in build/logs, and the logs are printed
+# whole in this order when all have ended. One after another they took 145 s before the stage's
+# sign-off began (CI run on eb9ac3f, 35 minutes in all).
+TEST_PARTS := unit model rules $(patsubst signoff/%.toml,signoff-%,$(CONFIGS))
+test: layout
+	@rm -rf build/logs && mkdir -p build/logs; \
+	for part in $(TEST_PARTS); do \
+		( $(MAKE) --no-print-directory -o layout $$part > build/logs/$$part.log 2>&1; \
+		  echo $$? > build/logs/$$part.status ) & \
+	done; \
+	wait; \
+	status=0; \
+	for part in $(TEST_PARTS); do \
+		code=$$(cat build/logs/$$part.status 2>/dev/null || echo missing); \
+		echo "== $$part (exit $$code)"; \
+		cat build/logs/$$part.log; \
+		[ "$$code" = 0 ] || status=1; \
+	done; \
+	echo "== signoff/pending"; \
+	cat signoff/pending; \
+	exit $$status
 
 unit:
 	$(PYTHON) -m pytest -q -p no:cacheprovider tests
@@ -48,6 +69,10 @@ model:
 # faults on eight cores is one each, so a fault's corners ran one or two at a time and .ci/run
 # took 33 minutes. Two cores more than the machine has give each fault two.
 SIGNOFF_CORES ?= $(shell echo $$(( $$(nproc) + 2 )))
+# one configuration, for make test
+signoff-%: layout
+	signoff run -j $(SIGNOFF_CORES) signoff/$*.toml
+
 signoff: layout
 	@status=0; \
 	for config in $(CONFIGS); do \

@@ -153,7 +153,7 @@ cascode itself, about 24 nV/rtHz at the stage input at tt.
 |---|---|
 | `make` | the main job: installs the Python packages that it needs (gdstk, numpy, klayout) if they are missing, draws the core, then runs the step response of the whole stage at the typical corner on the extracted core through `signoff sim`, printing its figures (it exits 0 when the run finished, with the missed rows printed) |
 | `make bound` | outside CI: the settle bench at tt and ss_hot on a copy whose regulating amplifiers are ideal (gain 30), from analysis/ideal_amplifiers.patch, which analysis/ideal_amplifiers.py writes from spice/ota.spice |
-| `make test` | the measurement, plot and layout tests (pytest), the model's testbench, the own layout rules, then `signoff run` on every configuration in signoff/ (the stage and the drawn core), then the open items in signoff/pending |
+| `make test` | draws the core, then runs side by side the measurement, plot and layout tests (pytest), the model's testbench, the own layout rules and `signoff run` on every configuration in signoff/ (the stage and the drawn core), each into its own log in build/logs; prints each log whole with its exit code, then the open items in signoff/pending, and fails if any part failed |
 | `make model` | compiles the stage model (model/tusvin_stage.sv) with its self-checking testbench in Icarus and runs it, failing on any failed check |
 | `make layout` | draws the OTA and CMFB core with layout/core.py into build/gds/tusvin_ota.gds and build/gds/tusvin_cmfb.gds |
 | `make layout-png` | redraws doc/layout_tusvin_ota.png and doc/layout_tusvin_cmfb.png from those files |
