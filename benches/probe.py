@@ -4,15 +4,16 @@
 Run by signoff as a command bench that lists every cell of the stage: `python3 benches/probe.py
 PROBE...`. These loops close inside the cells, so Tian probes go into a copy of the netlist
 that signoff supplies (extracted where a cell is drawn), each cutting one gate off the net that
-drives it. Each held phase is one ngspice run of benches/held_phase.inc in $SIGNOFF_DIR, and
-the figures are printed as `name = number`. The run of the integration phase also takes the
-regulating loops on both outputs and the differential loop with the outputs at the step's end
-(benches/full_output.inc), as figures named rp_hi_, rn_hi_ and dm_hi_.
+drives it. Each held phase is one ngspice run of benches/held_phase.inc in $SIGNOFF_DIR, the
+two side by side, and the figures are printed as `name = number`. The run of the integration
+phase also takes the regulating loops on both outputs and the differential loop with the outputs
+at the step's end (benches/full_output.inc), as figures named rp_hi_, rn_hi_ and dm_hi_.
 """
 
 import os
 import re
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -189,14 +190,26 @@ def run(folder, probes):
     cells = folder / "cells_probed.spice"
     cells.write_text(text)
 
-    tables = []
     regulating = [name for name in probes if name in REGULATING]
+    runs = []
     for phase in (1, 2):
         names = [name for name in probes if phase in PHASES[name]]
-        if not names:
-            continue
-        compared = regulating if phase == DIFFERENTIAL_PHASE else []
-        code, log = ngspice(folder, f"probe{phase}", deck(header, cells, phase, names, compared))
+        if names:
+            runs.append((phase, names, regulating if phase == DIFFERENTIAL_PHASE else []))
+
+    # The two held phases are separate ngspice runs that write separate files, so they run side
+    # by side. The integration phase's takes about three times as long as the sampling phase's
+    # (102 s and 306 s at tt in the CI run on 53e30ff), and one after the other they were the last
+    # runs of the stage's sign-off to end.
+    def simulate(run):
+        phase, names, compared = run
+        return ngspice(folder, f"probe{phase}", deck(header, cells, phase, names, compared))
+
+    with ThreadPoolExecutor(max_workers=max(1, len(runs))) as pool:
+        results = list(pool.map(simulate, runs))
+
+    tables = []
+    for (phase, names, compared), (code, log) in zip(runs, results):
         if code or error_lines(log):
             raise ProbeError(f"ngspice failed with phase {phase} held, see probe{phase}.log:\n{log[-2000:]}")
         tables += phase_tables(phase, names, compared)
