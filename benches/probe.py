@@ -154,16 +154,21 @@ def differential_loop(table):
     return [".control", f"set tian_file = {table}", ".endc", include("tian_diff.inc")]
 
 
-def deck(header, cells, phase, names, regulating):
-    """One held phase's probes, then with regulating loops named the differential loop and both again at full output."""
+def deck(header, cells, phase, names, regulating, parts=("zero", "full")):
+    """One held phase's probes, then with regulating loops named the differential loop and both again at full output.
+
+    parts picks what the deck takes after the held phase: "zero", the probes of names and the
+    differential loop, and "full", the regulating loops and the differential loop at full output.
+    """
     parameters = " ".join(f"vac_{name}=0 iac_{name}=0" for name in CUTS)
     lines = [f"Tusvin regulating-amplifier, replica and CMFB loop probes, phase {phase} held",
              f".include {header}", f".include {cells}"]
-    lines += [f".param {parameters}", f".param held={phase}", include("held_phase.inc"), ".control"]
-    lines += [probe_control(name, f"{name}{phase}") for name in names]
-    lines += [".endc"]
-    if regulating:
-        lines += differential_loop(f"dm{phase}.txt")
+    lines += [f".param {parameters}", f".param held={phase}", include("held_phase.inc")]
+    if "zero" in parts:
+        lines += [".control"] + [probe_control(name, f"{name}{phase}") for name in names] + [".endc"]
+        if regulating:
+            lines += differential_loop(f"dm{phase}.txt")
+    if "full" in parts and regulating:
         lines += [include("full_output.inc"), ".control"]
         lines += [probe_control(cut, f"{name}_hi_{side}") for name in regulating
                   for side, cut in FULL_OUTPUT_CUTS[name].items()]
@@ -191,28 +196,33 @@ def run(folder, probes):
     cells.write_text(text)
 
     regulating = [name for name in probes if name in REGULATING]
-    runs = []
+
+    # Each held phase and, in the integration phase, the loops at full output are separate ngspice
+    # runs that write separate files, so they run side by side. One after the other the sampling
+    # phase took 102 s and the integration phase 306 s at tt (CI run on 53e30ff), and they were
+    # the last runs of the stage's sign-off to end. Every run takes the held phase from its start.
+    decks = []
+    tables = []
     for phase in (1, 2):
         names = [name for name in probes if phase in PHASES[name]]
-        if names:
-            runs.append((phase, names, regulating if phase == DIFFERENTIAL_PHASE else []))
-
-    # The two held phases are separate ngspice runs that write separate files, so they run side
-    # by side. The integration phase's takes about three times as long as the sampling phase's
-    # (102 s and 306 s at tt in the CI run on 53e30ff), and one after the other they were the last
-    # runs of the stage's sign-off to end.
-    def simulate(run):
-        phase, names, compared = run
-        return ngspice(folder, f"probe{phase}", deck(header, cells, phase, names, compared))
-
-    with ThreadPoolExecutor(max_workers=max(1, len(runs))) as pool:
-        results = list(pool.map(simulate, runs))
-
-    tables = []
-    for (phase, names, compared), (code, log) in zip(runs, results):
-        if code or error_lines(log):
-            raise ProbeError(f"ngspice failed with phase {phase} held, see probe{phase}.log:\n{log[-2000:]}")
+        if not names:
+            continue
+        compared = regulating if phase == DIFFERENTIAL_PHASE else []
+        decks.append((f"probe{phase}", phase, deck(header, cells, phase, names, compared, parts=("zero",))))
+        if compared:
+            decks.append((f"probe{phase}_full", phase, deck(header, cells, phase, [], compared, parts=("full",))))
         tables += phase_tables(phase, names, compared)
+
+    def simulate(entry):
+        name, _, text = entry
+        return ngspice(folder, name, text)
+
+    with ThreadPoolExecutor(max_workers=max(1, len(decks))) as pool:
+        results = list(pool.map(simulate, decks))
+
+    for (name, phase, _), (code, log) in zip(decks, results):
+        if code or error_lines(log):
+            raise ProbeError(f"ngspice failed with phase {phase} held, see {name}.log:\n{log[-2000:]}")
     return loop_figures(folder, tables, regulating)
 
 

@@ -176,6 +176,11 @@ cascodes_minimum_length copy (four runs side by side), every figure that the
 bench prints came out as in the CI run to the last digit, and the bench took
 400 s at ss_cold against 300 s at tt (362 s and 322 s on the faulty copy). The
 other corners never reached the transient operating point in the CI run.
+The bench now also runs the block runs and the transistor step side by side,
+since neither reads the other: with ``signoff sim signoff/tusvin.toml model
+--corner tt,ss_cold -j 2`` on the same extracted core both corners took 3m55s
+together, every figure as in the CI run on b90e09b, where one after the other
+the block runs took 368 s and the step 149 s at ss_cold.
 
 Why the model has a slow term
 -----------------------------

@@ -281,3 +281,15 @@ def test_command_fails_when_a_cell_is_missing_from_the_netlist(tmp_path):
     assert result.returncode == 2
     assert "lacks tusvin_cmfb tusvin_bias tusvin_clkgen tusvin_tgate" in result.stderr
     assert not any(run.iterdir())
+
+
+def test_integration_phase_split_into_two_decks_writes_the_same_tables():
+    whole = probe.deck("header.spice", "cells.spice", 2, ["rp", "rn", "rb", "rd"], ["rp", "rn"])
+    zero = probe.deck("header.spice", "cells.spice", 2, ["rp", "rn", "rb", "rd"], ["rp", "rn"], parts=("zero",))
+    full = probe.deck("header.spice", "cells.spice", 2, [], ["rp", "rn"], parts=("full",))
+    assert wrdata_files(zero) + wrdata_files(full) == wrdata_files(whole)
+    for text in (zero, full):
+        # each run reaches the held phase itself before its probes
+        assert text.index(probe.include("held_phase.inc")) < text.index("wrdata")
+    assert probe.include("full_output.inc") not in zero
+    assert "set tian_file = dm2.txt" not in full

@@ -166,6 +166,14 @@ cascode itself, about 24 nV/rtHz at the stage input at tt.
 
 `.ci/run` installs what CI uses and runs `make test`.
 
+CI time follows the host. On clean clones of this machine (eight cores, empty HOME) `.ci/run`
+took 35m06s on eb9ac3f, 29m26s on 53e30ff and 34m58s on b90e09b, while a one-core Python loop
+that takes 1.9 to 2.2 s on an idle host took 3.1 to 3.3 s during the last. Those commits cut the
+time without a change to a circuit or a figure: the model bench's gain sweep no longer falls back
+to ngspice's transient operating point (be2635c), the parts of `make test` run side by side
+(53e30ff), and the probe and model benches run their independent ngspice decks side by side
+(b90e09b and the commit after it).
+
 ## Tools
 
 | tool | used for |
