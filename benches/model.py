@@ -7,7 +7,6 @@ import re
 import shutil
 import subprocess
 import sys
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -485,14 +484,11 @@ def run(folder):
     except (KeyError, ValueError):
         raise ModelError("SIGNOFF_VDD is not set to a number") from None
 
-    # The block runs and the transistor step are separate ngspice runs that write separate files,
-    # so they run side by side: one after the other they took 368 s and 149 s at ss_cold in the CI
-    # run on b90e09b, where the model bench's runs were among the last of the sign-off to end.
-    with ThreadPoolExecutor(max_workers=2) as pool:
-        blocks = pool.submit(block_parameters, folder, header, netlist)
-        stepped = pool.submit(transistor_step, folder, header, netlist)
-        figures, curve, held = blocks.result()
-        step, transistor = stepped.result()
+    # The block runs and the transistor step read nothing of each other, but they run one after
+    # the other. Side by side (08b521e) the step ran to its end where the block runs had already
+    # stopped the bench, which took the tail_bias_halved_slew fault from 44-61 s to 263-290 s a
+    # corner, and with the extra processes the faults took 850 s in CI (36m22s in all).
+    figures, curve, held = block_parameters(folder, header, netlist)
     figures["cs_over_cf"] = stage_capacitor_ratio()
     figures["cp_over_cf"] = 1 / figures["beta"] - 1 - figures["cs_over_cf"]
     if figures["cp_over_cf"] < 0:
@@ -509,6 +505,7 @@ def run(folder):
     figures["held_error_mv"] = 1e3 * first
     figures["held_error_later_mv"] = 1e3 * second
 
+    step, transistor = transistor_step(folder, header, netlist)
     model_ends, _ = run_model(folder, model_parameters(figures, curve, vdd))
     difference, ours, theirs = compare_ends(transistor, model_ends, step)
     figures["error_mv"] = 1e3 * abs(difference)

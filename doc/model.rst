@@ -176,11 +176,14 @@ cascodes_minimum_length copy (four runs side by side), every figure that the
 bench prints came out as in the CI run to the last digit, and the bench took
 400 s at ss_cold against 300 s at tt (362 s and 322 s on the faulty copy). The
 other corners never reached the transient operating point in the CI run.
-The bench now also runs the block runs and the transistor step side by side,
-since neither reads the other: with ``signoff sim signoff/tusvin.toml model
---corner tt,ss_cold -j 2`` on the same extracted core both corners took 3m55s
-together, every figure as in the CI run on b90e09b, where one after the other
-the block runs took 368 s and the step 149 s at ss_cold.
+For a while (08b521e) the bench also ran the block runs and the transistor
+step side by side, since neither reads the other: with ``signoff sim
+signoff/tusvin.toml model --corner tt,ss_cold -j 2`` both corners took 3m55s
+together, every figure as in the CI run on b90e09b. In CI it did harm. Where
+the block runs stop the bench, as on the tail_bias_halved_slew copy, the step
+ran on to its end, 263 to 290 s a corner against 44 to 61 s, and the extra
+processes slowed the other faults' runs: faults took 850 s and ``.ci/run``
+36m22s on a clean clone of 08b521e. The two run one after the other again.
 
 Why the model has a slow term
 -----------------------------

@@ -167,12 +167,14 @@ cascode itself, about 24 nV/rtHz at the stage input at tt.
 `.ci/run` installs what CI uses and runs `make test`.
 
 CI time follows the host. On clean clones of this machine (eight cores, empty HOME) `.ci/run`
-took 35m06s on eb9ac3f, 29m26s on 53e30ff and 34m58s on b90e09b, while a one-core Python loop
-that takes 1.9 to 2.2 s on an idle host took 3.1 to 3.3 s during the last. Those commits cut the
-time without a change to a circuit or a figure: the model bench's gain sweep no longer falls back
-to ngspice's transient operating point (be2635c), the parts of `make test` run side by side
-(53e30ff), and the probe and model benches run their independent ngspice decks side by side
-(b90e09b and the commit after it).
+took 35m06s on eb9ac3f, 29m26s on 53e30ff, 34m58s on b90e09b and 36m22s on 08b521e. A
+one-core Python loop that took 1.9 to 2.2 s on the idle host at most times of the session took
+3.1 to 3.3 s just after the run on b90e09b. The commits since eb9ac3f change no circuit and no figure: the model bench's gain
+sweep no longer falls back to ngspice's transient operating point (be2635c), the parts of
+`make test` run side by side (53e30ff), and the probe bench runs its sampling phase, its
+integration phase and its full-output loops as three ngspice runs side by side (b90e09b,
+08b521e). The model bench's two decks ran side by side in 08b521e only (see the design
+document Stage model).
 
 ## Tools
 
