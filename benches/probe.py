@@ -4,10 +4,11 @@
 Run by signoff as a command bench that lists every cell of the stage: `python3 benches/probe.py
 PROBE...`. These loops close inside the cells, so Tian probes go into a copy of the netlist
 that signoff supplies (extracted where a cell is drawn), each cutting one gate off the net that
-drives it. Each held phase is one ngspice run of benches/held_phase.inc in $SIGNOFF_DIR, the
-two side by side, and the figures are printed as `name = number`. The run of the integration
-phase also takes the regulating loops on both outputs and the differential loop with the outputs
-at the step's end (benches/full_output.inc), as figures named rp_hi_, rn_hi_ and dm_hi_.
+drives it. Each held phase is an ngspice run of benches/held_phase.inc in $SIGNOFF_DIR, and
+the integration phase has a second one for the regulating loops on both outputs and the
+differential loop with the outputs at the step's end (benches/full_output.inc), as figures named
+rp_hi_, rn_hi_ and dm_hi_. The runs go side by side, and the figures are printed as
+`name = number`.
 """
 
 import os
