@@ -233,6 +233,31 @@ def cm_error(table):
     return float(error[np.argmax(np.abs(error))])
 
 
+def sampled_steps(table):
+    """Times and inputs of the p1 ends that sample more than STEP_THRESHOLD of input."""
+    ends = phase_ends(table, "p1")
+    inputs = value_at(table, "vind", ends)
+    keep = np.abs(inputs) > STEP_THRESHOLD
+    return ends[keep], inputs[keep]
+
+
+def check_returns(table):
+    """Stop unless the run samples steps of both signs and reaches the p1 end after its last step's p2 end.
+
+    Without both signs the output never comes back from full scale of each sign, and without the
+    last p1 end the run stops before the phase end that follows a return.
+    """
+    steps, inputs = sampled_steps(table)
+    if not (np.any(inputs > 0) and np.any(inputs < 0)):
+        raise MeasureError(f"{table['name']}: the sampled steps must take both signs, found "
+                           f"{np.count_nonzero(inputs > 0)} positive and {np.count_nonzero(inputs < 0)} negative")
+    later = phase_ends(table, "p2")
+    later = later[later > steps[-1]]
+    if later.size == 0 or not np.any(phase_ends(table, "p1") > later[0]):
+        raise MeasureError(f"{table['name']}: no p1 end after the last step's p2 end, the run must reach it")
+    return steps.size
+
+
 def cm_step(table, response, reference, response_ref):
     """Common mode at the step's phase end against the reference's at its own step's phase end, in V.
 
@@ -295,12 +320,16 @@ def settle_figures(folder):
     reference = read_table(folder / "settle_ref.txt", "time", SETTLE_COLUMNS)
     fast = read_table(folder / "settle_50.txt", "time", SETTLE_COLUMNS + STEP_NODES)
     faster = read_table(folder / "settle_70.txt", "time", SETTLE_COLUMNS)
+    returns = read_table(folder / "settle_return.txt", "time", SETTLE_COLUMNS)
 
     response_ref = step_response(reference)
     response_50 = step_response(fast)
     response_70 = step_response(faster)
     gain = (response_ref["end_vod"] - response_ref["start_vod"]) / response_ref["vind"]
-    cm_worst = cm_error(fast)
+    cm_first = cm_error(fast)
+    return_steps = check_returns(returns)
+    cm_return = cm_error(returns)
+    cm_worst = max(cm_first, cm_return, key=abs)
     cm_moved = cm_step(fast, response_50, reference, response_ref)
     nodes = node_steps(fast, response_50)
     power, cycles = mean_power(fast, response_50["step"])
@@ -316,6 +345,9 @@ def settle_figures(folder):
         "error_70_pct": settling_error_pct(response_70, response_ref),
         "cm_error_mv": 1000 * abs(cm_worst),
         "cm_worst_signed_mv": 1000 * cm_worst,
+        "cm_step_run_signed_mv": 1000 * cm_first,
+        "cm_return_signed_mv": 1000 * cm_return,
+        "return_steps": return_steps,
         "cm_step_mv": 1000 * abs(cm_moved),
         "cm_step_signed_mv": 1000 * cm_moved,
         **nodes,

@@ -133,10 +133,23 @@ SETTLE_50 = dict(period=20e-9, vod_start=0.1, vod_end=0.1 + 0.97 * 0.8 - 0.0016,
 SETTLE_70 = dict(period=1e-6 / 70, vod_start=0.1, vod_end=0.1 + 0.97 * 0.8 + 0.004)
 
 
-def settle_folder(folder, ref=None, fast=None, faster=None):
+# the return run's sampled inputs by cycle: to full scale, back, to the other full scale and back
+RETURN_STEPS = ((2, 0.8), (4, -0.8), (6, -0.8), (8, 0.8))
+
+
+def return_columns(cycles=11, steps=RETURN_STEPS, cm_offsets=None, vdd=1.2):
+    columns = settle_columns(20e-9, cycles=cycles, step_cycles=(steps[0][0],), cm_offsets=cm_offsets, vdd=vdd)
+    _, cycle, position = grid(cycles, 20e-9)
+    pulse = np.interp(position, [0, 0.04, 0.06, 0.58, 0.60, 1], [0, 0, 1, 1, 0, 0])
+    columns["vind"] = sum(value * pulse * (cycle == number) for number, value in steps)
+    return columns
+
+
+def settle_folder(folder, ref=None, fast=None, faster=None, returns=None):
     write_table(folder / "settle_ref.txt", settle_columns(**{**SETTLE_REF, **(ref or {})}))
     write_table(folder / "settle_50.txt", settle_columns(**{**SETTLE_50, **(fast or {})}))
     write_table(folder / "settle_70.txt", settle_columns(**{**SETTLE_70, **(faster or {})}))
+    write_table(folder / "settle_return.txt", return_columns(**(returns or {})))
     return folder
 
 
@@ -224,6 +237,7 @@ def test_settle_figures(tmp_path):
     assert result["power_mw"] == pytest.approx(1.08, rel=1e-6)
     assert result["power_cycles"] == 4
     assert result["cm_error_mv"] == pytest.approx(1.0, rel=1e-6)
+    assert result["return_steps"] == 4
 
 
 def shape(position, start=0.1, end=0.876):
@@ -344,6 +358,50 @@ def test_settle_cm_error_takes_signed_worst(tmp_path, offsets, worst):
     result, _ = measure.settle_figures(settle_folder(tmp_path, fast=dict(cm_offsets=offsets, vdd=1.08)))
     assert result["cm_error_mv"] == pytest.approx(abs(worst), rel=1e-5)
     assert result["cm_worst_signed_mv"] == pytest.approx(worst, rel=1e-5)
+
+
+@pytest.mark.parametrize("fast, returns, worst", [
+    ({(3, "p1"): 0.007}, {(9, "p1"): -0.012}, -12.0),
+    ({(3, "p1"): 0.012}, {(9, "p1"): -0.007}, 12.0),
+    ({(5, "p2"): -0.004}, {(5, "p2"): 0.006, (9, "p1"): 0.009}, 9.0),
+    ({(5, "p2"): -0.009}, {(5, "p2"): 0.006, (9, "p1"): 0.004}, -9.0),
+])
+def test_settle_cm_error_takes_the_worse_run(tmp_path, fast, returns, worst):
+    result, _ = measure.settle_figures(settle_folder(tmp_path, fast=dict(cm_offsets=fast),
+                                                     returns=dict(cm_offsets=returns)))
+    assert result["cm_error_mv"] == pytest.approx(abs(worst), rel=1e-5)
+    assert result["cm_worst_signed_mv"] == pytest.approx(worst, rel=1e-5)
+    first = max(fast.values(), key=abs)
+    assert result["cm_step_run_signed_mv"] == pytest.approx(1000 * first, rel=1e-5)
+    assert result["cm_return_signed_mv"] == pytest.approx(1000 * max(returns.values(), key=abs), rel=1e-5)
+
+
+@pytest.mark.parametrize("steps", [((2, 0.8), (4, 0.8)), ((2, -0.8), (4, -0.8)), ()])
+def test_settle_return_run_needs_both_signs(tmp_path, steps):
+    columns = return_columns(steps=((2, 0.8),))
+    _, cycle, position = grid(11, 20e-9)
+    pulse = np.interp(position, [0, 0.04, 0.06, 0.58, 0.60, 1], [0, 0, 1, 1, 0, 0])
+    columns["vind"] = sum((value * pulse * (cycle == number) for number, value in steps), np.zeros_like(pulse))
+    settle_folder(tmp_path)
+    write_table(tmp_path / "settle_return.txt", columns)
+    with pytest.raises(measure.MeasureError, match="settle_return.txt: the sampled steps must take both signs"):
+        measure.settle_figures(tmp_path)
+
+
+def test_settle_return_run_must_reach_the_phase_end_after_the_return(tmp_path):
+    settle_folder(tmp_path)
+    columns = return_columns()
+    keep = columns["time"] < 9.3 * 20e-9
+    write_table(tmp_path / "settle_return.txt", {name: value[keep] for name, value in columns.items()})
+    with pytest.raises(measure.MeasureError, match="settle_return.txt: no p1 end after the last step's p2 end"):
+        measure.settle_figures(tmp_path)
+
+
+def test_settle_missing_return_run(tmp_path):
+    (settle_folder(tmp_path) / "settle_return.txt").unlink()
+    result = run_cli("settle", "--dir", tmp_path)
+    assert result.returncode == 2 and result.stdout == ""
+    assert "settle_return.txt: file not found" in result.stderr
 
 
 @pytest.mark.parametrize("fast_end, reference_end, expected", [(0.0042, 0.0015, 2.7), (0.0015, 0.0042, -2.7)])
