@@ -109,12 +109,20 @@ class Cell:
     rows: list
     trunks: dict
     caps: CapRow = None
+    mirrored: tuple = ()
 
 
 # OTA
 # Each device lists its drain, gate and source, and its body is the tap net of its row.
 # A row item is (x, tap net) or (x, first column net, fingers of each instance from the left).
-# The column and gate dicts hold the y of each net's Metal2 track under and over the row.
+# The column and gate dicts hold the y of each net's Metal2 track under and over the row. A second y
+# draws a shield track of the same net, which only the trunk joins.
+#
+# Both cells are mirror images about a vertical axis, with the p and n nets swapped, so that both
+# halves carry the same wiring capacitance. The OTA's axis is x = 24.23. Two mirrored nets that share
+# an interdigitated island have tracks at two y, and we put a shield of vdd or vss on either side of
+# the pair. Every other pair shares one y. A net without a mirror has its trunk on the axis or one on
+# each side.
 
 OTA_DEVICES = {
     "xm1a": (NMOS, "foldn inp tail"),
@@ -142,61 +150,64 @@ OTA_DEVICES = {
 
 OTA_ROWS = [
     Row("tail", "n", 2.73,
-        [(4.78, "vss"), (5.68, "vss", "xlanp:2 xlann:2"), (16.1, "vss"), (17.0, "vss", "xmt:10"),
-         (26.7, "vss"), (27.6, "vss", "xmt:10"), (37.2, "vss", "xmt:6"), (43.38, "vss")],
-        {"vss": 2.1, "gcnp": 1.5, "gcnn": 0.9, "tail": 0.3},
+        [(5.18, "vss"), (6.08, "vss", "xmt:13"), (18.42, "vss"), (19.32, "vss", "xlanp:2 xlann:2"),
+         (29.74, "vss"), (30.64, "tail", "xmt:13"), (42.98, "vss")],
+        {"vss": 2.1, "tail": 1.2, "gcnp": 0.3, "gcnn": 0.3},
         {"vbnc": 9.71, "vbn": 10.31}),
 
-    # input pair ABBA in two-finger units, a shorted dummy at each end
+    # input pair in two-finger units ABBA BAAB, a shorted dummy at each end
     Row("pair", "n", 17.74,
-        [(13.44, "vss"), (14.34, "vss", "dummy:1"),
-         (15.92, "tail", "xm1a:2 xm1b:4 xm1a:4 xm1b:4 xm1a:2"),
-         (29.2, "vss", "dummy:1"), (30.88, "vss"), (31.78, "vrp", "xrapp:2 xrapn:2"), (34.72, "vss")],
-        {"vss": 17.11, "tail": 16.51, "vrp": 16.51, "foldn": 15.31, "foldp": 13.51, "gcpp": 12.31, "gcpn": 11.71},
-        {"vss": 34.72, "inp": 35.32, "inn": 35.92, "foldp": 37.12, "foldn": 38.92},
+        [(15.36, "vss"), (16.26, "vss", "dummy:1"), (17.84, "tail", "xm1a:2 xm1b:4 xm1a:2 xm1b:2 xm1a:4 xm1b:2"),
+         (31.12, "vss", "dummy:1"), (32.80, "vss")],
+        {"tail": 17.11, "vss": (16.51, 12.31), "foldp": 15.31, "foldn": 13.51},
+        {"vss": 36.12, "inp": 37.02, "inn": 37.92},
         dummy="xm1a"),
 
     Row("sink", "n", 42.15,
-        [(6.9, "vss"), (7.8, "vss", "xsnp:2 xsnn:4 xsnp:4"), (17.5, "vss"),
-         (18.4, "vss", "xsnn:4 xsnp:4 xsnn:2"), (28.1, "vss"), (29.0, "vss", "xsnn:2 xsnp:4 xsnn:4"),
-         (38.6, "vss", "xsnp:2"), (41.26, "vss")],
-        {"vss": 41.52, "xnp": 40.92, "xnn": 40.32},
+        [(8.2, "vss"), (9.1, "vss", "xsnp:2 xsnn:4 xsnp:4 xsnn:4 xsnp:2"), (24.08, "vss"),
+         (24.98, "vss", "xsnn:2 xsnp:4 xsnn:4 xsnp:4 xsnn:2"), (39.96, "vss")],
+        {"vss": (41.52, 38.82), "xnp": 40.62, "xnn": 39.72},
         {"vbn": 49.13}),
 
+    # NMOS cascodes with the input pair of the PMOS-side regulating amplifiers between them
     Row("ncasc", "n", 52.96,
-        [(11.72, "vss"), (12.62, "xnp", "xcnp:12"), (24.08, "vss"), (24.98, "xnn", "xcnn:12"), (36.44, "vss")],
-        {"vss": 52.33, "xnp": 51.73, "xnn": 51.73, "outp": 50.53, "outn": 50.53},
-        {"gcnp": 61.94, "gcnn": 62.54}),
+        [(9.8, "vss"), (10.7, "xnp", "xcnp:12"), (22.16, "vss"), (23.06, "vrp", "xrapp:2 xrapn:2"), (26.0, "vss"),
+         (26.9, "xnn", "xcnn:12"), (38.36, "vss")],
+        {"vss": 52.33, "xnp": 51.73, "xnn": 51.73, "gcpp": 51.13, "gcpn": 51.13, "outp": 50.53, "outn": 50.53,
+         "vrp": 50.53},
+        {"gcnp": 61.94, "gcnn": 61.94, "foldp": 63.14, "foldn": 63.14}),
 
     Row("pcasc", "p", 69.37,
-        [(6.78, "vdd"), (7.68, "foldp", "xcpp:18"), (20.82, "vdd"), (21.72, "foldn", "xcpn:18"),
-         (34.86, "vdd"), (35.76, "vrn", "xranp:2 xrann:2"), (41.38, "vdd")],
+        [(6.78, "vdd"), (7.68, "foldp", "xcpp:18"), (20.82, "vdd"), (21.72, "vrn", "xranp:2 xrann:2"),
+         (27.34, "vdd"), (28.24, "foldn", "xcpn:18"), (41.38, "vdd")],
         {"vdd": 68.74, "foldp": 67.54, "foldn": 67.54, "vrn": 67.54, "outp": 65.74, "outn": 65.74,
-         "gcnp": 64.54, "gcnn": 63.94},
-        {"gcpp": 80.35, "gcpn": 80.95, "xnp": 81.55, "xnn": 82.15}),
+         "gcnp": 64.54, "gcnn": 64.54},
+        {"gcpp": 80.35, "gcpn": 80.35, "xnp": 81.55, "xnn": 81.55}),
 
     # top sources on vbp and vcmfb, each pair interdigitated
     Row("top", "p", 87.18,
-        [(0.0, "vdd"), (0.9, "vdd", "xtpbp:2 xtpbn:4 xtpbp:4 xtpbn:4"), (11.32, "vdd"),
-         (12.22, "vdd", "xtpbp:4 xtpbn:4 xtpbp:4 xtpbn:2"), (22.64, "vdd"),
-         (23.54, "vdd", "xtpbn:2 xtpbp:4 xtpbn:4 xtpbp:3"), (33.18, "vdd", "xtpbn:1"), (34.76, "vdd"),
-         (35.66, "vdd", "xtpcp:2 xtpcn:4 xtpcp:4 xtpcn:4 xtpcp:4 xtpcn:2"), (48.16, "vdd")],
-        {"vdd": 86.55, "foldp": 85.35, "foldn": 83.55},
+        [(1.3, "vdd"), (2.2, "vdd", "xtpbp:2 xtpbn:4 xtpbp:4 xtpbn:6 xtpbp:5"), (17.38, "vdd"),
+         (18.28, "vdd", "xtpcp:2 xtpcn:4 xtpcp:4 xtpcn:4 xtpcp:4 xtpcn:2"), (30.78, "vdd"),
+         (31.68, "foldn", "xtpbn:5 xtpbp:6 xtpbn:4 xtpbp:4 xtpbn:2"), (46.86, "vdd")],
+        {"vdd": (86.55, 82.35), "foldp": 85.35, "foldn": 83.55},
         {"vbp": 98.16, "vcmfb": 98.76}),
 
     Row("pload", "p", 101.99,
         [(14.9, "vdd"), (15.8, "vdd", "xlapp:2 xlapn:4 xlapp:4 xlapn:2"), (33.26, "vdd")],
-        {"vdd": 101.36, "gcpp": 100.76, "gcpn": 100.16},
+        {"vdd": (101.36, 99.56), "gcpp": 100.76, "gcpn": 100.16},
         {"vbpc": 112.57}),
 ]
 
-# Metal3 trunk x of every net that leaves its channel or is a port
+# Metal3 trunk x of every net that leaves its channel or is a port, one x or a mirrored pair
 OTA_TRUNKS = {
-    "outp": 15.6, "foldp": 19.8, "gcnp": 21.0, "vbp": 21.0, "inn": 22.2, "xnp": 22.2, "inp": 22.8,
-    "gcpp": 23.4, "vbpc": 24.0, "tail": 24.6, "vdd": 24.6, "vss": 25.2, "foldn": 26.4, "gcnn": 27.6,
-    "gcpn": 28.2, "xnn": 28.8, "vbn": 29.4, "outn": 30.0, "vrp": 33.0, "vrn": 38.4, "vbnc": 10.8,
-    "vcmfb": 41.4,
+    "outp": 17.63, "inp": 17.63, "foldp": 19.43, "xnp": 20.63, "gcpp": 21.23, "gcnp": 21.83,
+    "vbnc": (22.43, 26.03), "tail": (23.03, 25.43), "vcmfb": (23.03, 25.43), "vss": (23.63, 24.83),
+    "vrn": (23.63, 24.83), "vbp": (23.63, 24.83), "vbn": 24.23, "vrp": 24.23, "vdd": 24.23, "vbpc": 24.23,
+    "gcnn": 26.63, "gcpn": 27.23, "xnn": 27.83, "foldn": 29.03, "outn": 30.83, "inn": 30.83,
 }
+
+OTA_MIRRORED = (("outp", "outn"), ("foldp", "foldn"), ("gcpp", "gcpn"), ("gcnp", "gcnn"), ("xnp", "xnn"),
+                ("inp", "inn"))
 
 # CMFB
 
@@ -223,43 +234,52 @@ CMFB_DEVICES = {
     "xs2bnp": (PMOS, "c2bn p2b vcmfb"),
 }
 
-# each phase 1 and phase 2 switch pair shares its capacitor node as a common drain
+# Mirrored about x = 17.9. Each phase 1 and phase 2 switch pair shares its capacitor node as a common
+# drain.
 CMFB_ROWS = [
     Row("nsw", "n", 6.33,
-        [(13.61, "vss"), (14.51, "vcm", "xs1tpn:1 xs2tpn:1"), (16.33, "vbc", "xs1bpn:1 xs2bpn:1"),
-         (18.15, "vbc", "xs1bnn:1 xs2bnn:1"), (19.97, "vcm", "xs1tnn:1 xs2tnn:1"), (21.89, "vss")],
-        {"vss": 5.7, "vcm": 5.1, "c2tp": 4.5, "outp": 3.9, "vbc": 3.3, "c2bp": 2.7, "vcmfb": 2.1,
-         "c2bn": 1.5, "c2tn": 0.9, "outn": 0.3},
+        [(13.61, "vss"), (14.51, "outp", "xs2tpn:1 xs1tpn:1"), (16.33, "vbc", "xs1bpn:1 xs2bpn:1"),
+         (18.15, "vcmfb", "xs2bnn:1 xs1bnn:1"), (19.97, "vcm", "xs1tnn:1 xs2tnn:1"), (21.89, "vss")],
+        {"vss": 5.7, "outp": 4.8, "outn": 4.8, "c2tp": 3.9, "c2tn": 3.9, "vcm": 3.0, "vbc": 2.1,
+         "c2bp": 1.2, "c2bn": 1.2, "vcmfb": 0.3},
         {"p1": 8.31, "p2": 8.91}),
     Row("psw", "p", 16.34,
-        [(13.61, "vdd"), (14.51, "vcm", "xs1tpp:1 xs2tpp:1"), (16.33, "vbc", "xs1bpp:1 xs2bpp:1"),
-         (18.15, "vbc", "xs1bnp:1 xs2bnp:1"), (19.97, "vcm", "xs1tnp:1 xs2tnp:1"), (21.89, "vdd")],
-        {"vdd": 15.71, "vcm": 15.11, "c2tp": 14.51, "outp": 13.91, "vbc": 13.31, "c2bp": 12.71,
-         "vcmfb": 12.11, "c2bn": 11.51, "c2tn": 10.91, "outn": 10.31},
+        [(13.61, "vdd"), (14.51, "outp", "xs2tpp:1 xs1tpp:1"), (16.33, "vbc", "xs1bpp:1 xs2bpp:1"),
+         (18.15, "vcmfb", "xs2bnp:1 xs1bnp:1"), (19.97, "vcm", "xs1tnp:1 xs2tnp:1"), (21.89, "vdd")],
+        {"vdd": 15.71, "outp": 14.81, "outn": 14.81, "c2tp": 13.91, "c2tn": 13.91, "vcm": 13.01,
+         "vbc": 12.11, "c2bp": 11.21, "c2bn": 11.21, "vcmfb": 10.31},
         {"p1b": 19.32, "p2b": 19.92}),
 ]
 
 # C1 and C2 units side by side at a pitch of the widest unit, two plate margins and the gap
-CMFB_CAPS = CapRow(29.92, 7.0, [("xc1p", 0.6), ("xc1n", 9.8), ("xc2p", 19.0), ("xc2n", 28.2)],
-                   {"vcmfb": 24.92, "outp": 24.32, "outn": 23.72, "c2bp": 23.12, "c2tp": 22.52,
-                    "c2bn": 21.92, "c2tn": 21.32})
+CMFB_CAPS = CapRow(29.92, 7.0,
+                   [("xc2p", 0.6), ("xc1p", 9.8), ("xc1n", 19.0, "mirrored"), ("xc2n", 28.2, "mirrored")],
+                   {"vcmfb": 24.92, "c2bp": 23.72, "c2bn": 23.72, "c2tp": 22.52, "c2tn": 22.52,
+                    "outp": 21.32, "outn": 21.32})
 
 CMFB_TRUNKS = {
-    "outp": 12.6, "vcmfb": 13.8, "p1": 16.2, "vbc": 16.8, "p1b": 16.8, "c2bp": 17.4, "c2tp": 18.0,
-    "vcm": 18.6, "p2b": 18.6, "vss": 19.2, "p2": 19.2, "vdd": 19.2, "outn": 19.8, "c2bn": 22.2,
-    "c2tn": 25.2,
+    "c2bp": 10.2, "c2tp": 11.4, "outp": 12.6, "p2": (14.9, 20.9), "p2b": (14.9, 20.9), "vss": (15.5, 20.3),
+    "p1": (15.5, 20.3), "vdd": (15.5, 20.3), "vbc": (16.1, 19.7), "vcm": (16.7, 19.1), "p1b": (16.7, 19.1),
+    "vcmfb": 17.9, "outn": 23.2, "c2tn": 24.4, "c2bn": 25.6,
 }
+
+CMFB_MIRRORED = (("outp", "outn"), ("c2tp", "c2tn"), ("c2bp", "c2bn"))
 
 CELLS = {
     "tusvin_ota": Cell("ota.spice", "inp inn outp outn vcmfb vbp vbpc vbnc vbn vrp vrn vdd vss".split(),
-                       OTA_DEVICES, OTA_ROWS, OTA_TRUNKS),
+                       OTA_DEVICES, OTA_ROWS, OTA_TRUNKS, mirrored=OTA_MIRRORED),
     "tusvin_cmfb": Cell("cmfb.spice", "outp outn vcmfb vcm vbc p1 p1b p2 p2b vdd vss".split(),
-                        CMFB_DEVICES, CMFB_ROWS, CMFB_TRUNKS, CMFB_CAPS),
+                        CMFB_DEVICES, CMFB_ROWS, CMFB_TRUNKS, CMFB_CAPS, mirrored=CMFB_MIRRORED),
 }
 
 
 def snap(value):
     return round(value / GRID) * GRID
+
+
+def levels(value):
+    """A written y or x, or a tuple of them."""
+    return value if isinstance(value, tuple) else (value,)
 
 
 # sizes from the netlist
@@ -433,7 +453,7 @@ def draw_row(canvas, row, cell, sizes, counts):
                for index, item in enumerate(row.items) if len(item) == 3}
     height = max(fingers[0].width for fingers in islands.values())
     tap_height = max(height, TAP_MIN_HEIGHT)
-    lowest_gate = min(row.gates.values())
+    lowest_gate = min(min(levels(value)) for value in row.gates.values())
     if row.y + height + POLY_END + POLY_BAR + GATE_CLEARANCE > lowest_gate + 1e-9:
         raise LayoutError(f"{row.name} row: fingers of {height:.2f} um reach its gate tracks at y = {lowest_gate}")
 
@@ -460,24 +480,40 @@ def draw_row(canvas, row, cell, sizes, counts):
             raise LayoutError(f"{row.name} row: an island ends at x = {right:.2f}, "
                               f"too close to the item at x = {x}")
 
+    # Where the two nets of a mirrored pair have their tracks at different y, the columns and gate stubs
+    # of both run to the farther track, so that both halves have the same length of Metal1.
+    column_reach, gate_reach = {}, {}
+    for pair in cell.mirrored:
+        if all(net in row.columns for net in pair):
+            column_reach.update(dict.fromkeys(pair, min(levels(row.columns[net])[0] for net in pair)))
+        if all(net in row.gates for net in pair):
+            gate_reach.update(dict.fromkeys(pair, max(levels(row.gates[net])[0] for net in pair)))
+
     # diffusion columns as narrow as the contacts, widened only at their Via1
     for net, cx, column_height in columns:
         if net not in row.columns:
             raise LayoutError(f"{row.name} row: no column track for {net}")
-        middle = row.columns[net] + TRACK / 2
+        track, *shields = levels(row.columns[net])
+        middle = track + TRACK / 2
         top = row.y + contact_row(column_height)[-1] + CNT + 0.05
         pad = VIA_SIZE / 2 + VIA1_ENDCAP
-        canvas.box(METAL[1], cx - CNT / 2, middle - pad, cx + CNT / 2, top)
+        bottom = column_reach.get(net, track) + TRACK / 2 - pad
+        canvas.box(METAL[1], cx - CNT / 2, bottom, cx + CNT / 2, top)
         canvas.box(METAL[1], cx - COLUMN / 2, middle - pad, cx + COLUMN / 2, middle + pad)
         canvas.square(VIA[1], cx, middle, VIA_SIZE)
-        canvas.drop((row.name, "columns"), net, row.columns[net], cx)
+        canvas.drop((row.name, "columns"), net, track, cx)
+        for shield in shields:
+            canvas.drop((row.name, "column shield"), net, shield, cx)
     for net, cx, bottom in gates:
         if net not in row.gates:
             raise LayoutError(f"{row.name} row: no gate track for {net}")
-        track = row.gates[net]
-        canvas.box(METAL[1], cx - COLUMN / 2, bottom, cx + COLUMN / 2, track + (TRACK + VIA_SIZE) / 2 + 0.05)
+        track, *shields = levels(row.gates[net])
+        reach = max(track, gate_reach.get(net, track))
+        canvas.box(METAL[1], cx - COLUMN / 2, bottom, cx + COLUMN / 2, reach + (TRACK + VIA_SIZE) / 2 + 0.05)
         canvas.square(VIA[1], cx, track + TRACK / 2, VIA_SIZE)
         canvas.drop((row.name, "gates"), net, track, cx)
+        for shield in shields:
+            canvas.drop((row.name, "gate shield"), net, shield, cx)
 
     if row.kind == "n":
         return None
@@ -498,7 +534,7 @@ def draw_row(canvas, row, cell, sizes, counts):
     return well
 
 
-def draw_mim(canvas, plus, minus, mx, my, w, l):
+def draw_mim(canvas, plus, minus, mx, my, w, l, mirrored=False):
     canvas.box(MIM, mx, my, mx + w, my + l)
     canvas.box(METAL[5], mx - MIM_PLATE, my - MIM_PLATE, mx + w + MIM_PLATE, my + l + MIM_PLATE)
 
@@ -517,13 +553,13 @@ def draw_mim(canvas, plus, minus, mx, my, w, l):
              my + ys[-1] + VMIM_SIZE + TM1_VIA)
     canvas.box(TOPMETAL1, *plate)
 
-    # bottom plate: a Metal5 tab down to Metal4
-    bx = mx
+    # bottom plate: a Metal5 tab down to Metal4, on the left edge unless mirrored
+    bx = mx + w if mirrored else mx
     canvas.box(METAL[5], bx - MIM_PLATE, my - 2.6, bx + MIM_PLATE, my - MIM_PLATE)
     canvas.square(VIA[4], bx, my - 2.2, VIA_SIZE)
 
     # top plate: TopMetal1 down past the bottom plate to a Metal5 island
-    ex = mx + w - 1.2
+    ex = mx + 1.2 if mirrored else mx + w - 1.2
     canvas.box(TOPMETAL1, ex - TM1_MIN / 2, my - 3.6, ex + TM1_MIN / 2, plate[1] + TM1_MIN)
     canvas.box(METAL[5], ex - TM1_MIN / 2, my - 3.6, ex + TM1_MIN / 2, my - 1.4)
     canvas.square(TOPVIA1, ex, my - 2.4, 0.42)
@@ -534,14 +570,14 @@ def draw_mim(canvas, plus, minus, mx, my, w, l):
 def draw_caps(canvas, caps, cell, sizes):
     """MIM units at their written places, each plate down to its Metal2 track by a Metal4 stub."""
     stubs = []
-    for name, mx in caps.units:
+    for name, mx, *mirrored in caps.units:
         w, l, _ = sizes[name]
         if min(w, l) < MIM_MIN:
             raise LayoutError(f"{name}: MIM units under {MIM_MIN} x {MIM_MIN} um are not drawn")
         if w > caps.width + 1e-9:
             raise LayoutError(f"{name}: a {w:g} um wide MIM unit runs into its neighbour")
         plus, minus = cell.devices[name][1].split()
-        stubs += draw_mim(canvas, plus, minus, mx, caps.y, w, l)
+        stubs += draw_mim(canvas, plus, minus, mx, caps.y, w, l, bool(mirrored))
     for net, sx, sy in stubs:
         track = caps.tracks[net]
         canvas.box(METAL[4], sx - 0.15, track + 0.005, sx + 0.15, sy)
@@ -552,11 +588,11 @@ def draw_caps(canvas, caps, cell, sizes):
 
 
 def draw_trunks(canvas, trunks, ports):
-    """Vertical Metal3 trunks with a Via2 on every track of their net, and the port label at the top."""
+    """Vertical Metal3 trunks with a Via2 on every track of their net, and the port label on the first."""
     unserved = [port for port in ports if port not in trunks]
     if unserved:
         raise LayoutError(f"no trunk for the ports {', '.join(unserved)}")
-    for net, x in trunks.items():
+    for net, places in trunks.items():
         keys = [key for key in canvas.tracks if key[1] == net]
         if not keys:
             raise LayoutError(f"the trunk of {net} lands on no track")
@@ -564,12 +600,14 @@ def draw_trunks(canvas, trunks, ports):
         low, high = min(ys), max(ys) + TRACK
         if net in ports and high - low < PORT_TRUNK:
             high = low + PORT_TRUNK
-        canvas.box(METAL[3], x - TRUNK / 2, low, x + TRUNK / 2, high)
-        for key in keys:
-            y = canvas.tracks[key][0]
-            canvas.square(VIA[2], x, y + TRACK / 2, VIA_SIZE)
-            canvas.tracks[key][1].append(x)
+        for x in levels(places):
+            canvas.box(METAL[3], x - TRUNK / 2, low, x + TRUNK / 2, high)
+            for key in keys:
+                y = canvas.tracks[key][0]
+                canvas.square(VIA[2], x, y + TRACK / 2, VIA_SIZE)
+                canvas.tracks[key][1].append(x)
         if net in ports:
+            x = levels(places)[0]
             canvas.box(PORT_PIN, x - TRUNK / 2, high - 1.0, x + TRUNK / 2, high)
             canvas.label(PORT_PIN, net, x, high - 0.5)
 
