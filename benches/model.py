@@ -295,7 +295,11 @@ def slow_term(table, vt, slew, tau, length):
     overshoots, so only the two ends are used. An error that changes sign between the two
     (the output overshoots, then returns) is taken as a slow term that decays to the size of the
     second. Where both errors stay within SLOW_FLOOR the stage has no slow term, and the share
-    is zero.
+    is zero. Where the stage's fast part settles sooner than the model's single pole, the part
+    left for the slow term at the first can come out smaller than the error at the second,
+    although the error itself decays. The slow term then takes its time constant from the two
+    errors themselves, so it hardly decays within a phase. An error that grows from the first to
+    the second fails.
     """
     time, vod = table["time"], table["vod"]
     start = SLEW_AT + SLEW_EDGE / 2
@@ -317,10 +321,13 @@ def slow_term(table, vt, slew, tau, length):
     slow_first = first - fast
     if abs(slow_first) < SLOW_FLOOR and abs(second) < SLOW_FLOOR:
         return 0.0, tau, first, second
-    if second == 0 or abs(second) >= abs(slow_first):
+    if second != 0 and abs(second) < abs(slow_first):
+        slow_tau = (late - start - length) / math.log(abs(slow_first / second))
+    elif second != 0 and abs(second) < abs(first) and first * second > 0:
+        slow_tau = (late - start - length) / math.log(abs(first / second))
+    else:
         raise ModelError(f"held step leaves no decaying slow error ({1e3 * slow_first:.3g} mV, "
                          f"then {1e3 * second:.3g} mV at its end)")
-    slow_tau = (late - start - length) / math.log(abs(slow_first / second))
     decay = math.exp(-(length - slewing) / slow_tau)
     share = (first / error - math.exp(-(length - slewing) / tau)) / (decay - math.exp(-(length - slewing) / tau))
     return share, slow_tau, first, second

@@ -34,18 +34,25 @@ xrw xr0 fold_level vss vdd sg13_lv_pmos w=9u l=0.3u
 * A sixth-size replica puts vrp lower than a quarter-size one, which leaves the amplifiers room at full output.
 xrap vbpc xr0 vrp vss sg13_lv_nmos w=0.55u l=0.13u
 xrps vrp vbn vss vss sg13_lv_nmos w=48u l=0.5u ng=8
+* gate capacitance on vrp, about 0.7 pF to VDD, because the folding nodes sit one VGS above vrp
+* The amplifiers dump their cascode gates' charge into vrp while the output slews, and the
+* folding nodes, the tops' current and the output common mode moved with it for the next phase.
+* 0.5 and 1 pF left more common-mode error after a return from full scale at one corner or another.
+xcvrp vdd vrp vdd vdd sg13_lv_pmos w=30u l=2u ng=3
 
 * replica of one OTA side, top at 1/14.3 scale, sink and tail parts one finger each
 * the pair replica draws from the folding-node replica, the sink replica through the cascode
 * its top is regulated like a folding node and each NMOS sits at its OTA drain voltage
 * vbc is the vcmfb gate voltage that carries the branch current at balance
-* xr75 is 1/14.5 of a top's vbp part, 1.6% under the replica's 1/14.3 scale, which raises the output
-* common mode by 2 to 3 mV and centres it, since the phase ends sit 11 to 20 mV below vcm after the
-* step and only 3 to 13 mV above it before
-xr75 xr1 vbp vdd vdd sg13_lv_pmos w=13.15u l=0.3u ng=2
+* xr75 is 1/14.2 of a top's vbp part, 1% over the replica's 1/14.3 scale, which lowers the output
+* common mode by about 3 mV and centres the phase ends between the dip after a step and the rise
+* after a return from full scale
+xr75 xr1 vbp vdd vdd sg13_lv_pmos w=13.5u l=0.3u ng=2
 xrc xr1 vbc vdd vdd sg13_lv_pmos w=7u l=0.2u
-* gate capacitance on vbc, the dominant pole of the replica's diode loop
-xcvbc vdd vbc vdd vdd sg13_lv_pmos w=4u l=2u
+* gate capacitance on vbc, about 0.3 pF, the dominant pole of the replica's diode loop
+* C2 samples vbc in every phase 1. A 4/2 um gate let the step's slow kick on vrp reach vbc at tt,
+* and 20/2 um held vbc off its level at ss_hot until that phase 1 ended.
+xcvbc vdd vbc vdd vdd sg13_lv_pmos w=14u l=2u ng=2
 xrcas vbc gcr xr1 vdd sg13_lv_pmos w=12.6u l=0.3u
 * amplifier at the vrp replica's size, or the output common mode moves
 xrbp gcr xr1 vrp vss sg13_lv_nmos w=0.55u l=0.13u
@@ -70,4 +77,6 @@ xrsn xnr vbn vss vss sg13_lv_nmos w=6u l=1u
 * vrn, shared source of every NMOS-side regulating amplifier
 xran vbnc xnr vrn vdd sg13_lv_pmos w=8.5u l=0.8u
 xrns vrn vbp vdd vdd sg13_lv_pmos w=45u l=0.3u ng=5
+* gate capacitance on vrn, about 0.5 pF to VSS, for the same kick on the sinks' side
+xcvrn vss vrn vss vss sg13_lv_nmos w=20u l=2u ng=2
 .ends tusvin_bias

@@ -224,6 +224,25 @@ def test_slow_term_growing_error_fails():
         model.slow_term(table, 0.79, 250e6, 1.0e-9, 9.6e-9)
 
 
+def test_slow_term_lasting_the_held_step():
+    # the stage settles with 0.4 ns where the model's pole gives 1 ns, and keeps a 2.5 mV error
+    # that decays with 900 ns, so nearly all that is left one phase after the step is slow
+    table = held_step(slew=250e6, tau=0.4e-9, final=0.79, share=0.0, fall=False)
+    late = table["time"] > model.SLEW_AT
+    table["vod"][late] += 2.5e-3 * np.exp(-(table["time"][late] - model.SLEW_AT) / 900e-9)
+    share, slow_tau, first, second = model.slow_term(table, 0.79, 250e6, 1.0e-9, 9.6e-9)
+    start = model.SLEW_AT + model.SLEW_EDGE / 2
+    late = model.SLEW_AT + model.SLEW_WIDTH - 1e-9
+    slow = [2.5e-3 * math.exp(-(t - model.SLEW_AT) / 900e-9) for t in (start + 9.6e-9, late)]
+    assert first == pytest.approx(slow[0], rel=1e-3)
+    assert second == pytest.approx(slow[1], rel=1e-3)
+    assert slow_tau == pytest.approx(900e-9, rel=0.1)
+    slewing, error = model.step_start(0.79, 250e6, 1.0e-9)
+    after = 9.6e-9 - slewing
+    modelled = error * ((1 - share) * math.exp(-after / 1.0e-9) + share * math.exp(-after / slow_tau))
+    assert modelled == pytest.approx(first, rel=1e-6)
+
+
 def test_slow_term_small_growing_error_is_zero():
     table = held_step(slew=250e6, tau=1.0e-9, final=0.79, share=0.0, fall=False)
     late = table["time"] > 10e-9
