@@ -29,6 +29,12 @@ def write_table(path, columns):
             handle.write("".join(f"{value: .8e} " for value in row) + "\n")
 
 
+def write_table_before(path, columns, stop):
+    """Write only the rows of columns before the time stop, as a run that ended early."""
+    keep = columns["time"] < stop
+    write_table(path, {name: value[keep] for name, value in columns.items()})
+
+
 def run_cli(*args, env_dir=None):
     env = {"PATH": "/usr/bin:/bin"}
     if env_dir is not None:
@@ -390,9 +396,7 @@ def test_settle_return_run_needs_both_signs(tmp_path, steps):
 
 def test_settle_return_run_must_reach_the_phase_end_after_the_return(tmp_path):
     settle_folder(tmp_path)
-    columns = return_columns()
-    keep = columns["time"] < 9.3 * 20e-9
-    write_table(tmp_path / "settle_return.txt", {name: value[keep] for name, value in columns.items()})
+    write_table_before(tmp_path / "settle_return.txt", return_columns(), 9.3 * 20e-9)
     with pytest.raises(measure.MeasureError, match="settle_return.txt: no p1 end after the last step's p2 end"):
         measure.settle_figures(tmp_path)
 
@@ -479,9 +483,7 @@ def test_settle_two_steps(tmp_path):
 
 def test_settle_no_p2_end_after_step(tmp_path):
     settle_folder(tmp_path)
-    columns = settle_columns(**SETTLE_50)
-    keep = columns["time"] < 5.7 * 20e-9
-    write_table(tmp_path / "settle_50.txt", {name: value[keep] for name, value in columns.items()})
+    write_table_before(tmp_path / "settle_50.txt", settle_columns(**SETTLE_50), 5.7 * 20e-9)
     with pytest.raises(measure.MeasureError, match="no p2 end after"):
         measure.settle_figures(tmp_path)
 
