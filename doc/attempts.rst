@@ -656,3 +656,198 @@ The settle bench at ff_cold with the switches of attempt 4 and the cap of
 attempt 5 (ngspice on the deck of attempt 7) gave an output common mode of
 -3.5 mV and a settling error of 0.050%, against +16.5 mV and 0.062% with the
 switches of attempt 2.
+
+Output common mode after a return from full scale
+-------------------------------------------------
+
+The sections above call committed the circuit of 2dba973. Its bias
+generator and its drawn core have changed since, as this section records.
+
+The settle bench's return run (50 MS/s, the output taken from zero to
++0.8 V, back to zero, to -0.8 V and back, with holds between) showed the
+output common mode of that circuit at 18.6, 21.9, 36.3 and 13.1 mV at tt,
+ss_cold, ss_hot and ff_cold, against the 20 mV of output_cm. The worst phase
+end was always the p1 end just after a return. The step that brings the
+output back is a slewing step like any other. The regulating amplifiers then
+pull their cascode gates across several hundred millivolts, and the charge of
+those large gates flows through the amplifiers into vrp and vrn, the source
+nodes that they share with the replicas of the bias generator. At ss_hot vrp
+first fell by 58 mV and then rang up by 32 mV with a period of about 20 ns,
+because vrp and the load diode vbpc form a loop of their own, and vrn, vbpc,
+vbnc and vbc followed it. The folding nodes sit one VGS above vrp, so the top
+sources, which keep only 0.11 to 0.14 V across them, changed their current
+with it. In the next phase 1 only C1 ties vcmfb to the outputs, and the
+common mode had to move by about five times the vcmfb change that the new
+balance needed (vcmfb up 6.2 mV, the common mode up 31.1 mV over the phase 1
+after the first return at ss_hot). It was still 20.8 mV high at the second
+p1 end after the last return. Holding full scale also moved the p1 ends at
+tt by +0.4 mV for +0.8 V and by +10 mV for -0.8 V, because the drawn core was
+not symmetric. The CMFB, for example, coupled outp to vcmfb with 2.98 fF and
+outn with 0.78 fF.
+
+Every attempt below ran on the extracted core. Attempts 0 to 2, 7 and 8 ran
+the settle bench with ``signoff sim signoff/tusvin.toml settle --corner
+tt,ss_cold,ss_hot,ff_cold --samples 0`` on the tree named. Attempts 3 to 6
+ran ngspice on copies of the deck that signoff had written for attempt 2,
+with the bias generator changed as their patch says and only the 50 MS/s
+step run and the return run kept. Those two runs are the ones that
+settle.cm_error_mv reads. The figure is output_cm, the worst phase end of
+both runs.
+
+.. list-table:: Output common mode after a return from full scale (mV), extracted core
+   :header-rows: 1
+   :widths: 4 36 8 8 8 8 28
+
+   * - #
+     - change, and the commit or analysis patch that holds the circuit
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_cold
+     - other figures, and why it was or was not kept
+   * - 0
+     - Circuit of 2dba973 with the return run (commit 5fd1c0b).
+     - 18.6
+     - 21.9
+     - 36.3
+     - 13.1
+     - Settling 0.494, 0.825, 1.27 and 0.125%. The step run alone gives
+       11.3, 17.7, 13.5 and 9.0 mV.
+   * - 1
+     - Drawn core mirrored about its axis, every net and its mirror within
+       0.07 fF (commit 7d2e7ba).
+     - 19.5
+     - 23.8
+     - 37.9
+     - 11.3
+     - Holding full scale now moves the p1 ends at tt by about +5 mV for
+       either sign. Settling 0.500, 0.756, 1.14 and 0.128%. Kept, but ss_hot is
+       unchanged.
+   * - 2
+     - 1 with a 0.5 pF gate from vrp to VDD (return_cm_attempt_2.patch).
+     - 22.0
+     - 19.4
+     - 17.7
+     - 13.8
+     - Settling 0.267, 0.530, 0.985 and 0.091%, but settling_vbc_step
+       1.03 mV at tt. The phase ends span -7.0 to +22.0 mV at tt.
+   * - 3
+     - 2 with 2 pF from vbpc to VDD and from vbnc to VSS
+       (return_cm_attempt_3.patch).
+     - 11.5
+     - 22.2
+     - 24.3
+     - 13.3
+     - tt spans only -0.5 to +11.5 mV, but at the slow corners the load
+       lines now ring with vrp for longer (+24.3 mV two p1 ends after the
+       return at ss_hot). The same gates as PMOS and NMOS of 40/5 um left
+       cm_startup at 16.5 cycles at ss_cold. Not kept.
+   * - 4
+     - 2 with about 0.75 pF on vrp, and with 1 pF
+       (return_cm_attempt_4.patch).
+     - 20.0, 17.5
+     - 16.3, 16.2
+     - 18.1, 21.5
+     - 16.0, 17.1
+     - The phase ends span 24 to 30 mV at every corner with 0.75 pF, and
+       1 pF leaves 21.5 mV at ss_hot. 0.75 pF kept.
+   * - 5
+     - 4 (0.75 pF) with 0.5 pF from vrn to VSS, and instead with 2 pF from
+       vbp to VDD (return_cm_attempt_5.patch).
+     - 18.0, 17.5
+     - 16.4, 16.5
+     - 17.8, 16.2
+     - 16.0, 15.1
+     - Both narrow the span at tt (22.1 and 22.9 mV). The gate on vrn was
+       kept, because vrn is driven by the 45 um source xrns, while a gate on
+       vbp would be charged through the 10 uA mirror at start-up. The vbp
+       variant did not run the start-up bench.
+   * - 6
+     - 5 with the gates drawn as MOS (vrp 30/2 um, vrn 20/2 um) and the
+       replica top xr75 at 13.45 um, and at 13.6 um
+       (return_cm_attempt_6.patch).
+     - 15.3, 13.8
+     - 14.6, 15.2
+     - 14.1, 12.3
+     - 13.9, 12.8
+     - The wider top lowers the phase ends by about 2.6 and 3.9 mV at tt.
+       13.5 um centres the worst corners.
+   * - 7
+     - 6 with xr75 at 13.5 um (return_cm_attempt_7.patch).
+     - 14.8
+     - 14.3
+     - 13.5
+     - 13.5
+     - Every other row that 0 met is still met, but settling_vbc_step rose to
+       1.14 mV at tt, where it was met, and the model bench stopped at ss_cold and
+       ss_hot (below). Not kept.
+   * - 8
+     - 7 with the gate on vbc at 20/4 um, 20/2 um, 10/2 um and 8/2 um
+       (return_cm_attempt_8.patch).
+     - 15.1
+     - 14.7
+     - 11.9
+     - 13.0
+     - settling_vbc_step 0.34, 0.10, 1.24 and 0.54 mV at 20/4 um. At tt and
+       ss_hot it gave 0.72 and 1.10 mV at 20/2 um, 1.00 and 0.67 mV at
+       10/2 um, 1.05 and 0.53 mV at 8/2 um. Not kept.
+   * - 9
+     - 8 with the gate on vbc at 14/2 um in two fingers (commit 0524cbe).
+     - 14.8
+     - 14.5
+     - 13.4
+     - 13.1
+     - settling_vbc_step 0.89, 0.86, 0.89 and 0.75 mV. 14/2 um in one finger
+       gave the same figures, but the model bench's gain sweep found no
+       operating point at ss_cold with it. Kept (committed).
+
+The committed circuit is attempt 9. Its phase ends span -7.3 to +14.8 mV at
+tt, -14.5 to +14.3 mV at ss_cold, -11.6 to +13.4 mV at ss_hot and -9.1 to
++13.1 mV at ff_cold, over the step run and the return run. The gates on vrp
+and vrn hold the folding nodes and the sinks' level through the return, and
+the mirrored core makes the two signs of full scale alike, so the remaining
+spread is the dip after a step, the rise after a return and the 4 to 11 mV
+by which the p1 ends sit above the p2 ends at rest. The gate on vrp also
+took settling at 50 MS/s from 0.494, 0.825, 1.27 and 0.125% to 0.206, 0.503,
+1.00 and 0.077% at tt, ss_cold, ss_hot and ff_cold, as the source level of
+the regulating amplifiers now moves less during the step.
+Attempts 7 and 8 ran ``signoff sim signoff/tusvin.toml settle ota loop noise
+startup probe model --corner tt,ss_cold,ss_hot,ff_cold --samples 0`` and
+attempt 9 the same with tgate and clkgen, whose figures the README and the
+datasheet give. The model bench of attempt 7 stopped at ss_cold and ss_hot,
+because its held step then left less slow error one phase after the edge
+than 1 ns before its end. The model now takes that case as a slow term that
+hardly decays within a phase (design document Stage model).
+
+The listed rows before and after the change, on the same bench (extracted
+core; before: signoff sim on 5fd1c0b, the circuit of 2dba973 with the return
+run; after: signoff sim on 0524cbe):
+
+.. list-table:: Listed rows before and after, extracted core
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - row
+     - before (5fd1c0b)
+     - after (0524cbe)
+   * - settling (%), tt, ss_cold, ss_hot, ff_cold
+     - 0.494, 0.825, 1.27, 0.125
+     - 0.206, 0.503, 1.00, 0.077
+   * - settling_window (%)
+     - 0.534, 0.891, 1.51, 0.251
+     - 0.250, 0.704, 1.47, 0.203
+   * - noise (nV/rtHz)
+     - 36.3, 32.2, 43.4, 33.0 (faf16f4, the same circuit)
+     - 36.3, 32.1, 43.4, 33.0
+   * - settling_mismatch (%), 10 seeds at tt
+     - 0.350 to 0.603, 10 over 0.2
+     - 0.181 to 0.336, 8 over 0.2
+   * - output_cm_mismatch (mV), 10 seeds at tt
+     - 12.9 to 35.8, 7 over 20
+     - 10.9 to 36.6, 4 over 20
+
+Seed by seed the two mismatch runs do not follow each other (seed 9 gave
+35.8 mV before and 11.6 mV after, seed 10 17.1 and 36.6 mV), so they compare
+as two samples of ten. The four seeds over 20 mV after the change sit 17 to
+23 mV above vcm before the step, and their worst phase end is a p1 end after
+a return.

@@ -337,10 +337,14 @@ only by the small devices of the 1/14.3 replica (the gate of xrc at 7/0.2 um
 and a few junctions), so the loop crossed at 430 MHz at ff_cold. That is
 close to the crossover of the replica's own regulating loop (532 MHz), whose
 closed-loop response the diode loop passes through, and the margin was
-53.0 deg against 55 deg. A 4/2 um PMOS gate from vbc to VDD (xcvbc) is now
-the loop's dominant pole. It is tied to VDD because vbc is a gate voltage
-referred to VDD. The loop then crosses at 175 MHz with 76.3 deg at ff_cold,
-and keeps 77.7 to 79.5 deg at the other corners (probe bench, schematic).
+53.0 deg against 55 deg. A 4/2 um PMOS gate from vbc to VDD (xcvbc) made
+itself the loop's dominant pole. It is tied to VDD because vbc is a gate
+voltage referred to VDD. The loop then crossed at 175 MHz with 76.3 deg at
+ff_cold, and kept 77.7 to 79.5 deg at the other corners (probe bench,
+schematic). The gate is now 14/2 um in two fingers, which also holds vbc
+while a step kicks vrp (attempts note, Output common mode after a return from
+full scale), and the loop crosses at 47 to 67 MHz with 84.1 to 84.9 deg
+(probe bench, extracted core, 0524cbe).
 
 Replica size and the end of the step
 ------------------------------------
@@ -385,10 +389,14 @@ With the start-up and settling changes together the extracted core gave
 tt (``signoff run signoff/tusvin.toml`` on c6bb728). The worst phase end at
 every corner was below vcm (-10.7 to -20.0 mV), where the common mode dips
 after the step, while the level before the step was 3 to 13 mV above vcm.
-The replica top xr75 is now 2% under its scale (13.15 um against 13.4 um),
-which lowers vbc and moves both levels up by 1.7 to 3.0 mV. The worst phase end
-became 11.3, 17.7, 13.5 and 9.0 mV at tt, ss_cold, ss_hot and ff_cold, and
-the ten seeds at tt stay within 18.1 mV (settle bench, extracted core).
+The replica top xr75 then went 2% under its scale (13.15 um against
+13.4 um), which lowers vbc and moved both levels up by 1.7 to 3.0 mV. The
+worst phase end became 11.3, 17.7, 13.5 and 9.0 mV at tt, ss_cold, ss_hot and
+ff_cold, and the ten seeds at tt stayed within 18.1 mV (settle bench,
+extracted core). Once the settle bench also returned the output from full
+scale, the worst phase ends lay above vcm after a return, and xr75 went to
+13.5 um, 1% over its scale, which centres the phase ends between the dip and
+the rise (attempts note, Output common mode after a return from full scale).
 
 Non-overlap band across the corners
 -----------------------------------

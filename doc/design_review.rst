@@ -540,3 +540,25 @@ which give the states below, and was not kept.
      - Dropped. The OTA's ports are vbp, vbpg, vbn, vbnc, vlp and vln.
      - LVS of tusvin_ota.
      - Attempt 5 dropped vbpc and passed LVS. The committed OTA keeps vbpc, which its PMOS-side loads use.
+
+Finding of the return run
+-------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 24 6 26 20 20
+
+   * - #
+     - failing case
+     - severity
+     - fix or reason for none
+     - test or run
+     - state
+   * - V25
+     - No bench returned the output from full scale, where output_cm reached
+       36.3 mV at ss_hot.
+     - high
+     - Gate capacitors on vrp, vrn and vbc, a mirrored core, a recentred
+       replica top.
+     - The settle bench's return run.
+     - Met, at most 14.8 mV (0524cbe).

@@ -77,6 +77,14 @@ followed by benches/model_blocks.inc) gives all of them.
        edge equal that of the held step. The share is negative where the
        output overshoots and then returns (as at ss_hot in attempt 5 of the
        attempts note), and zero where both errors stay within 1 mV, half the model row.
+       Where the stage's fast part settles sooner than the model's single
+       pole, the part left for the slow term one phase after the edge can be
+       smaller than the error 1 ns before the end, although the error itself
+       decays (0.39 mV against 2.41 mV at ss_cold in attempt 7 of the attempts
+       note, section Output common mode after a return from full scale).
+       tau_slow then comes from the two errors themselves, so the slow term
+       hardly decays within a phase. An error that grows between the two
+       stops the bench.
 
 The bench then runs the whole stage's step as the settle bench does (0.8 V
 differential at 50 MS/s, benches/step_stage.inc and benches/model_step.inc),
@@ -89,8 +97,9 @@ Agreement with the transistors
 ------------------------------
 
 The model bench at the four corners, ``signoff sim signoff/tusvin.toml model
---corner tt,ss_cold,ss_hot,ff_cold --samples 0 -j 4`` on commit 5041bd7, with
-the OTA and CMFB extracted from their layouts, gave:
+--corner tt,ss_cold,ss_hot,ff_cold --samples 0`` on commit 0524cbe (part of the
+run that the README's results come from), with the OTA and CMFB extracted from
+their layouts, gave:
 
 .. list-table::
    :header-rows: 1
@@ -102,52 +111,54 @@ the OTA and CMFB extracted from their layouts, gave:
      - ss_hot
      - ff_cold
    * - model.error_mv (limit 2 mV)
-     - 0.98
-     - 0.55
-     - 0.80
-     - 0.36
+     - 0.03
+     - 1.19
+     - 0.53
+     - 0.56
    * - transistor output at the phase end (V)
-     - 0.79211
-     - 0.78687
-     - 0.77052
-     - 0.79712
+     - 0.79447
+     - 0.78937
+     - 0.77259
+     - 0.79771
    * - model output at the phase end (V)
-     - 0.79113
-     - 0.78742
-     - 0.76972
-     - 0.79676
-   * - gain at zero output (dB)
-     - 64.6
-     - 65.2
-     - 61.7
+     - 0.79444
+     - 0.79056
+     - 0.77312
+     - 0.79827
+   * - gain at 0.1 V output (dB)
+     - 64.3
+     - 64.4
+     - 61.2
      - 67.1
    * - OTA input that holds 0.8 V (mV)
-     - 0.96
-     - 2.54
-     - 7.63
-     - 0.43
+     - 0.93
+     - 2.15
+     - 7.16
+     - 0.42
    * - feedback factor
      - 0.268
      - 0.286
-     - 0.287
+     - 0.288
      - 0.246
    * - tau at full output (ns)
-     - 1.27
-     - 1.25
-     - 1.60
-     - 0.83
+     - 1.35
+     - 1.43
+     - 1.91
+     - 0.82
    * - slew rate (V/us)
-     - 278
-     - 217
+     - 274
      - 215
-     - 345
+     - 209
+     - 338
    * - slow share, slow tau (ns)
-     - 0.034, 8.6
-     - 0.015, 76
-     - 0.021, 159
-     - 0.012, 9.9
+     - 0.0074, 9.9
+     - 0.0013, 421
+     - 0.0003, 22
+     - 0 (no slow term)
 
-The bench took 8.4 minutes on four cores, most of it at the slow corners.
+At ss_cold the slow term is the case of the long time constant above: the
+held step's error falls only from 2.52 mV one phase after the edge to 2.43 mV
+1 ns before its end.
 
 For the CI time the gain sweep later moved to 0.1 V steps with one negative
 level, and its operating points now go straight to source stepping, since gmin
@@ -155,7 +166,7 @@ stepping failed at every level. With the tree of commit 245bfd3 (``signoff sim
 signoff/tusvin.toml model --corner tt``, and again with ``--corner ss_hot``, on
 the same extracted core) the bench took 164 s at tt and 163 s at ss_hot on one
 core each, against 383 s and 579 s in the CI run on ba2db92. model.error_mv
-came out 0.98 mV at tt and 0.80 mV at ss_hot, as in the table above. The gain
+came out 0.98 mV at tt and 0.80 mV at ss_hot, as in the run of 5041bd7 before it. The gain
 at zero output is now read at 0.1 V, which gives 61.4 dB at ss_hot against
 61.7 dB at 0.05 V.
 

@@ -27,81 +27,92 @@ generator makes every switch phase from the bench clock.
 |---|---|---|
 | tusvin_ota | spice/ota.spice | NMOS pair (128/0.4 um), 330 uA tail, top sources of about the tail each (31 to 40% on vcmfb), PMOS and NMOS cascodes, four single-transistor regulating amplifiers |
 | tusvin_cmfb | spice/cmfb.spice | C1 and C2 (75 fF each per side) with their switches (NMOS 1/0.13 um, PMOS 2/0.13 um) |
-| tusvin_bias | spice/bias.spice | reference mirrors, drain-level references for the regulating amplifiers (vrp, vrn), replica of one OTA side for vbc |
+| tusvin_bias | spice/bias.spice | reference mirrors, drain-level references for the regulating amplifiers (vrp, vrn), replica of one OTA side for vbc, MOS gate capacitors that hold vrp, vrn and vbc while the output slews |
 | tusvin_tgate | spice/tgate.spice | one transmission gate (NMOS 10/0.3 um, PMOS 16/0.13 um) |
 | tusvin_clkgen | spice/clkgen.spice | cross-coupled NOR latch, delay chains, drivers with aligned complements |
 | tusvin_stage | spice/stage.spice | the top: the four blocks above and tusvin_stage_caps, which holds the switches, Cs, Cf and their loads and which the held-phase benches instantiate on their own S2 references (neither is a listed cell) |
 
 ## Results
 
-All figures below come from one whole run, `signoff run signoff/tusvin.toml
---release -j 3` on commit faf16f4 on 2026-12-26, with the OTA and the CMFB
-extracted from their drawn layouts (Magic, wiring capacitance) and the bias
-generator, clock generator and switches from their schematics. It took
-38 minutes for its rows on three cores, beside other runs. A release run
-allows no open item, so it ended SIGNOFF FAIL, and every item that it failed
-is one of signoff/pending. Its circuit is the one committed here. Note that
+All figures below come from two runs on commit 0524cbe on 2026-12-27, with
+the OTA and the CMFB extracted from their drawn layouts (Magic, wiring
+capacitance) and the bias generator, clock generator and switches from their
+schematics: `signoff sim signoff/tusvin.toml settle ota loop noise startup
+probe model tgate clkgen --corner tt,ss_cold,ss_hot,ff_cold --samples 0 -j 8`
+(27 minutes on eight cores) and, for the mismatch rows, `signoff sim
+signoff/tusvin.toml settle --corner tt --samples 10 -j 8`. Note that
 signoff's own table labels each row "on the schematic" although the cells it
-simulated hold Magic's netlists of tusvin_ota and tusvin_cmfb. Mismatch rows give the range over the 10 fixed seeds at tt.
-Noise is an estimate from .noise with the integration phase held. The
-datasheet gives the same figures as minimum, typical and maximum. Open rows
-are listed in signoff/pending.
+simulated hold Magic's netlists of tusvin_ota and tusvin_cmfb. Mismatch rows
+give the range over the 10 fixed seeds at tt. Noise is an estimate from
+.noise with the integration phase held. The datasheet gives the same figures
+as minimum, typical and maximum. Open rows are listed in signoff/pending.
 
 | row | limit | tt | ss_cold | ss_hot | ff_cold | state |
 |---|---|---|---|---|---|---|
 | integration_typical (settle.gain) | 0.95 to 1.05 | 0.995 | | | | met |
 | integration (settle.gain) | 0.95 to 1.05 | 0.995 | 0.992 | 0.976 | 0.998 | met |
-| settling, 50 MS/s (%) | at most 0.2 | 0.494 | 0.825 | 1.27 | 0.125 | open |
-| settling_mismatch (%) | at most 0.2 | 0.350 to 0.603 | | | | open |
+| settling, 50 MS/s (%) | at most 0.2 | 0.206 | 0.503 | 1.00 | 0.077 | open |
+| settling_mismatch (%) | at most 0.2 | 0.181 to 0.336 | | | | open |
 | dc_gain (dB) | at least 60 | 64.4 | 64.4 | 61.2 | 67.1 | met |
-| phase_margin (deg) | at least 55 | 84.6 | 91.2 | 90.3 | 80.6 | met |
-| output_cm (mV) | at most 20 | 11.3 | 17.7 | 13.5 | 9.0 | met |
-| output_cm_mismatch (mV) | at most 20 | 11.9 to 20.7 | | | | open |
-| cm_startup (cycles) | at most 20 | 10.5 | 16.0 | 11.0 | 9.0 | met |
-| noise at 1 MHz (nV/rtHz) | at most 20 | 36.3 | 32.2 | 43.4 | 33.0 | open, out of reach (see signoff/pending) |
+| phase_margin (deg) | at least 55 | 84.5 | 91.0 | 90.1 | 80.5 | met |
+| output_cm (mV) | at most 20 | 14.8 | 14.5 | 13.4 | 13.1 | met |
+| output_cm_mismatch (mV) | at most 20 | 10.9 to 36.6 | | | | open |
+| cm_startup (cycles) | at most 20 | 10.5 | 16.5 | 11.0 | 8.5 | met |
+| noise at 1 MHz (nV/rtHz) | at most 20 | 36.3 | 32.1 | 43.4 | 33.0 | open, out of reach (see signoff/pending) |
 | power (mW) | at most 1.3 | 1.140 | | | | met |
-| model_agreement (mV) | at most 2 | 0.98 | 0.55 | 0.80 | 0.36 | met |
-| settling_70, stretch (%) | at most 0.2 | 0.805 | 2.22 | 3.29 | 0.276 | printed |
+| model_agreement (mV) | at most 2 | 0.03 | 1.19 | 0.53 | 0.56 | met |
+| settling_70, stretch (%) | at most 0.2 | 0.666 | 2.30 | 3.58 | 0.085 | printed |
 
-cm_startup from vcmfb at VDD takes 11.0, 17.5, 12.0 and 10.5 cycles.
+The output common mode is taken at every phase end of the 50 MS/s step run
+and at every phase end of a sequence that takes the output to full scale of
+both signs and back (50 MS/s: from zero to +0.8 V, held three periods, back
+to zero, held two, to -0.8 V, held two, back to zero). The phase ends span -7.3 to
++14.8 mV at tt, -14.5 to +14.3 mV at ss_cold, -11.6 to +13.4 mV at ss_hot and
+-9.1 to +13.1 mV at ff_cold. cm_startup from vcmfb at VDD takes 11.0, 16.5,
+12.5 and 10.5 cycles.
 
-output_cm_mismatch is open because the settle bench's 50 MS/s run now goes on
-to the end of the phase 1 after the step, which settling_vbc_step needs, and
-at that phase end the tenth seed at tt reaches +20.7 mV. The non-overlap band
-of our own row is 150 to 350 ps, so clkgen_nonoverlap is open at ss_cold and
-ss_hot.
+output_cm_mismatch is open: over the 10 seeds at tt each seed's worst phase
+end lies at 10.9 to 36.6 mV, and four seeds pass 20 mV (26.5, 31.9, 36.1 and
+36.6 mV), each one at a p1 end after a return, from a common mode that
+already sits 17 to 23 mV above vcm before the step. That static part comes
+from the replica behind vbc (design document Mismatch and crossings). The
+circuit of 5fd1c0b, before the change, gave 12.9 to 35.8 mV with seven seeds
+over 20 mV, and settling_mismatch 0.350 to 0.603% (same bench and command).
+
+The non-overlap band of our own row is 150 to 350 ps, so clkgen_nonoverlap is
+open at ss_cold and ss_hot.
 
 Rows of the project's own, on the budgets of the plan and the stability of
 every local loop:
 
 | row | limit | tt | ss_cold | ss_hot | ff_cold | state |
 |---|---|---|---|---|---|---|
-| settling_window (%) | at most 0.2 | 0.534 | 0.891 | 1.51 | 0.251 | open |
-| phase_margin_full_output (deg) | at least 55 | 88.2 | 96.5 | 110.5 | 80.6 | met |
+| settling_window (%) | at most 0.2 | 0.250 | 0.704 | 1.47 | 0.203 | open |
+| phase_margin_full_output (deg) | at least 55 | 89.0 | 98.4 | 112.1 | 80.6 | met |
 | tgate_ron, mid-supply (Ohm) | at most 1000 | 303 | 812 | 638 | 164 | met |
 | tgate_ron_range, stretch (Ohm) | at most 1500 | 318 | 1325 | 702 | 169 | met |
 | clkgen_nonoverlap (ps) | 150 to 350 (was 150 to 500) | 269 | 404 | 417 | 184 | open |
 | clkgen_early (ps) | at least 100 | 146 | 233 | 232 | 102 | met |
-| cmfb_phase_margin, integration (deg) | at least 55 | 67.2 | 64.4 | 64.5 | 67.1 | met |
-| cmfb_phase_margin_sampling (deg) | at least 55 | 74.0 | 73.7 | 77.6 | 70.5 | met |
-| regulating_margin_p_sampling (deg) | at least 55 | 66.4 | 66.1 | 69.8 | 62.6 | met |
-| regulating_margin_p_integration (deg) | at least 55 | 65.5 | 68.0 | 68.0 | 63.2 | met |
-| regulating_margin_n_sampling (deg) | at least 55 | 64.9 | 67.1 | 67.0 | 63.3 | met |
-| regulating_margin_n_integration (deg) | at least 55 | 65.6 | 67.1 | 67.4 | 64.1 | met |
-| regulating_bandwidth_p_sampling (ratio) | at least 1.5 | 0.52 | 0.44 | 0.54 | 0.48 | open |
-| regulating_bandwidth_p_integration (ratio) | at least 1.5 | 0.54 | 0.44 | 0.55 | 0.51 | open |
-| regulating_bandwidth_n_sampling (ratio) | at least 1.5 | 0.65 | 0.62 | 0.65 | 0.63 | open |
-| regulating_bandwidth_n_integration (ratio) | at least 1.5 | 0.66 | 0.64 | 0.67 | 0.63 | open |
-| replica_margin_amplifier (deg) | at least 55 | 77.3 | 78.3 | 78.6 | 76.6 | met |
-| replica_margin_diode (deg) | at least 55 | 77.1 | 79.0 | 78.4 | 75.7 | met |
-| settling_cm_step (mV) | at most 2 | 7.83 | 18.9 | 8.24 | 1.97 | open |
-| settling_vbc_step (mV) | at most 1 | 0.77 | 1.16 | 0.36 | 0.84 | open |
-| regulating_margin_p_full_output (deg) | at least 55 | 89.1 | none | none | 63.1 | open |
-| regulating_margin_n_full_output (deg) | at least 55 | 64.5 | 65.5 | 70.5 | 63.6 | met |
-| regulating_bandwidth_p_full_output (ratio) | at least 1.5 | 0.34 | none | none | 0.48 | open |
-| regulating_bandwidth_n_full_output (ratio) | at least 1.5 | 0.70 | 0.74 | 0.33 | 0.61 | open |
-| model_slew_rate (V/us) | at least 170 | 278 | 217 | 215 | 345 | met |
-| model_gain, OTA gain at 0.1 V output in the stage (dB) | at least 60 | 64.4 | 64.8 | 61.4 | 67.3 | met |
+| cmfb_phase_margin, integration (deg) | at least 55 | 84.0 | 70.8 | 77.7 | 86.7 | met |
+| cmfb_phase_margin_sampling (deg) | at least 55 | 92.3 | 90.1 | 93.6 | 90.3 | met |
+| regulating_margin_p_sampling (deg) | at least 55 | 97.3 | 99.0 | 100.5 | 93.6 | met |
+| regulating_margin_p_integration (deg) | at least 55 | 103.6 | 98.3 | 99.8 | 102.6 | met |
+| regulating_margin_n_sampling (deg) | at least 55 | 82.8 | 82.5 | 82.5 | 83.5 | met |
+| regulating_margin_n_integration (deg) | at least 55 | 83.5 | 84.1 | 83.0 | 84.1 | met |
+| regulating_bandwidth_p_sampling (ratio) | at least 1.5 | 0.42 | 0.37 | 0.45 | 0.38 | open |
+| regulating_bandwidth_p_integration (ratio) | at least 1.5 | 0.45 | 0.37 | 0.47 | 0.42 | open |
+| regulating_bandwidth_n_sampling (ratio) | at least 1.5 | 0.62 | 0.59 | 0.61 | 0.60 | open |
+| regulating_bandwidth_n_integration (ratio) | at least 1.5 | 0.63 | 0.60 | 0.62 | 0.61 | open |
+| replica_margin_amplifier (deg) | at least 55 | 81.8 | 82.4 | 82.9 | 81.2 | met |
+| replica_margin_diode (deg) | at least 55 | 84.5 | 84.4 | 84.9 | 84.1 | met |
+| settling_cm_step (mV) | at most 2 | 5.97 | 17.0 | 7.01 | 5.24 | open |
+| settling_vbc_step (mV) | at most 1 | 0.89 | 0.86 | 0.89 | 0.75 | met |
+| regulating_margin_p_full_output (deg) | at least 55 | 93.4 | none | none | 89.6 | open |
+| regulating_margin_n_full_output (deg) | at least 55 | 78.0 | 77.0 | 87.9 | 81.1 | met |
+| regulating_bandwidth_p_full_output (ratio) | at least 1.5 | 0.32 | none | none | 0.39 | open |
+| regulating_bandwidth_n_full_output (ratio) | at least 1.5 | 0.66 | 0.70 | 0.36 | 0.57 | open |
+| model_slew_rate (V/us) | at least 170 | 274 | 215 | 209 | 338 | met |
+| model_gain, OTA gain at 0.1 V output in the stage (dB) | at least 60 | 64.3 | 64.4 | 61.2 | 67.1 | met |
 
 The full-output rows take the worse of the two outputs. At ss_cold and ss_hot the PMOS-side
 loop on the high output has a loop gain below 1 at every frequency, so it has no crossover and
@@ -111,13 +122,13 @@ Figures printed beside the rows in the same run:
 
 | figure | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|
-| slewing to 10% error after p2 starts (settle.slew_ns) | 3.58 | 4.50 | 4.65 | 2.78 |
-| loop crossover at zero output (loop.fc_mhz) | 131 | 145 | 108 | 162 |
-| loop crossover and gain at full output (loop.hi_fc_mhz, hi_t0_db) | 112, 27.9 dB | 105, 15.2 dB | 75.5, 9.6 dB | 158, 45.8 dB |
-| common-mode loop crossover (loop.cm_fc_mhz) | 73.6 | 56.0 | 58.9 | 87.0 |
-| OTA transconductance pole (loop.gm_pole_mhz) | 576 | 536 | 494 | 658 |
-| OTA input that holds 0.8 V of output (model.gain_vid_full_mv) | 0.96 mV | 2.53 mV | 7.63 mV | 0.42 mV |
-| integrator leakage per cycle while holding 0.8 V | 0.12% | 0.32% | 0.95% | 0.053% |
+| slewing to 10% error after p2 starts (settle.slew_ns) | 3.61 | 4.52 | 4.71 | 2.79 |
+| loop crossover at zero output (loop.fc_mhz) | 132 | 145 | 108 | 163 |
+| loop crossover and gain at full output (loop.hi_fc_mhz, hi_t0_db) | 108, 28.5 dB | 97.1, 16.6 dB | 65.2, 9.9 dB | 159, 46.1 dB |
+| common-mode loop crossover (loop.cm_fc_mhz) | 72.1 | 49.8 | 55.3 | 88.3 |
+| OTA transconductance pole (loop.gm_pole_mhz) | 578 | 538 | 496 | 660 |
+| OTA input that holds 0.8 V of output (model.gain_vid_full_mv) | 0.93 mV | 2.15 mV | 7.16 mV | 0.42 mV |
+| integrator leakage per cycle while holding 0.8 V | 0.12% | 0.27% | 0.89% | 0.053% |
 
 The leakage follows from the finite gain at full output. With no input, each
 integration phase moves the held output by the OTA input that holds it times
@@ -125,27 +136,28 @@ Cs/Cf (1.0 here, model.cs_over_cf), so the integrator loses that share of
 0.8 V every cycle, as a pole at 1 minus the share.
 
 The drawn core passes DRC with no error and matches its schematic in LVS
-(`signoff run signoff/core.toml`, see the design document Drawn core), and
-its DC gain row on the extracted OTA is the dc_gain row above. The runs over
-200 seeds and at the crossings of the specification's ranges, which sit
-outside CI, are in the design document Mismatch and crossings.
+(`signoff run signoff/core.toml`, see the design document Drawn core). Both
+cells are drawn as mirror images about their axes, so every net and its
+mirror carry the same wiring capacitance within 0.07 fF. The runs over 200
+seeds and at the crossings of the specification's ranges, which sit outside
+CI, are in the design document Mismatch and crossings.
 
 Settling at 50 MS/s is the open row that matters. It misses at every corner
-but ff_cold, because the end of the step finds both output stacks near
-triode, where the loop keeps only 9.6 dB of gain at ss_hot. The attempts at
-it are recorded in the design note Attempts at unmet rows. The last five
-gave the regulating amplifiers source nodes of the OTA's own and folded the
-PMOS-side ones. They met the row at tt (0.09% on the extracted core) but not
-at ss_cold and ss_hot, and with the committed clock generator they left the
-output common mode and the common-mode start-up past their rows, so they are
-not in the committed circuit. With ideal regulating amplifiers (`make
-bound`) the committed circuit still leaves 1.46% at ss_hot (0.030% at
-tt, schematic), more than its own 1.15%, because a stiff amplifier holds the
-high side's folding node at its level at full output where the real one lets
-it rise. The drain levels that bring the bound to 0.33% cost the
-60 dB DC gain row, so we take the row as out of reach at 1.3 mW for this
-architecture. The noise row is held back by the thermal noise of the folded
-cascode itself, about 24 nV/rtHz at the stage input at tt.
+but ff_cold, by 0.006% at tt and most at ss_hot (1.00%), because the end of
+the step finds both output stacks near triode, where the loop keeps only
+9.9 dB of gain at ss_hot. The gate capacitors on the amplifiers' shared
+source nodes, added for the output common mode after a return from full
+scale, took the row from 0.494, 0.825, 1.27 and 0.125% to the figures above.
+The earlier attempts at the row are recorded in the design note Attempts at
+unmet rows. Regulating amplifiers of the OTA's own met it at tt (0.09% on
+the extracted core of that attempt) but not at ss_cold and ss_hot, and they
+left the output common mode and the common-mode start-up past their rows.
+With ideal regulating amplifiers (`make bound`) the circuit of 2dba973 still
+left 1.46% at ss_hot (schematic), and the drain levels that bring that bound
+to 0.33% cost the 60 dB DC gain row, so we take the row as out of reach at
+1.3 mW for this architecture at ss_cold and ss_hot. `make bound` was not run
+on the committed circuit. The noise row is held back by the thermal noise of
+the folded cascode itself, about 24 nV/rtHz at the stage input at tt.
 
 ## Commands
 
