@@ -74,7 +74,8 @@ typ at tt. The source column names the run:
   OTA and the CMFB extracted from their drawn layouts (Magic, wiring
   capacitance) and the other cells from their schematics. The rows that it
   misses are listed in signoff/pending.
-- **R2** is `make plots JOBS=8` on commit 0524cbe, extracted core, for the plots.
+- **R2** is `make plots JOBS=8` on commit 310c216, whose circuit and benches are those
+  of 0524cbe, extracted core, for the plots.
 
 | characteristic | condition | min | typ | max | limit | state | source |
 |---|---|---|---|---|---|---|---|
