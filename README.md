@@ -178,15 +178,17 @@ the folded cascode itself, about 24 nV/rtHz at the stage input at tt.
 
 `.ci/run` installs what CI uses and runs `make test`.
 
-CI time follows the host. On clean clones of this machine (eight cores, empty HOME) `.ci/run`
-took 35m06s on eb9ac3f, 29m26s on 53e30ff, 34m58s on b90e09b and 36m22s on 08b521e. A
-one-core Python loop that took 1.9 to 2.2 s on the idle host at most times of the session took
-3.1 to 3.3 s just after the run on b90e09b. The commits since eb9ac3f change no circuit and no figure: the model bench's gain
-sweep no longer falls back to ngspice's transient operating point (be2635c), the parts of
-`make test` run side by side (53e30ff), and the probe bench runs its sampling phase, its
-integration phase and its full-output loops as three ngspice runs side by side (b90e09b,
-08b521e). The model bench's two decks ran side by side in 08b521e only (see the design
-document Stage model).
+CI time follows the host, and since the settle bench's return run it is far over the
+30 minutes that CI aims at. On a clean clone of 2a4f1e4 on this machine (eight cores, empty
+HOME) `.ci/run` took 88m31s and exited 0: the stage's spec check took 62 minutes and its
+planted faults 26 minutes, with the tests, the model testbench, the layout rules and the drawn
+core's sign-off beside them. The project's CI took 67 minutes (4012 s) on a head with the same
+benches and circuit. The return run (5fd1c0b) takes about 40% of each settle run, and CI runs
+the settle bench 23 times: at four corners, over ten seeds and in nine fault runs. The longest
+benches of the clean-clone run, each beside the others under `signoff run -j 10`: settle 20 to
+23 minutes a run, startup 19 to 20, model 14 to 16 and probe 6 to 10. No bench work was
+dropped for time. Before the return run, clean clones of this machine took 35m06s on eb9ac3f,
+29m26s on 53e30ff, 34m58s on b90e09b and 36m22s on 08b521e.
 
 ## Tools
 
