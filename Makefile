@@ -2,7 +2,7 @@
 PYTHON ?= python3
 JOBS ?= 4
 VIEW ?=
-CROSSINGS := ff_low_hot,ss_high_cold,ss_bcs,ff_wcs
+CROSSINGS := ff_low_hot,ss_high_cold,ss_bcs,ff_wcs,ff_low_cold,ff_high_hot,ss_high_hot,tt_low_cold,tt_low_hot,tt_high_cold,tt_high_hot
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 .PHONY: all setup settle bound test unit model signoff tables layout layout-png plots rules devices mc crossings clean

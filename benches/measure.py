@@ -233,24 +233,28 @@ def cm_error(table):
     return float(error[np.argmax(np.abs(error))])
 
 
-def sampled_steps(table):
-    """Times and inputs of the p1 ends that sample more than STEP_THRESHOLD of input."""
+def sampled_inputs(table):
+    """Every p1 end, its sampled input, and whether that input is a step (more than STEP_THRESHOLD)."""
     ends = phase_ends(table, "p1")
     inputs = value_at(table, "vind", ends)
-    keep = np.abs(inputs) > STEP_THRESHOLD
-    return ends[keep], inputs[keep]
+    return ends, inputs, np.abs(inputs) > STEP_THRESHOLD
 
 
 def check_returns(table):
-    """Stop unless the run samples steps of both signs and reaches the p1 end after its last step's p2 end.
+    """Stop unless the run samples steps of both signs, two of them at consecutive p1 ends, and
+    reaches the p1 end after its last step's p2 end.
 
-    Without both signs the output never comes back from full scale of each sign, and without the
-    last p1 end the run stops before the phase end that follows a return.
+    Without both signs the output never comes back from full scale of each sign, without
+    consecutive steps every step starts from a held output, and without the last p1 end the run
+    stops before the phase end that follows a return.
     """
-    steps, inputs = sampled_steps(table)
+    ends, inputs, sampled = sampled_inputs(table)
+    steps, inputs = ends[sampled], inputs[sampled]
     if not (np.any(inputs > 0) and np.any(inputs < 0)):
         raise MeasureError(f"{table['name']}: the sampled steps must take both signs, found "
                            f"{np.count_nonzero(inputs > 0)} positive and {np.count_nonzero(inputs < 0)} negative")
+    if not np.any(sampled[:-1] & sampled[1:]):
+        raise MeasureError(f"{table['name']}: no two sampled steps at consecutive p1 ends")
     later = phase_ends(table, "p2")
     later = later[later > steps[-1]]
     if later.size == 0 or not np.any(phase_ends(table, "p1") > later[0]):

@@ -4,7 +4,7 @@ Tusvin stage step response at 50 and 70 MS/s against a stretched reference
 .control
 
 * four runs: the reference with its step period stretched five times, 50 MS/s on to the end
-* of the phase 1 after the step, 70 MS/s, and 50 MS/s with the returns from full scale
+* of the phase 1 after the step, 70 MS/s, and 50 MS/s with held and consecutive full-scale steps
 * The reference takes steps up to 100 ps, since the stage rests for most of each stretched
 * phase. Against 20 ps steps the reference moves by about 10 uV and settle.error_50_pct by
 * 0.001% at tt. The faster runs give their 10 ps step as the largest, which is ngspice's default.
@@ -15,7 +15,7 @@ set rates = ( "ref" "50" "70" "return" )
 set periods = ( "100n" "20n" "14.2857n" "20n" )
 set returns = ( "0" "0" "0" "1" )
 set time_steps = ( "20p" "10p" "10p" "10p" )
-set stops = ( "405n" "92n" "58n" "312n" )
+set stops = ( "405n" "92n" "58n" "432n" )
 set largest_steps = ( "100p" "10p" "10p" "50p" )
 
 * vbc and the regulating amplifiers' source nodes, in every table but read from settle_50 only

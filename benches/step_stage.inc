@@ -4,8 +4,10 @@
 
 * returns from full scale: with ret = 1 the input goes on to -0.8 V, -0.8 V and +0.8 V, 4, 7 and
 * 10 periods after the step, so the output comes back to zero from +0.8 V, goes to -0.8 V and
-* comes back again. With ret = 0 those pulses lie a second later, beyond every run's end, where
-* they add no time points that would move the other runs' figures.
+* comes back again. Then +0.8, -0.8, -0.8 and +0.8 V follow in four consecutive periods from 13
+* periods after the step, so the output goes to +0.8 V, 0, -0.8 V and 0 with no hold between.
+* With ret = 0 those pulses lie a second later, beyond every run's end, where they add no time
+* points that would move the other runs' figures.
 .param ret=0
 .param treturn={tstep + 1 - ret}
 
@@ -30,11 +32,15 @@ vclkn clkn_src 0 pulse({vdd} 0 0 100p 100p {per/2-100p} {per})
 vstepp inp_src vcm_src pwl(0 0 {tstep-per/4} 0 {tstep-per/4+200p} {amp} {tstep+3*per/4} {amp} {tstep+3*per/4+200p} 0
 + {treturn+15*per/4} 0 {treturn+15*per/4+200p} {-amp} {treturn+19*per/4} {-amp} {treturn+19*per/4+200p} 0
 + {treturn+27*per/4} 0 {treturn+27*per/4+200p} {-amp} {treturn+31*per/4} {-amp} {treturn+31*per/4+200p} 0
-+ {treturn+39*per/4} 0 {treturn+39*per/4+200p} {amp} {treturn+43*per/4} {amp} {treturn+43*per/4+200p} 0)
++ {treturn+39*per/4} 0 {treturn+39*per/4+200p} {amp} {treturn+43*per/4} {amp} {treturn+43*per/4+200p} 0
++ {treturn+51*per/4} 0 {treturn+51*per/4+200p} {amp} {treturn+55*per/4} {amp} {treturn+55*per/4+200p} {-amp}
++ {treturn+63*per/4} {-amp} {treturn+63*per/4+200p} {amp} {treturn+67*per/4} {amp} {treturn+67*per/4+200p} 0)
 vstepn inn_src vcm_src pwl(0 0 {tstep-per/4} 0 {tstep-per/4+200p} {-amp} {tstep+3*per/4} {-amp} {tstep+3*per/4+200p} 0
 + {treturn+15*per/4} 0 {treturn+15*per/4+200p} {amp} {treturn+19*per/4} {amp} {treturn+19*per/4+200p} 0
 + {treturn+27*per/4} 0 {treturn+27*per/4+200p} {amp} {treturn+31*per/4} {amp} {treturn+31*per/4+200p} 0
-+ {treturn+39*per/4} 0 {treturn+39*per/4+200p} {-amp} {treturn+43*per/4} {-amp} {treturn+43*per/4+200p} 0)
++ {treturn+39*per/4} 0 {treturn+39*per/4+200p} {-amp} {treturn+43*per/4} {-amp} {treturn+43*per/4+200p} 0
++ {treturn+51*per/4} 0 {treturn+51*per/4+200p} {-amp} {treturn+55*per/4} {-amp} {treturn+55*per/4+200p} {amp}
++ {treturn+63*per/4} {amp} {treturn+63*per/4+200p} {-amp} {treturn+67*per/4} {-amp} {treturn+67*per/4+200p} 0)
 rinp inp_src inp 100
 rinn inn_src inn 100
 

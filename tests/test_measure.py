@@ -139,15 +139,17 @@ SETTLE_50 = dict(period=20e-9, vod_start=0.1, vod_end=0.1 + 0.97 * 0.8 - 0.0016,
 SETTLE_70 = dict(period=1e-6 / 70, vod_start=0.1, vod_end=0.1 + 0.97 * 0.8 + 0.004)
 
 
-# the return run's sampled inputs by cycle: to full scale, back, to the other full scale and back
-RETURN_STEPS = ((2, 0.8), (4, -0.8), (6, -0.8), (8, 0.8))
+# the return run's sampled inputs by cycle: to full scale, back, to the other full scale and back,
+# with holds, then the same in consecutive cycles
+RETURN_STEPS = ((2, 0.8), (4, -0.8), (6, -0.8), (8, 0.8), (10, 0.8), (11, -0.8), (12, -0.8), (13, 0.8))
 
 
-def return_columns(cycles=11, steps=RETURN_STEPS, cm_offsets=None, vdd=1.2):
-    columns = settle_columns(20e-9, cycles=cycles, step_cycles=(steps[0][0],), cm_offsets=cm_offsets, vdd=vdd)
+def return_columns(cycles=16, steps=RETURN_STEPS, cm_offsets=None, vdd=1.2):
+    columns = settle_columns(20e-9, cycles=cycles, step_cycles=((steps or RETURN_STEPS)[0][0],), cm_offsets=cm_offsets,
+                             vdd=vdd)
     _, cycle, position = grid(cycles, 20e-9)
     pulse = np.interp(position, [0, 0.04, 0.06, 0.58, 0.60, 1], [0, 0, 1, 1, 0, 0])
-    columns["vind"] = sum(value * pulse * (cycle == number) for number, value in steps)
+    columns["vind"] = sum((value * pulse * (cycle == number) for number, value in steps), np.zeros_like(pulse))
     return columns
 
 
@@ -243,7 +245,7 @@ def test_settle_figures(tmp_path):
     assert result["power_mw"] == pytest.approx(1.08, rel=1e-6)
     assert result["power_cycles"] == 4
     assert result["cm_error_mv"] == pytest.approx(1.0, rel=1e-6)
-    assert result["return_steps"] == 4
+    assert result["return_steps"] == 8
 
 
 def shape(position, start=0.1, end=0.876):
@@ -371,6 +373,7 @@ def test_settle_cm_error_takes_signed_worst(tmp_path, offsets, worst):
     ({(3, "p1"): 0.012}, {(9, "p1"): -0.007}, 12.0),
     ({(5, "p2"): -0.004}, {(5, "p2"): 0.006, (9, "p1"): 0.009}, 9.0),
     ({(5, "p2"): -0.009}, {(5, "p2"): 0.006, (9, "p1"): 0.004}, -9.0),
+    ({(3, "p1"): 0.007}, {(9, "p1"): -0.012, (14, "p1"): 0.015}, 15.0),
 ])
 def test_settle_cm_error_takes_the_worse_run(tmp_path, fast, returns, worst):
     result, _ = measure.settle_figures(settle_folder(tmp_path, fast=dict(cm_offsets=fast),
@@ -384,19 +387,21 @@ def test_settle_cm_error_takes_the_worse_run(tmp_path, fast, returns, worst):
 
 @pytest.mark.parametrize("steps", [((2, 0.8), (4, 0.8)), ((2, -0.8), (4, -0.8)), ()])
 def test_settle_return_run_needs_both_signs(tmp_path, steps):
-    columns = return_columns(steps=((2, 0.8),))
-    _, cycle, position = grid(11, 20e-9)
-    pulse = np.interp(position, [0, 0.04, 0.06, 0.58, 0.60, 1], [0, 0, 1, 1, 0, 0])
-    columns["vind"] = sum((value * pulse * (cycle == number) for number, value in steps), np.zeros_like(pulse))
-    settle_folder(tmp_path)
-    write_table(tmp_path / "settle_return.txt", columns)
+    settle_folder(tmp_path, returns=dict(steps=steps))
     with pytest.raises(measure.MeasureError, match="settle_return.txt: the sampled steps must take both signs"):
+        measure.settle_figures(tmp_path)
+
+
+@pytest.mark.parametrize("steps", [RETURN_STEPS[:4], ((2, 0.8), (4, -0.8), (6, 0.8), (8, -0.8))])
+def test_settle_return_run_needs_consecutive_steps(tmp_path, steps):
+    settle_folder(tmp_path, returns=dict(steps=steps))
+    with pytest.raises(measure.MeasureError, match="settle_return.txt: no two sampled steps at consecutive p1 ends"):
         measure.settle_figures(tmp_path)
 
 
 def test_settle_return_run_must_reach_the_phase_end_after_the_return(tmp_path):
     settle_folder(tmp_path)
-    write_table_before(tmp_path / "settle_return.txt", return_columns(), 9.3 * 20e-9)
+    write_table_before(tmp_path / "settle_return.txt", return_columns(), 14.3 * 20e-9)
     with pytest.raises(measure.MeasureError, match="settle_return.txt: no p1 end after the last step's p2 end"):
         measure.settle_figures(tmp_path)
 
