@@ -16,10 +16,11 @@ xmpd vbp vbp vdd vdd sg13_lv_pmos w=9u l=0.3u
 xmpn vbn vpl vdd vdd sg13_lv_pmos w=9.6u l=2u
 xmnd vbn vbn vss vss sg13_lv_nmos w=6u l=0.5u
 
-* regulating-amplifier load diodes, fed by the amplifier replicas below (a sixth on the PMOS side, half on the NMOS side),
+* regulating-amplifier load diodes, fed by the amplifier replicas below (two thirds on the PMOS side, half on the NMOS side),
 * so every amplifier runs at its replica's density whatever the mirror errors
 * Smaller replicas put a slow pole on vbpc and vbnc, inside every regulating loop (an eighth left 49 to 54 deg).
-xmbpc vbpc vbpc vdd vdd sg13_lv_pmos w=9.6u l=1u ng=2
+* xmbpc at the density of the sixth-size diode before it, four times as wide
+xmbpc vbpc vbpc vdd vdd sg13_lv_pmos w=38.4u l=1u ng=8
 xmbnc vbnc vbnc vss vss sg13_lv_nmos w=3.2u l=2u
 
 * folding-node level, VDD minus the VSG difference of a dense and a sparse PMOS
@@ -31,9 +32,12 @@ xrw xr0 fold_level vss vdd sg13_lv_pmos w=9u l=0.3u
 
 * vrp, shared source of every PMOS-side regulating amplifier
 * xrap sets it so that each amplifier holds its folding node at xr0
-* A sixth-size replica puts vrp lower than a quarter-size one, which leaves the amplifiers room at full output.
-xrap vbpc xr0 vrp vss sg13_lv_nmos w=0.55u l=0.13u
-xrps vrp vbn vss vss sg13_lv_nmos w=48u l=0.5u ng=8
+* vrp, xrap, vbpc and the loads form a loop whose gain is the loads' current over the replica's.
+* With a sixth-size replica (gain 13) it rang for tens of ns after every slewing step, and the output
+* common mode rose through the next phase 1. Four 0.55 um fingers at the amplifiers' density take
+* the gain to 3.3 and speed up vrp and vbpc, for 24 uA more in xrps.
+xrap vbpc xr0 vrp vss sg13_lv_nmos w=2.2u l=0.13u ng=4
+xrps vrp vbn vss vss sg13_lv_nmos w=60u l=0.5u ng=10
 * gate capacitance on vrp, about 0.7 pF to VDD, because the folding nodes sit one VGS above vrp
 * The amplifiers dump their cascode gates' charge into vrp while the output slews, and the
 * folding nodes, the tops' current and the output common mode moved with it for the next phase.
@@ -54,7 +58,7 @@ xrc xr1 vbc vdd vdd sg13_lv_pmos w=7u l=0.2u
 * and 20/2 um held vbc off its level at ss_hot until that phase 1 ended.
 xcvbc vdd vbc vdd vdd sg13_lv_pmos w=14u l=2u ng=2
 xrcas vbc gcr xr1 vdd sg13_lv_pmos w=12.6u l=0.3u
-* amplifier at the vrp replica's size, or the output common mode moves
+* amplifier like one finger of the vrp replica, or the output common mode moves
 xrbp gcr xr1 vrp vss sg13_lv_nmos w=0.55u l=0.13u
 xrbl gcr vbpc vdd vdd sg13_lv_pmos w=9.6u l=1u ng=2
 xrwc vbc sink_level replica_sink vss sg13_lv_nmos w=48u l=0.5u ng=4
