@@ -16,11 +16,11 @@ xmpd vbp vbp vdd vdd sg13_lv_pmos w=9u l=0.3u
 xmpn vbn vpl vdd vdd sg13_lv_pmos w=9.6u l=2u
 xmnd vbn vbn vss vss sg13_lv_nmos w=6u l=0.5u
 
-* regulating-amplifier load diodes, fed by the amplifier replicas below (two thirds on the PMOS side, half on the NMOS side),
+* regulating-amplifier load diodes, fed by the amplifier replicas below (four thirds on the PMOS side, half on the NMOS side),
 * so every amplifier runs at its replica's density whatever the mirror errors
 * Smaller replicas put a slow pole on vbpc and vbnc, inside every regulating loop (an eighth left 49 to 54 deg).
-* xmbpc at the density of the sixth-size diode before it, four times as wide
-xmbpc vbpc vbpc vdd vdd sg13_lv_pmos w=38.4u l=1u ng=8
+* xmbpc at the density of the sixth-size diode before it, eight times as wide
+xmbpc vbpc vbpc vdd vdd sg13_lv_pmos w=76.8u l=1u ng=16
 xmbnc vbnc vbnc vss vss sg13_lv_nmos w=3.2u l=2u
 
 * folding-node level, VDD minus the VSG difference of a dense and a sparse PMOS
@@ -34,15 +34,10 @@ xrw xr0 fold_level vss vdd sg13_lv_pmos w=9u l=0.3u
 * xrap sets it so that each amplifier holds its folding node at xr0
 * vrp, xrap, vbpc and the loads form a loop whose gain is the loads' current over the replica's.
 * With a sixth-size replica (gain 13) it rang for tens of ns after every slewing step, and the output
-* common mode rose through the next phase 1. Four 0.55 um fingers at the amplifiers' density take
-* the gain to 3.3 and speed up vrp and vbpc, for 24 uA more in xrps.
-xrap vbpc xr0 vrp vss sg13_lv_nmos w=2.2u l=0.13u ng=4
-xrps vrp vbn vss vss sg13_lv_nmos w=60u l=0.5u ng=10
-* gate capacitance on vrp, about 0.7 pF to VDD, because the folding nodes sit one VGS above vrp
-* The amplifiers dump their cascode gates' charge into vrp while the output slews, and the
-* folding nodes, the tops' current and the output common mode moved with it for the next phase.
-* 0.5 and 1 pF left more common-mode error after a return from full scale at one corner or another.
-xcvrp vdd vrp vdd vdd sg13_lv_pmos w=30u l=2u ng=3
+* common mode rose through the next phase 1. Eight 0.55 um fingers at the amplifiers' density take
+* the gain to 1.6, for 48 uA more in xrps, and vrp needs no gate capacitor, which would slow it.
+xrap vbpc xr0 vrp vss sg13_lv_nmos w=4.4u l=0.13u ng=8
+xrps vrp vbn vss vss sg13_lv_nmos w=72u l=0.5u ng=12
 
 * replica of one OTA side, top at 1/14.3 scale, sink and tail parts one finger each
 * the pair replica draws from the folding-node replica, the sink replica through the cascode
@@ -81,6 +76,7 @@ xrsn xnr vbn vss vss sg13_lv_nmos w=6u l=1u
 * vrn, shared source of every NMOS-side regulating amplifier
 xran vbnc xnr vrn vdd sg13_lv_pmos w=8.5u l=0.8u
 xrns vrn vbp vdd vdd sg13_lv_pmos w=45u l=0.3u ng=5
-* gate capacitance on vrn, about 0.5 pF to VSS, for the same kick on the sinks' side
+* gate capacitance on vrn, about 0.5 pF to VSS, for the cascode gates' charge that the amplifiers
+* dump into vrn while the output slews
 xcvrn vss vrn vss vss sg13_lv_nmos w=20u l=2u ng=2
 .ends tusvin_bias

@@ -7,11 +7,13 @@ from pathlib import Path
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
-PATCHES = sorted((ROOT / "analysis").glob("return_cm_attempt_*.patch"))
+PATCHES = sorted((ROOT / "analysis").glob("*_cm_attempt_*.patch"))
 
 
 def test_every_attempt_has_its_patch():
-    assert [path.stem[-1] for path in PATCHES] == ["2", "3", "4", "5", "6", "7", "8"]
+    assert [path.stem for path in PATCHES] == [
+        *(f"consecutive_cm_attempt_{number}" for number in range(2, 5)),
+        *(f"return_cm_attempt_{number}" for number in range(2, 9))]
 
 
 @pytest.mark.parametrize("path", PATCHES, ids=lambda path: path.stem)
