@@ -48,10 +48,10 @@ xrps vrp vbn vss vss sg13_lv_nmos w=72u l=0.5u ng=12
 * after a return from full scale
 xr75 xr1 vbp vdd vdd sg13_lv_pmos w=13.5u l=0.3u ng=2
 xrc xr1 vbc vdd vdd sg13_lv_pmos w=7u l=0.2u
-* gate capacitance on vbc, about 0.3 pF, the dominant pole of the replica's diode loop
-* C2 samples vbc in every phase 1. A 4/2 um gate let the step's slow kick on vrp reach vbc at tt,
-* and 20/2 um held vbc off its level at ss_hot until that phase 1 ended.
-xcvbc vdd vbc vdd vdd sg13_lv_pmos w=14u l=2u ng=2
+* gate capacitance on vbc, about 0.9 pF, the dominant pole of the replica's diode loop
+* C2 shares its charge with vbc in every phase 1, and at full output vcmfb sits away from vbc, so
+* vbc moves by about 1.4 mV at ss_hot. The large gate spreads that move over several cycles.
+xcvbc vdd vbc vdd vdd sg13_lv_pmos w=40u l=2u ng=4
 xrcas vbc gcr xr1 vdd sg13_lv_pmos w=12.6u l=0.3u
 * amplifier like one finger of the vrp replica, or the output common mode moves
 xrbp gcr xr1 vrp vss sg13_lv_nmos w=0.55u l=0.13u
