@@ -661,7 +661,8 @@ Output common mode after a return from full scale
 -------------------------------------------------
 
 The sections above call committed the circuit of 2dba973. Its bias
-generator and its drawn core have changed since, as this section records.
+generator and its drawn core have changed since, as this section and the
+next record.
 
 The settle bench's return run (50 MS/s, the output taken from zero to
 +0.8 V, back to zero, to -0.8 V and back, with holds between) showed the
@@ -801,16 +802,14 @@ both runs.
        gave the same figures, but the model bench's gain sweep found no
        operating point at ss_cold with it. Kept (committed).
 
-The committed circuit is attempt 9. Its phase ends span -7.3 to +14.8 mV at
-tt, -14.5 to +14.3 mV at ss_cold, -11.6 to +13.4 mV at ss_hot and -9.1 to
-+13.1 mV at ff_cold, over the step run and the return run. The gates on vrp
-and vrn hold the folding nodes and the sinks' level through the return, and
-the mirrored core makes the two signs of full scale alike, so the remaining
-spread is the dip after a step, the rise after a return and the 4 to 11 mV
-by which the p1 ends sit above the p2 ends at rest. The gate on vrp also
-took settling at 50 MS/s from 0.494, 0.825, 1.27 and 0.125% to 0.206, 0.503,
-1.00 and 0.077% at tt, ss_cold, ss_hot and ff_cold, as the source level of
-the regulating amplifiers now moves less during the step.
+Attempt 9 was committed as 0524cbe. Its phase ends spanned -7.3 to +14.8 mV
+at tt, -14.5 to +14.3 mV at ss_cold, -11.6 to +13.4 mV at ss_hot and -9.1 to
++13.1 mV at ff_cold, over the step run and the return run of that bench. The
+gates on vrp and vrn held the folding nodes and the sinks' level through the
+return, and the mirrored core made the two signs of full scale alike. The
+gate on vrp also took settling at 50 MS/s from 0.494, 0.825, 1.27 and 0.125%
+to 0.206, 0.503, 1.00 and 0.077% at tt, ss_cold, ss_hot and ff_cold. The
+next section explains that gain and why the gate on vrp went again.
 Attempts 7 and 8 ran ``signoff sim signoff/tusvin.toml settle ota loop noise
 startup probe model --corner tt,ss_cold,ss_hot,ff_cold --samples 0`` and
 attempt 9 the same with tgate and clkgen, whose figures the README and the
@@ -851,3 +850,160 @@ Seed by seed the two mismatch runs do not follow each other (seed 9 gave
 as two samples of ten. The four seeds over 20 mV after the change sit 17 to
 23 mV above vcm before the step, and their worst phase end is a p1 end after
 a return.
+
+Output common mode after consecutive full-scale steps
+-----------------------------------------------------
+
+The settle bench's return run ends with four consecutive full-scale steps
+(+0.8, -0.8, -0.8 and +0.8 V of input in consecutive periods, so the output
+goes to +0.8 V, 0, -0.8 V and 0 with no hold between), and the crossings
+take every corner of the supply and temperature ranges with tt, ss and ff
+devices (commit b6eb52b). On the circuit of 0524cbe that bench gave
+output_cm 16.7, 14.5, 13.5 and 14.3 mV at tt, ss_cold, ss_hot and ff_cold,
+23.2 mV at ff_low_cold (ff, 1.08 V, -20 C) and 21.4 mV at ss_high_cold
+(ss, 1.32 V, -20 C), both at a p1 end after a return in the consecutive
+steps, and 12.1 to 18.9 mV at the other crossings.
+
+vrp is the common source of the PMOS-side regulating amplifiers and of the
+replica xrap, whose current feeds the load diode vbpc, and vbpc sets every
+amplifier's load. vrp, xrap, vbpc and the loads therefore form a loop whose
+gain is the loads' current over the replica's, 13 with the replica at a
+sixth of an amplifier. Its two poles, vrp on its gate capacitor and vbpc on
+the loads' gates, lay within a factor of two of each other. A second-order
+loop with a gain of 13 needs its poles about 12 times apart for a damping
+factor of 0.5, so this one rang. At ff_low_cold each slewing step left vrp
+7 to 11 mV high at the step's phase end and below its rest level through
+the next phase 1, where the output common mode rose by up to 30 mV.
+
+Attempts 0, 1, 5 and 7 ran ``signoff sim signoff/tusvin.toml settle ota
+loop noise startup probe model tgate clkgen --corner tt,ss_cold,ss_hot,ff_cold
+--samples 0`` on the commit named (for attempt 0 the settle bench at every
+corner of signoff/extra/crossings.toml instead, and for attempt 7 the whole
+of ``.ci/run``). Attempts 1 to 6 also ran ngspice on copies of the deck that
+signoff had written for attempt 0, with the bias generator changed as the
+line says and only the warm-up and the runs named in the table kept: the
+return run, or the 50 MS/s step run measured against attempt 1's stretched
+reference, which moves the settling figure by less than 0.01% against the
+attempt's own. Extracted core throughout.
+
+.. list-table:: Output common mode after consecutive full-scale steps, extracted core
+   :header-rows: 1
+   :widths: 4 36 30 30
+
+   * - #
+     - change, and the commit or analysis patch that holds the circuit
+     - output_cm (mV) and settling at 50 MS/s (%)
+     - other figures, and why it was or was not kept
+   * - 0
+     - Circuit of 0524cbe with the consecutive steps (commit b6eb52b).
+     - output_cm 23.2 at ff_low_cold, 21.4 at ss_high_cold, 16.7 at tt.
+       Settling 0.206, 0.503, 1.00 and 0.077 at tt, ss_cold, ss_hot and
+       ff_cold.
+     - settling_vbc_step 0.89 mV at tt and ss_hot.
+   * - 1
+     - vrp replica at two thirds of an amplifier: xrap in four 0.55 um
+       fingers, xmbpc 38.4 um in 8 fingers at the same density, xrps in 10
+       fingers (commit 97b970a).
+     - output_cm 8.1, 15.5, 15.5 and 8.5 at the four corners, 8.5 at
+       ff_low_cold, 9.7 at ss_high_cold, 16.2 at ss_bcs (return run).
+       Settling 0.459, 1.015, 1.750 and 0.008.
+     - vrp stays within 1 mV at every phase end at ff_low_cold, but it now
+       recovers within the step's own integration phase, and the common mode
+       moves through the settling tail. Not kept.
+   * - 2
+     - 1 with the replica top xr75 at 13.65 um
+       (consecutive_cm_attempt_2.patch).
+     - 15.0 at ss_bcs, 14.4 at ss_cold, 13.6 at ss_hot, -10.4 at ff_low_hot
+       (return run).
+     - Lowers the phase ends by only 1.2 to 1.9 mV. Not kept.
+   * - 3
+     - 1 with the vrp replica in eight fingers, and instead 1 without its
+       gate on vrp or with a 15/2 um one (consecutive_cm_attempt_3.patch).
+     - Settling at tt and ss_hot 0.273 and 1.931, 0.416 and 2.042, 0.476 and
+       1.884 (step run).
+     - None brings settling back to attempt 0's. Not kept.
+   * - 4
+     - 1 with the vrp replica in two fingers (consecutive_cm_attempt_4.patch).
+     - output_cm 22.1 at ss_hot (return run). Settling 0.411 at tt and 1.338
+       at ss_hot.
+     - With a loop gain of 6.5 the return run still passes 20 mV at ss_hot.
+       Not kept.
+   * - 5
+     - vrp replica in eight fingers (four thirds of an amplifier), xmbpc
+       76.8 um in 16 fingers, xrps in 12 fingers, no gate on vrp (commit
+       c8e763a).
+     - output_cm 8.4, 14.9, 17.5 and 9.2, and 7.8 at ff_low_cold, 10.8 at
+       ss_high_cold, 15.6 at ss_bcs, 10.8 at ff_low_hot (return run).
+       Settling 0.161, 1.039, 2.016 and 0.016.
+     - settling_vbc_step 1.145 mV at ss_hot, where 0524cbe met it. Not kept.
+   * - 6
+     - 5 with the gate on vbc at 30/2 um in three fingers, and instead at
+       4/2, 8/2, 10/2 (two fingers) and 20/2 um, or the vrp replica in 6 or
+       12 fingers, or 5 with a 10/2 um gate on vrp
+       (consecutive_cm_attempt_6.patch).
+     - settling_vbc_step at ss_hot 0.817 mV at 30/2 um, 1.24 to 1.02 mV for
+       the smaller gates, 1.09 and 1.19 mV with 6 and 12 fingers, 1.14 mV
+       with the gate on vrp (step run).
+     - 12 fingers gave 0.143% at tt but cost 24 uA more. 30/2 um kept only
+       0.18 mV of room. Not kept.
+   * - 7
+     - 5 with the gate on vbc at 40/2 um in four fingers (commit 8b3f140).
+     - output_cm 8.2, 14.7, 16.7 and 9.0, and 7.7 at ff_low_cold, 10.6 at ss_high_cold and at most 15.4 (ss_bcs) at the crossings.
+       Settling 0.162, 1.04, 2.01 and 0.013.
+     - settling_vbc_step 0.02, 0.35, 0.66 and 0.06 mV. Every row that
+       attempt 0 met at the four corners is still met (dc_gain 61.2 dB at
+       ss_hot, cm_startup 16.5 cycles at ss_cold, power 1.207 mW at tt).
+       Kept (committed).
+
+The committed circuit is attempt 7. With a loop gain of 1.6 vrp and vbpc no
+longer ring, and vrp is back at its level while the output still slews, so
+the phase ends after a return or between consecutive steps stay close to
+those at rest. What is left is the static offset of the replica behind vbc
+(+11.6 mV before the step at ss_cold, +4.0 to +6.6 mV at the other corners)
+and the 5 to 10 mV by which the p1 ends sit above the p2 ends at rest.
+
+Settling moved the other way at the 1.08 V corners. With the sixth-size
+replica vrp stayed 7 to 10 mV high and vrn about as far low through the
+step's settling tail, which raised the folding nodes and lowered the sinks'
+drains, so both output stacks kept that much more room at full output. A
+fast vrp gives that room back, and settling at ss_cold and ss_hot about
+doubles, while at tt and at 1.32 V it improves (0.161% at tt, within the
+limit there). The 1.08 V corners are the case of the settling row's
+out-of-reach analysis, where drain levels that give the stacks more room
+cost the 60 dB DC gain (``make bound``). Holding full output also moves vbc
+by about 1.4 mV at ss_hot, because C2 shares its charge with vbc in every
+phase 1 while vcmfb sits away from vbc, and the faster bias generator let
+most of that move arrive by the first p1 end after the step. The 40/2 um
+gate on vbc spreads it over several cycles.
+
+The listed rows before and after the change, on the same bench (extracted
+core; before: ``signoff sim`` on b6eb52b, the circuit of 0524cbe with the
+consecutive steps, and the noise bench on 0524cbe itself; after: the
+sign-off inside ``.ci/run`` on a clean clone of 8b3f140):
+
+.. list-table:: Listed rows before and after the change of the vrp replica, extracted core
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - row
+     - before (b6eb52b)
+     - after (8b3f140)
+   * - settling (%), tt, ss_cold, ss_hot, ff_cold
+     - 0.206, 0.503, 1.00, 0.077
+     - 0.162, 1.04, 2.01, 0.013
+   * - settling_window (%)
+     - 0.250, 0.704, 1.47, 0.203
+     - 0.454, 1.47, 2.55, 0.113
+   * - noise (nV/rtHz)
+     - 36.3, 32.1, 43.4, 33.0 (0524cbe)
+     - 36.3, 32.2, 43.4, 33.0
+   * - settling_mismatch (%), 10 seeds at tt
+     - 0.181 to 0.336, 8 over 0.2
+     - 0.003 to 0.419, 4 over 0.2
+   * - output_cm_mismatch (mV), 10 seeds at tt
+     - 13.1 to 38.3, 4 over 20
+     - 5.9 to 20.7, 1 over 20
+
+The one seed over 20 mV after the change (seed 9, 20.7 mV) sits 17.2 mV
+above vcm before the step, and its worst phase end is the p1 end after the
+return from -0.8 V.

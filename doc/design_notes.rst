@@ -271,7 +271,8 @@ the gates of every amplifier load, and at 5 uA its pole falls inside the
 loops, which reach it through the shared source nodes vrp and vrn. The PMOS
 replicas then went to a quarter of an amplifier and the NMOS replica to half
 of one, which gave 67 to 71 deg and 61 to 62 deg at tt (probe bench). The
-PMOS replicas are at a sixth now (replica size and the end of the step, below).
+PMOS replicas went to a sixth later, and the vrp replica has since grown to
+four thirds at that density (the two sections below).
 
 The narrow NMOS replica had also moved the sinks' level, to 0.084 V instead
 of 0.100 V at tt, and that lower level was what had brought the settling
@@ -341,10 +342,11 @@ closed-loop response the diode loop passes through, and the margin was
 itself the loop's dominant pole. It is tied to VDD because vbc is a gate
 voltage referred to VDD. The loop then crossed at 175 MHz with 76.3 deg at
 ff_cold, and kept 77.7 to 79.5 deg at the other corners (probe bench,
-schematic). The gate is now 14/2 um in two fingers, which also holds vbc
-while a step kicks vrp (attempts note, Output common mode after a return from
-full scale), and the loop crosses at 47 to 67 MHz with 84.1 to 84.9 deg
-(probe bench, extracted core, 0524cbe).
+schematic). The gate is now 40/2 um in four fingers, because holding full
+output moves vbc by about 1.4 mV at ss_hot and the larger gate spreads that
+move over several cycles (attempts note, Output common mode after
+consecutive full-scale steps). The diode loop keeps 87.7 to 88.1 deg (probe
+bench, extracted core, circuit of 8b3f140).
 
 Replica size and the end of the step
 ------------------------------------
@@ -373,6 +375,23 @@ xrbp 0.55 um, xmbpc and xrbl 9.6 um in 2 fingers). The four-corner run
 (``settle startup ota loop probe``, build/signoff/e4_confirm) gives 0.50%
 at tt and 1.32% at ss_hot against 0.54% and 1.61%, with the regulating
 margins at 62 to 73 deg and the output common mode at 19.6 mV at ss_cold.
+
+The vrp replica and the loop through vbpc
+-----------------------------------------
+
+The vrp replica is now eight fingers of 0.55 um, four thirds of an
+amplifier, at the density of the sixth-size replica above, and xmbpc is
+scaled with it. vrp and vbpc therefore sit where they did, and the vbc
+replica keeps its sixth-size amplifier. vrp, xrap, vbpc and the amplifier
+loads form a loop whose gain is the loads' current over the replica's. At a
+sixth that gain was 13, the loop rang after every slewing step, and the
+output common mode rose by up to 30 mV in the next phase 1 (ff_low_cold).
+At four thirds the gain is 1.6 and vrp needs no gate capacitor. The
+PMOS-side regulating loops now cross at 0.97 to 1.26 times the main loop
+instead of 0.37 to 0.47 (probe bench, extracted core, circuit of 8b3f140).
+The price is 48 uA more in xrps and the settling at 1.08 V, where the slow
+vrp had given the output stacks room during the settling tail (attempts
+note, Output common mode after consecutive full-scale steps).
 
 Several benches in one signoff sim call
 ---------------------------------------

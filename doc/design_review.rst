@@ -541,8 +541,8 @@ which give the states below, and was not kept.
      - LVS of tusvin_ota.
      - Attempt 5 dropped vbpc and passed LVS. The committed OTA keeps vbpc, which its PMOS-side loads use.
 
-Finding of the return run
--------------------------
+Findings of the return run
+--------------------------
 
 .. list-table::
    :header-rows: 1
@@ -562,3 +562,10 @@ Finding of the return run
        replica top.
      - The settle bench's return run.
      - Met, at most 14.8 mV (0524cbe).
+   * - V26
+     - Consecutive full-scale steps reached 23.2 mV at ff, 1.08 V, -20 C,
+       untested.
+     - high
+     - vrp replica at four thirds, no gate on vrp, larger gate on vbc.
+     - Return run's consecutive steps, eleven crossings.
+     - Met, at most 16.7 mV (8b3f140).

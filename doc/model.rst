@@ -96,10 +96,9 @@ Nothing is taken from that stage step.
 Agreement with the transistors
 ------------------------------
 
-The model bench at the four corners, ``signoff sim signoff/tusvin.toml model
---corner tt,ss_cold,ss_hot,ff_cold --samples 0`` on commit 0524cbe (part of the
-run that the README's results come from), with the OTA and CMFB extracted from
-their layouts, gave:
+The model bench at the four corners, in the stage's sign-off inside
+``.ci/run`` on a clean clone of commit 8b3f140 (the run that the README's
+results come from), with the OTA and CMFB extracted from their layouts, gave:
 
 .. list-table::
    :header-rows: 1
@@ -111,54 +110,54 @@ their layouts, gave:
      - ss_hot
      - ff_cold
    * - model.error_mv (limit 2 mV)
-     - 0.03
-     - 1.19
-     - 0.53
-     - 0.56
+     - 0.41
+     - 0.26
+     - 0.68
+     - 0.17
    * - transistor output at the phase end (V)
-     - 0.79447
-     - 0.78937
-     - 0.77259
-     - 0.79771
+     - 0.79481
+     - 0.78509
+     - 0.76443
+     - 0.79844
    * - model output at the phase end (V)
-     - 0.79444
-     - 0.79056
-     - 0.77312
+     - 0.79522
+     - 0.78482
+     - 0.76375
      - 0.79827
    * - gain at 0.1 V output (dB)
-     - 64.3
+     - 64.4
      - 64.4
      - 61.2
      - 67.1
    * - OTA input that holds 0.8 V (mV)
      - 0.93
-     - 2.15
-     - 7.16
-     - 0.42
+     - 2.12
+     - 7.12
+     - 0.43
    * - feedback factor
      - 0.268
      - 0.286
      - 0.288
      - 0.246
    * - tau at full output (ns)
-     - 1.35
-     - 1.43
-     - 1.91
-     - 0.82
+     - 1.44
+     - 1.36
+     - 2.26
+     - 0.83
    * - slew rate (V/us)
-     - 274
-     - 215
+     - 272
+     - 213
      - 209
-     - 338
+     - 335
    * - slow share, slow tau (ns)
-     - 0.0074, 9.9
-     - 0.0013, 421
-     - 0.0003, 22
+     - 0 (no slow term)
+     - 0.052, 8.7
+     - 0.0081, 37
      - 0 (no slow term)
 
-At ss_cold the slow term is the case of the long time constant above: the
-held step's error falls only from 2.52 mV one phase after the edge to 2.43 mV
-1 ns before its end.
+The held step's error falls from 17.2 mV one phase after the edge to 2.0 mV
+1 ns before its end at ss_hot, and from 8.3 to 1.2 mV at ss_cold (the same
+run).
 
 For the CI time the gain sweep later moved to 0.1 V steps with one negative
 level, and its operating points now go straight to source stepping, since gmin

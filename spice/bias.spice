@@ -44,8 +44,7 @@ xrps vrp vbn vss vss sg13_lv_nmos w=72u l=0.5u ng=12
 * its top is regulated like a folding node and each NMOS sits at its OTA drain voltage
 * vbc is the vcmfb gate voltage that carries the branch current at balance
 * xr75 is 1/14.2 of a top's vbp part, 1% over the replica's 1/14.3 scale, which lowers the output
-* common mode by about 3 mV and centres the phase ends between the dip after a step and the rise
-* after a return from full scale
+* common mode by about 3 mV
 xr75 xr1 vbp vdd vdd sg13_lv_pmos w=13.5u l=0.3u ng=2
 xrc xr1 vbc vdd vdd sg13_lv_pmos w=7u l=0.2u
 * gate capacitance on vbc, about 0.9 pF, the dominant pole of the replica's diode loop

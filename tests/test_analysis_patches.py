@@ -12,7 +12,7 @@ PATCHES = sorted((ROOT / "analysis").glob("*_cm_attempt_*.patch"))
 
 def test_every_attempt_has_its_patch():
     assert [path.stem for path in PATCHES] == [
-        *(f"consecutive_cm_attempt_{number}" for number in range(2, 5)),
+        *(f"consecutive_cm_attempt_{number}" for number in (2, 3, 4, 6)),
         *(f"return_cm_attempt_{number}" for number in range(2, 9))]
 
 

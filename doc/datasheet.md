@@ -67,41 +67,46 @@ resistor, capacitor and bipolar corners worst-case at ss and best-case at ff.
 Every figure below is at the four corners, with min and max taken over them and
 typ at tt. The source column names the run:
 
-- **R1** is `signoff sim signoff/tusvin.toml settle ota loop noise startup
-  probe model tgate clkgen --corner tt,ss_cold,ss_hot,ff_cold --samples 0`
-  on commit 0524cbe (2026-12-27), with `signoff sim signoff/tusvin.toml settle
-  --corner tt --samples 10` for the mismatch rows: the whole stage with the
-  OTA and the CMFB extracted from their drawn layouts (Magic, wiring
-  capacitance) and the other cells from their schematics. The rows that it
-  misses are listed in signoff/pending.
+- **R1** is the stage's sign-off inside `.ci/run` on a clean clone of commit
+  8b3f140 (2026-12-27), `signoff run signoff/tusvin.toml`, whose spec check
+  ran every bench at the four corners and the settle bench over 10 fixed
+  seeds at tt: the whole stage with the OTA and the CMFB extracted from their
+  drawn layouts (Magic, wiring capacitance) and the other cells from their
+  schematics. The rows that it misses are listed in signoff/pending.
 - **R2** is `make plots JOBS=8` on commit 310c216, whose circuit and benches are those
-  of 0524cbe, extracted core, for the plots.
+  of 0524cbe, extracted core, for the plots. The plots were not redrawn for the
+  bias generator of 8b3f140, so they show the circuit before that change.
 
 | characteristic | condition | min | typ | max | limit | state | source |
 |---|---|---|---|---|---|---|---|
 | integrator gain (settle.gain) | 0.8 V step, stretched period | 0.976 | 0.995 | 0.998 | 0.95 to 1.05 | met | R1, extracted |
-| settling error at 50 MS/s (%) | end of phase 2 | 0.077 | 0.206 | 1.00 | at most 0.2 | **unmet** | R1, extracted |
-| settling error, last 1 ns (%) | 50 MS/s | 0.203 | 0.250 | 1.47 | at most 0.2 (own row) | **unmet** | R1, extracted |
-| settling error at 70 MS/s (%) | stretch row | 0.085 | 0.666 | 3.58 | at most 0.2 | printed | R1, extracted |
-| settling with mismatch (%) | 10 seeds at tt | 0.181 | | 0.336 | at most 0.2 | **unmet** | R1, extracted |
-| slewing to 10% error (ns) | after p2 starts | 2.79 | 3.61 | 4.71 | | | R1, extracted |
+| settling error at 50 MS/s (%) | end of phase 2 | 0.013 | 0.162 | 2.01 | at most 0.2 | **unmet** at ss_cold and ss_hot | R1, extracted |
+| settling error, last 1 ns (%) | 50 MS/s | 0.113 | 0.454 | 2.55 | at most 0.2 (own row) | **unmet** | R1, extracted |
+| settling error at 70 MS/s (%) | stretch row | 0.102 | 1.29 | 4.16 | at most 0.2 | printed | R1, extracted |
+| settling with mismatch (%) | 10 seeds at tt | 0.003 | | 0.419 | at most 0.2 | **unmet** | R1, extracted |
+| slewing to 10% error (ns) | after p2 starts | 2.82 | 3.57 | 4.62 | | | R1, extracted |
 | OTA DC gain (dB) | held phase 2, zero output | 61.2 | 64.4 | 67.1 | at least 60 | met | R1, extracted |
 | loop phase margin (deg) | phase 2, next stage as load | 80.5 | 84.5 | 91.0 | at least 55 | met | R1, extracted |
 | loop crossover (MHz) | zero output | 108 | 132 | 163 | | | R1, extracted |
-| loop phase margin at full output (deg) | 0.8 V differential | 80.6 | 89.0 | 112.1 | at least 55 (own row) | met | R1, extracted |
-| output common mode error (mV) | every phase end of the step run and of a sequence that takes the output to full scale of both signs and back | 13.1 | 14.8 | 14.8 | at most 20 | met | R1, extracted |
-| output common mode with mismatch (mV) | 10 seeds at tt, the same phase ends | 10.9 | | 36.6 | at most 20 | **unmet** | R1, extracted |
-| common-mode start-up (cycles) | supply ramp, capacitors discharged | 8.5 | 10.5 | 16.5 | at most 20 | met | R1, extracted |
-| input-referred noise at 1 MHz (nV/rtHz) | .noise estimate, phase 2 held | 32.1 | 36.3 | 43.4 | at most 20 | **unmet, out of reach** | R1, extracted |
-| supply power (mW) | 50 MS/s, bias and clock included | | 1.140 | | at most 1.3 at tt | met | R1, extracted |
+| loop phase margin at full output (deg) | 0.8 V differential | 80.9 | 93.9 | 129.0 | at least 55 (own row) | met | R1, extracted |
+| output common mode error (mV) | every phase end of the step run and of a sequence of held and consecutive full-scale steps of both signs | 8.2 | 8.2 | 16.7 | at most 20 | met | R1, extracted |
+| output common mode with mismatch (mV) | 10 seeds at tt, the same phase ends | 5.9 | | 20.7 | at most 20 | **unmet** | R1, extracted |
+| common-mode start-up (cycles) | supply ramp, capacitors discharged | 10.5 | 11.0 | 16.5 | at most 20 | met | R1, extracted |
+| input-referred noise at 1 MHz (nV/rtHz) | .noise estimate, phase 2 held | 32.2 | 36.3 | 43.4 | at most 20 | **unmet, out of reach** | R1, extracted |
+| supply power (mW) | 50 MS/s, bias and clock included | | 1.207 | | at most 1.3 at tt | met | R1, extracted |
 | switch on-resistance at mid-supply (Ohm) | one gate | 164 | 303 | 812 | at most 1000 (own row) | met | R1, schematic switch |
 | clock non-overlap (ps) | | 184 | 269 | 417 | 150 to 350 (own row) | **unmet** | R1, schematic clock generator |
-| model agreement (mV) | end of phase 2 after the step | 0.03 | 0.03 | 1.19 | at most 2 | met | R1, extracted |
-| slew rate, phase 2 held (V/us) | model bench | 209 | 274 | 338 | at least 170 (own row) | met | R1, extracted |
-| OTA gain at 0.1 V output in the stage (dB) | model bench, phase 2 held | 61.2 | 64.3 | 67.1 | at least 60 (own row) | met | R1, extracted |
-| OTA input that holds 0.8 V of output (mV) | model bench, phase 2 held | 0.42 | 0.93 | 7.16 | | | R1, extracted |
-| closed-loop time constant at full output (ns) | model bench | 0.82 | 1.35 | 1.91 | | | R1, extracted |
+| model agreement (mV) | end of phase 2 after the step | 0.17 | 0.41 | 0.68 | at most 2 | met | R1, extracted |
+| slew rate, phase 2 held (V/us) | model bench | 209 | 272 | 335 | at least 170 (own row) | met | R1, extracted |
+| OTA gain at 0.1 V output in the stage (dB) | model bench, phase 2 held | 61.2 | 64.4 | 67.1 | at least 60 (own row) | met | R1, extracted |
+| OTA input that holds 0.8 V of output (mV) | model bench, phase 2 held | 0.43 | 0.93 | 7.12 | | | R1, extracted |
+| closed-loop time constant at full output (ns) | model bench | 0.83 | 1.44 | 2.26 | | | R1, extracted |
 | feedback factor in phase 2 | model bench | 0.246 | 0.268 | 0.288 | | | R1, extracted |
+
+The output common mode error holds at the eleven crossings of the
+specification's ranges too: at most 15.4 mV (ss, 1.08 V, -20 C with best-case
+passives), and 7.7 and 10.6 mV at ff, 1.08 V, -20 C and ss, 1.32 V, -20 C
+(`make crossings` on 8b3f140, extracted core).
 
 ### Integrator leakage
 
@@ -114,9 +119,9 @@ cycle, a pole at 1 minus the share. From the model bench's gain curve in R1
 | corner | OTA input at 0.8 V | leakage per cycle at 0.8 V | pole |
 |---|---|---|---|
 | tt | 0.93 mV | 0.12% | 0.9988 |
-| ss_cold | 2.15 mV | 0.27% | 0.9973 |
-| ss_hot | 7.16 mV | 0.89% | 0.9911 |
-| ff_cold | 0.42 mV | 0.053% | 0.9995 |
+| ss_cold | 2.12 mV | 0.27% | 0.9973 |
+| ss_hot | 7.12 mV | 0.89% | 0.9911 |
+| ff_cold | 0.43 mV | 0.053% | 0.9995 |
 
 At smaller outputs the gain is higher and the loss smaller (0.1 V needs
 0.06 mV of input at tt, about 64 dB).
@@ -127,11 +132,12 @@ The noise row is out of reach at 1.3 mW. The thermal noise of the pair, the top
 sources and the sinks of the folded cascode alone comes to about 24 nV/rtHz at
 the stage input, because the 1.08 V supply leaves the sources in weak
 inversion and the noise gain from the OTA pins to the input is about 2.6. Its
-best figure is 32.1 nV/rtHz (ss_cold), and the three attempts at it are in
-the design note Attempts at unmet rows. The settling rows are open: the common mode dips during the
-step and the gain near the end of the swing depends on it (see the design
-note Stage model), and the next step is a change of the architecture. The
-open rows with their reasons are listed in signoff/pending.
+best figure is 32.1 nV/rtHz (ss_cold, on 0524cbe, and 32.2 in R1), and the three attempts at it are in
+the design note Attempts at unmet rows. The settling rows are open at
+ss_cold and ss_hot: at 1.08 V the common mode dips during the step and the
+gain near the end of the swing depends on it (see the design note Stage
+model), and the next step is a change of the architecture. The open rows
+with their reasons are listed in signoff/pending.
 
 ## Plots
 
