@@ -869,9 +869,10 @@ replica xrap, whose current feeds the load diode vbpc, and vbpc sets every
 amplifier's load. vrp, xrap, vbpc and the loads therefore form a loop whose
 gain is the loads' current over the replica's, 13 with the replica at a
 sixth of an amplifier. Its two poles, vrp on its gate capacitor and vbpc on
-the loads' gates, lay within a factor of two of each other. A second-order
-loop with a gain of 13 needs its poles about 12 times apart for a damping
-factor of 0.5, so this one rang. At ff_low_cold each slewing step left vrp
+the loads' gates, lay within a factor of two of each other by a rough
+estimate from the small-signal gm of xrap and xmbpc. A second-order loop
+with a gain of 13 needs its poles about 12 times apart for a damping factor
+of 0.5, so this one rang. At ff_low_cold each slewing step left vrp
 7 to 11 mV high at the step's phase end and below its rest level through
 the next phase 1, where the output common mode rose by up to 30 mV.
 

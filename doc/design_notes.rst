@@ -346,7 +346,7 @@ schematic). The gate is now 40/2 um in four fingers, because holding full
 output moves vbc by about 1.4 mV at ss_hot and the larger gate spreads that
 move over several cycles (attempts note, Output common mode after
 consecutive full-scale steps). The diode loop keeps 87.7 to 88.1 deg (probe
-bench, extracted core, circuit of 8b3f140).
+bench in the sign-off inside ``.ci/run`` on 8b3f140, extracted core).
 
 Replica size and the end of the step
 ------------------------------------
@@ -381,14 +381,14 @@ The vrp replica and the loop through vbpc
 
 The vrp replica is now eight fingers of 0.55 um, four thirds of an
 amplifier, at the density of the sixth-size replica above, and xmbpc is
-scaled with it. vrp and vbpc therefore sit where they did, and the vbc
-replica keeps its sixth-size amplifier. vrp, xrap, vbpc and the amplifier
+scaled with it, so each amplifier still runs at its replica's density. The
+vbc replica keeps its sixth-size amplifier. vrp, xrap, vbpc and the amplifier
 loads form a loop whose gain is the loads' current over the replica's. At a
 sixth that gain was 13, the loop rang after every slewing step, and the
 output common mode rose by up to 30 mV in the next phase 1 (ff_low_cold).
 At four thirds the gain is 1.6 and vrp needs no gate capacitor. The
 PMOS-side regulating loops now cross at 0.97 to 1.26 times the main loop
-instead of 0.37 to 0.47 (probe bench, extracted core, circuit of 8b3f140).
+instead of 0.37 to 0.47 (the same run).
 The price is 48 uA more in xrps and the settling at 1.08 V, where the slow
 vrp had given the output stacks room during the settling tail (attempts
 note, Output common mode after consecutive full-scale steps).

@@ -132,9 +132,10 @@ The noise row is out of reach at 1.3 mW. The thermal noise of the pair, the top
 sources and the sinks of the folded cascode alone comes to about 24 nV/rtHz at
 the stage input, because the 1.08 V supply leaves the sources in weak
 inversion and the noise gain from the OTA pins to the input is about 2.6. Its
-best figure is 32.1 nV/rtHz (ss_cold, on 0524cbe, and 32.2 in R1), and the three attempts at it are in
-the design note Attempts at unmet rows. The settling rows are open at
-ss_cold and ss_hot: at 1.08 V the common mode dips during the step and the
+best figure is 32.1 nV/rtHz (ss_cold, on 0524cbe, and 32.2 in R1), and the
+three attempts at it are in the design note Attempts at unmet rows. The
+settling row is open at ss_cold and ss_hot, and settling_window at every
+corner but ff_cold: at 1.08 V the common mode dips during the step and the
 gain near the end of the swing depends on it (see the design note Stage
 model), and the next step is a change of the architecture. The open rows
 with their reasons are listed in signoff/pending.
