@@ -174,7 +174,7 @@ the folded cascode itself, about 24 nV/rtHz at the stage input at tt.
 | `make model` | compiles the stage model (model/tusvin_stage.sv) with its self-checking testbench in Icarus and runs it, failing on any failed check |
 | `make layout` | draws the OTA and CMFB core with layout/core.py into build/gds/tusvin_ota.gds and build/gds/tusvin_cmfb.gds |
 | `make layout-png` | redraws doc/layout_tusvin_ota.png and doc/layout_tusvin_cmfb.png from those files |
-| `make plots` | outside CI: runs the settle (four corners), loop (tt, ss_hot), noise and startup (tt) benches on the extracted core into build/signoff/plots, then redraws the datasheet plots doc/plot_step.png, doc/plot_loop.png, doc/plot_noise.png and doc/plot_startup.png with doc/plots.py, about 16 minutes with `JOBS=8` |
+| `make plots` | outside CI: runs the settle (four corners), loop (tt, ss_hot), noise and startup (tt) benches on the extracted core into build/signoff/plots, then redraws the datasheet plots doc/plot_step.png, doc/plot_loop.png, doc/plot_noise.png and doc/plot_startup.png with doc/plots.py, about 10 minutes with `JOBS=8` |
 | `make rules` | measures LU.b and the wide-metal spacing rules on the drawn core with layout/rules.py (see the design document Layout rules of our own) |
 | `make devices` | the ota and noise benches on the schematic at the four corners with every device's operating point and noise printed |
 | `make mc` | outside CI: the settle bench over 200 fixed seeds at tt (extracted core; `VIEW=--schematic` for the schematic) |

@@ -73,9 +73,8 @@ typ at tt. The source column names the run:
   seeds at tt: the whole stage with the OTA and the CMFB extracted from their
   drawn layouts (Magic, wiring capacitance) and the other cells from their
   schematics. The rows that it misses are listed in signoff/pending.
-- **R2** is `make plots JOBS=8` on commit 310c216, whose circuit and benches are those
-  of 0524cbe, extracted core, for the plots. The plots were not redrawn for the
-  bias generator of 8b3f140, so they show the circuit before that change.
+- **R2** is `make plots JOBS=8` on commit b7a963f, whose circuit and benches are those
+  of 8b3f140, extracted core, for the plots.
 
 | characteristic | condition | min | typ | max | limit | state | source |
 |---|---|---|---|---|---|---|---|
