@@ -257,7 +257,7 @@ def check_returns(table):
         raise MeasureError(f"{table['name']}: no two sampled steps at consecutive p1 ends")
     later = phase_ends(table, "p2")
     later = later[later > steps[-1]]
-    if later.size == 0 or not np.any(phase_ends(table, "p1") > later[0]):
+    if later.size == 0 or not np.any(ends > later[0]):
         raise MeasureError(f"{table['name']}: no p1 end after the last step's p2 end, the run must reach it")
     return steps.size
 
